@@ -1,0 +1,66 @@
+# ============================================================================
+# Makefile    set-up, layouts, netlists, tests and sign-off
+# ============================================================================
+BUILD    := build
+VENV     := $(BUILD)/venv
+PY       := $(VENV)/bin/python
+STAMP    := $(VENV)/.installed
+XHOME    := $(CURDIR)/$(BUILD)/home
+CELLS    := switch_p
+SIGNOFFS := primitives
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all setup gds netlists schematics test signoff lock clean
+
+all: setup gds netlists signoff
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Layouts and netlists
+# ----------------------------------------------------------------------------
+gds: $(STAMP)
+	$(PY) -m rudrect.build --out $(BUILD)/gds $(CELLS)
+
+# Committed schematics are rewritten from the generator; the tests compare them.
+schematics: $(STAMP)
+	$(PY) -m rudrect.schematic --out xschem
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+netlists: $(STAMP)
+	mkdir -p $(XHOME)/.xschem $(BUILD)/netlist
+	cd xschem && for cell in $(CELLS); do \
+	    HOME=$(XHOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
+	        -o $(CURDIR)/$(BUILD)/netlist -N $$cell.spice $$cell.sch || exit 1; \
+	    test -s $(CURDIR)/$(BUILD)/netlist/$$cell.spice || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+signoff: gds netlists
+	for name in $(SIGNOFFS); do \
+	    signoff run signoff/$$name.toml | tee $(BUILD)/signoff-$$name.txt; \
+	    tail -n 1 $(BUILD)/signoff-$$name.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	done
+
+# Refreshes the copies of the locked specification; CI never runs it.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,26 @@
+# ============================================================================
+# build.py    writes every cell layout into build/gds
+# ============================================================================
+import argparse
+import pathlib
+import sys
+
+from rudrect import cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rudrect.build")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("names", nargs="*", help="cells to write, default all")
+    args = parser.parse_args(argv)
+
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.names or cells.CELLS:
+        path = cells.write_gds(name, out / f"{name}.gds")
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

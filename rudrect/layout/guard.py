@@ -1,0 +1,60 @@
+# ============================================================================
+# guard.py    substrate (P+) and n-well (N+) guard rings
+# ============================================================================
+from rudrect import tech
+from rudrect.layout.common import box, cut_column, cut_row, label
+
+RING_W = 0.36
+CONT_PITCH_SPACE = tech.RULES["Cnt.b1"]
+PSD_GROW = tech.RULES["pSD.c1"] + 0.15           # pSD beyond the ring Activ
+
+
+def ring(cell, kind, x1, y1, x2, y2, width=RING_W, port=None):
+    """Closed tie ring whose Activ starts at the inner box x1, y1, x2, y2.
+
+    kind "p" is a substrate tie (P+ in pSD), kind "n" an NWell tie (N+, no
+    pSD). The caller draws the NWell and ThickGateOx around an "n" ring.
+    Returns the outer edge of the Activ.
+    """
+    if kind not in ("p", "n"):
+        raise ValueError(f"unknown ring kind '{kind}': use 'p' or 'n'")
+    if width < tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]:
+        raise ValueError(f"ring width {width} um cannot hold a contact")
+
+    ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
+
+    # Activ and Metal1, four overlapping sides
+    sides = [
+        (ox1, oy1, ox2, y1),
+        (ox1, y2, ox2, oy2),
+        (ox1, oy1, x1, oy2),
+        (x2, oy1, ox2, oy2),
+    ]
+    for side in sides:
+        box(cell, "Activ", *side)
+        box(cell, "Metal1", *side)
+
+    # contacts along the centre line, corners with the horizontal sides
+    size = tech.RULES["Cnt.a"]
+    margin = tech.RULES["Cnt.c"]
+    half = width / 2
+    cut_row(cell, "Cont", ox1, ox2, oy1 + half, size, CONT_PITCH_SPACE, margin)
+    cut_row(cell, "Cont", ox1, ox2, oy2 - half, size, CONT_PITCH_SPACE, margin)
+    inner_margin = width + CONT_PITCH_SPACE
+    cut_column(cell, "Cont", oy1 + inner_margin, oy2 - inner_margin, ox1 + half,
+               size, CONT_PITCH_SPACE, 0)
+    cut_column(cell, "Cont", oy1 + inner_margin, oy2 - inner_margin, ox2 - half,
+               size, CONT_PITCH_SPACE, 0)
+
+    # implant
+    if kind == "p":
+        grow = inner = PSD_GROW
+        box(cell, "pSD", ox1 - grow, oy1 - grow, ox2 + grow, y1 + inner)
+        box(cell, "pSD", ox1 - grow, y2 - inner, ox2 + grow, oy2 + grow)
+        box(cell, "pSD", ox1 - grow, oy1 - grow, x1 + inner, oy2 + grow)
+        box(cell, "pSD", x2 - inner, oy1 - grow, ox2 + grow, oy2 + grow)
+
+    if port:
+        label(cell, "Metal1", port, ox1, oy1, ox2, y1)
+
+    return ox1, oy1, ox2, oy2

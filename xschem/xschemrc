@@ -1,0 +1,7 @@
+# ============================================================================
+# xschemrc    kit set-up plus the project's symbols
+# ============================================================================
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_type spice
+set top_is_subckt 1
