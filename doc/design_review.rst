@@ -1,0 +1,303 @@
+.. ===========================================================================
+.. design_review.rst    findings against the first-release plan
+.. ===========================================================================
+
+====================
+Design review table
+====================
+
+This table holds every finding raised against *rudrect-primitives:
+Architecture*, the first-release plan of the active diode rectifier. The
+rectifier is the self-driven MOS diode of *High Frequency Limitations of Active
+Rectifier Circuits for RFID Applications*, section II.A, drawn on SG13G2
+thick-oxide devices. Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Only the PMOS switch
+primitive (switch_p) and the primitives sign-off are built at present, and
+every cover that belongs to a later part is marked not built yet.
+
+Findings R1 to R8 and N1 to N3 come from *Design review of the first-release
+plan*. Their figures are from schematic-level ngspice trials of the reference
+circuit with the kit's HV models (start sizes, 100 pF store, 20 uA sink, 2 V
+sine) and are not results of the product. Cases S1 to S5 come from a second
+review of the plan. They were found by reading the plan only, and none of them
+has been simulated yet.
+
+
+1. Serious findings
+===================
+
+The serious findings of *Design review of the first-release plan*, section 1,
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The kit's device current readouts carry no direction.
+     - A 3/0.45 um HV PMOS with source at 1.64 V and gate at 0.6 V reads
+       ``[ide]`` = +20.8 uA at VD = 1.0 V and +75.4 uA at VD = 2.0 V. A 0 V
+       probe reads -20.8 and +75.4 uA. Only ``[sdint]`` flips, so a reverse
+       charge built on the readouts is 0 % and the loss balance is 2 to 12 %
+       off.
+     - serious
+     - The rect and ideal benches feed every device terminal through a 0 V
+       source in their copy of the netlist. ``[ids]`` times ``[sdint]`` is
+       the second method (Architecture, section 4). S3 moves the reverse_pct
+       figure to that second method.
+     - * rect bench, one-PMOS probe deck with VDS of both signs (not built
+         yet)
+       * rect bench copy with G1 tied low, reverse_pct above 50 % (not built
+         yet)
+       * loss_balance_13m56 and loss_balance_27m12 rows (not built yet)
+   * - R2
+     - The specification rows do not catch an undersized M4.
+     - M4 cut from 3 to 0.3 um moved pce_27m12 from 68.24 to 67.79 % at tt,
+       69.15 to 68.99 % at ss_hot and 68.91 to 68.78 % at ff_cold. Only
+       0.3/10 um failed the row at tt (63.2 %). Rb2, not M4, sets the sink
+       current.
+     - serious
+     - Two fault entries (Architecture, section 5). undersized_m4 is drawn
+       narrower than the schematic and caught by LVS on device size.
+       undersized_m4_bias shrinks M4 in the sizing record until it cannot
+       sink the bias current within the turn-on window, and names the row
+       the patched run fails. The design is not weakened to catch either, and
+       an uncaught form stays listed as a miss with its reason.
+     - faults check of ``signoff run``, entries undersized_m4 and
+       undersized_m4_bias (not built yet)
+   * - R3
+     - The thick oxide is overstressed on every cycle.
+     - At the negative input peak G1 sits at OUT, and abs(V(G1) - V(IN)) is
+       3.61 V at tt, 3.70 V at ff_cold and 4.0 to 4.1 V at 2.2 V input. The
+       gates of M4 and M5 see the same against their drains, and M1's VDS
+       reaches 3.6 V, against the kit's 3.3 V rating. VCE of 82 % forces OUT
+       to 1.64 V or more.
+     - serious
+     - A stress check of the project prints the worst abs(VGS), abs(VGD)
+       and abs(VDS) of every device as the gate_stress stretch row. Stress
+       is lowered where no binding row pays for it, the datasheet states the
+       remaining breach of the kit's rating, and the crossings add 2.2 V
+       input (Architecture, sections 1.1, 4 and 7.2).
+     - * stress check, cases at 3.29 and 3.31 V (not built yet)
+       * rect bench at ff_cold and 2.2 V input (not built yet)
+   * - R4
+     - The loss budget was split wrongly.
+     - At VCE of 82 % the current-weighted drop across M1 is
+       0.8 x (2.0 - 1.64) = 0.29 V, so conduction alone is 5.7 uW, not the
+       3.6 uW budgeted. M1's gate charge is 59 fC per cycle, 1.3 uW rather
+       than 3.5 uW. The trial at tt lost 11.8 uW (PCE 72.8 %), 9.0 uW of it
+       in M1.
+     - serious
+     - The loss budget is rebuilt (Architecture, section 8.1). The design
+       point moves to VCE of 85 to 87 % with reverse charge of 3 % or less,
+       where the budget closes with about 2 uW to spare. S4 finds that
+       margin missing.
+     - rect bench, M1 conduction loss against the hand formula at tt within
+       20 % (not built yet)
+   * - R5
+     - The timing budget used the period and left out the turn-off edge. The
+       Rb2 bound was inverted.
+     - The conduction window is 14.3 ns at 13.56 MHz and 7.2 ns at
+       27.12 MHz. A 1 MOhm rhigh puts about 16 fF at the X end. X falls
+       with a time constant near 28 ns, and M1 still carries -56 uA at
+       137 degrees. Reverse charge is 14.5 % with the kit's rhigh and 7.9 %
+       with an ideal Rb5.
+     - serious
+     - Both edges are budgeted against the window, Rb5 and its body
+       capacitance become design variables, and the Rb2 bounds are corrected
+       (Architecture, section 8.2). Trials use the kit's rhigh model.
+     - * rect bench, G1 turn-on and turn-off delays (not built yet)
+       * Rb5 sweep of the active diode block (not built yet)
+   * - R6
+     - The start point misses every 13.56 MHz row at every corner.
+     - PCE, VCE and reverse charge were 72.7, 78.2 and 12.1 % at ss_hot,
+       72.8, 79.1 and 14.5 % at tt, and 74.8, 82.2 and 14.9 % at ff_cold. The
+       rhigh sheet corners and its -2300 ppm/K coefficient move Rb2 and Rb5
+       between 0.60 and 1.46 times nominal over the crossings.
+     - serious
+     - The start point is stated as a start only, both edges are budgeted at
+       the resistor extremes, and the rows must pass on the schematic at all
+       three corners before layout (Architecture, sections 1.3 and 8.2).
+     - rect bench at tt, ss_hot and ff_cold on the schematic, then on the
+       extracted netlist (not built yet)
+   * - R7
+     - A fixed run length never settles above about 50 MHz.
+     - OUT moved 1.4 mV between the last two 10-cycle windows at 54.24 MHz
+       and 10 mV at 108.48 MHz. pce_54m24 would not print and the W1 study
+       could not bisect. OUT relaxes with a time constant near 0.7 us, which
+       is 75 cycles at 108 MHz.
+     - serious
+     - The bench runs in 50-cycle chunks until OUT moves by less than 1 mV,
+       stops with an error at 2000 cycles, and a sweep may start from the
+       settled OUT of the point before (Architecture, section 4).
+     - rect bench, the 108.48 MHz point printing and agreeing with a
+       1000-cycle run within 1 mV (not built yet)
+   * - R8
+     - An ideal drive timed from a self-driven first pass is no upper bound.
+     - Edges at the self-driven crossing (IN = 1.61 V) let the ideal drive
+       lift OUT to 1.85 V, and M1 then switched while IN was below OUT. PCE
+       was 80.1 % with 37 % reverse charge at 13.56 MHz, against 87.5 % and
+       3.8 % with edges at its own crossing.
+     - serious
+     - The ideal drive switches at the crossings of v(IN) over v(OUT) in the
+       same run (Architecture, section 4).
+     - ideal bench, ideal PCE at or above and ideal reverse charge at or below
+       the self-driven figures at all three frequencies (not built yet)
+
+
+2. Minor findings
+=================
+
+The minor findings of *Design review of the first-release plan*, section 2,
+are listed below. They are unnumbered there and are named N1 to N3 here in
+the order given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - N1
+     - Mismatch ran only at tt, though reverse charge is nearest its limit at
+       ff_cold.
+     - Reverse charge of 5.2 % at ff_cold with resistors 25 % low, against
+       the specification's 5 % limit.
+     - minor
+     - The mismatch rows run at tt and ff_cold, and the worst sample is rerun
+       at every crossing (Architecture, sections 2 and 7.2).
+     - * rect bench, pce_13m56_mc and reverse_13m56_mc at tt and ff_cold
+         (not built yet)
+       * crossings study, worst sample at every crossing (not built yet)
+   * - N2
+     - The size of M2 conflicted with unit fingers of M1.
+     - M2 needs 2 to 8 um against M1's 5 um fingers.
+     - minor
+     - M2 keeps M1's L and finger orientation and has its own width
+       (Architecture, section 1.3).
+     - sizing code and LVS of active_diode on device size (not built yet)
+   * - N3
+     - The CI run count was underestimated.
+     - About 40 rect-run equivalents, not 28.
+     - minor
+     - The CI time estimate is updated (Architecture, section 8.4). A step of
+       T/300 to T/500 kept PCE within 0.01 point of T/1500 in the trials.
+     - ``.ci/run`` with the rectifier sign-off inside 60 minutes (not built
+       yet)
+
+
+3. Second review of the plan
+============================
+
+The cases of the second review of the plan are listed below. They were found
+by reading the plan and the specification only. None has been simulated yet,
+and a case may still turn out wrong once its part is built. Each threatens a
+binding row and is rated serious. Every part they touch comes later, and the
+fix column states the rule that part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - The 27.12 MHz efficiency is never run with high resistor values.
+     - Sheet corner and temperature cancel in the locked corners (ss_hot
+       1.25 x 0.78 = 0.97, ff_cold 0.75 x 1.15 = 0.87, tt 1.00). Only the
+       crossings reach about 1.45 times nominal (wcs at -40 C), and they run
+       at 13.56 MHz only. In the 7.2 ns window at 27.12 MHz Rb5 sets the
+       turn-off edge. A design that just passes at the three corners has a
+       time constant about 45 % longer on a cold, high-resistance chip and
+       loses pce_27m12 to reverse conduction.
+     - serious
+     - Every crossing of the crossings study (Architecture, section 7.2) also
+       runs at 27.12 MHz against the specification's 65 % limit, including ff
+       at -40 C with wcs resistors.
+     - crossings study at 27.12 MHz (not built yet)
+   * - S2
+     - No run uses skewed NMOS and PMOS corners, which move both switching
+       edges most.
+     - M3 releases G1 as IN passes OUT + VTN5 - abs(VTP3) and clamps it near
+       the same level, so the edges follow the difference of two thresholds,
+       which ss and ff hardly move. At VCE of 86 % IN exceeds OUT by at most
+       0.28 V. A slow NMOS and fast PMOS, 80 mV each, delay the release by
+       0.16 V, and the opposite skew delays the clamp by as much and raises
+       reverse charge.
+     - serious
+     - The crossings add the kit's sf and fs transistor corners at -40 and
+       125 C, at both binding frequencies (13.56 and 27.12 MHz). M3, M5 and
+       Rb5 are sized to pass there.
+     - crossings study, sf and fs runs (not built yet)
+   * - S3
+     - Gate charge hides part of the reverse charge in reverse_pct.
+     - A 0 V probe on the OUT side also carries displacement current. As G1
+       rises at the end of reverse conduction, about half of the 59 fC gate
+       charge leaves M1 into OUT as forward current and cancels real reverse
+       current. Forward charge is 20 uA / 13.56 MHz = 1.48 pC, and 30 fC of
+       it is 2 points. A true 6.5 % reads 4.5 % against the specification's
+       5 % limit. A cross-check meant to catch a factor of 2 accepts this.
+     - serious
+     - The reverse_pct figure is taken from the channel current (``[ids]``
+       times ``[sdint]``, summed over the fingers). The terminal probe stays
+       as the cross-check, and the displacement charge is stated
+       (Architecture, section 4).
+     - rect bench, reverse_pct from the channel current against the terminal
+       probe (not built yet)
+   * - S4
+     - The turn-on budget needs over twice the current Rb2 allows, and the
+       loss budget cannot pay for it.
+     - G1 must reach its low level within a quarter of the 14.3 ns window,
+       and 59 fC in 3.6 ns takes 16 uA. M4 with Rb2 at 200 kOhm sinks at most
+       (2.0 - 0.7) / 200k = 6.5 uA, and under 2 uA at 700 kOhm. Rb2 near
+       80 kOhm draws about 4 uA from OUT, 7 uW with the gate charge. With
+       4.5 uW conduction and 0.8 uW reverse loss that is 12.3 uW against the
+       11.5 uW allowed, before Rb5.
+     - serious
+     - The turn-on and loss budgets are redone with one G1 sink current and
+       the late turn-on it gives (Architecture, sections 8.1 and 8.2). If they
+       do not close, a pull-down that acts only during turn-on goes to design
+       review before layout starts, because it changes the reference circuit.
+     - * sizing code, budgets with one G1 sink current (not built yet)
+       * rect bench, G1 turn-on delay and loss rows (not built yet)
+   * - S5
+     - The lowest input amplitude is run only with fast, hot transistors.
+     - The operating range includes 1.8 V at -40 C, but the crossings use
+       1.8 V only at ff and 125 C. M4 sinks (IN - VTN) / Rb2, and with a slow,
+       cold VTN near 1.05 V (body effect included) the peak falls from
+       0.95 V / Rb2 at 2.0 V to 0.75 V / Rb2 at 1.8 V, about 21 % below any
+       slow and cold run. G1 must also fall furthest there, because abs(VTH1)
+       is highest.
+     - serious
+     - A crossing is added at ss, -40 C, wcs resistors and 1.8 V input, held
+       to the specification's PCE, VCE and reverse-charge limits
+       (Architecture, sections 2 and 7.2).
+     - crossings study, ss at -40 C with wcs resistors and 1.8 V input (not
+       built yet)
+
+
+4. Checked and found sound
+==========================
+
+*Design review of the first-release plan*, section 3, found the following
+sound by its trials, and none of them needs a row here: the pending rows for
+schematic-level results, the area estimate, the storage cap, start-up,
+switch_ron, the inverter threshold, settling at 13.56 and 27.12 MHz, the N+
+junctions (none forward-biased in the negative half-cycle) and the one-ended
+gate strap. That review did not read extracted netlists, DRC, LVS and PEX run
+times, *Improvement of Charging Characteristics for Weak Coupled Passive
+RFID*, or mismatch samples.
