@@ -6,7 +6,6 @@ VENV     := $(BUILD)/venv
 PY       := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 XHOME    := $(CURDIR)/$(BUILD)/home
-CELLS    := switch_p
 SIGNOFFS := primitives
 
 export PDK_ROOT ?= /opt/pdk
@@ -31,7 +30,7 @@ $(STAMP): pyproject.toml
 # Layouts and netlists
 # ----------------------------------------------------------------------------
 gds: $(STAMP)
-	$(PY) -m rudrect.build --out $(BUILD)/gds $(CELLS)
+	$(PY) -m rudrect.build --out $(BUILD)/gds
 
 # Committed schematics are rewritten from the generator; the tests compare them.
 schematics: $(STAMP)
@@ -40,7 +39,7 @@ schematics: $(STAMP)
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
 netlists: $(STAMP)
 	mkdir -p $(XHOME)/.xschem $(BUILD)/netlist
-	cd xschem && for cell in $(CELLS); do \
+	cd xschem && for cell in $$($(CURDIR)/$(PY) -m rudrect.cells); do \
 	    HOME=$(XHOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 	        -o $(CURDIR)/$(BUILD)/netlist -N $$cell.spice $$cell.sch || exit 1; \
 	    test -s $(CURDIR)/$(BUILD)/netlist/$$cell.spice || exit 1; \

@@ -17,6 +17,7 @@ COLUMN_W  = R["V1.a"] + 2 * 0.015                # Metal1 over each S/D, holds V
 STRAP_W   = 0.50                                 # gate and source straps
 M1_SPACE  = 0.25                                 # clears M1.e beside the straps
 FEED_LEN  = 0.60                                 # gate strap beyond the first gate
+FEED_PAD  = 0.30                                 # Via1 landing at the feed point
 VIA_SPACE = 0.29                                 # V1.b1, vias may form an array
 RING_GAP  = 0.10
 
@@ -58,11 +59,28 @@ def check(params):
         raise ValueError(f"L {params.l} um is off the {tech.GRID} um grid")
 
 
-def draw(layout, name, params):
-    """Draw the switch as a new cell of layout and return it.
+@dataclass(frozen=True)
+class SwitchGeometry:
+    """Boxes that a block uses to wire a switch instance."""
+    cell: object
+    gate: tuple          # Metal1 and Metal2 feed pad
+    source: tuple        # Metal1 source strap
+    drain: tuple         # Metal2 drain plate
+    ring: tuple          # outer edge of the tie ring Activ
+    extent: tuple        # outer edge of every layer
 
-    Ports D, G, S and B. The gate strap is Metal1 along the lower end of the
-    fingers, fed at its left end only, so a cut strap leaves fingers open.
+
+def draw(layout, name, params):
+    """Draw the switch as a new cell of layout and return it."""
+    return build(layout, name, params).cell
+
+
+def build(layout, name, params, ports=True):
+    """Draw the switch as a new cell of layout and return its geometry.
+
+    Ports D, G, S and B, labelled unless ports is false (a subcell of a
+    block). The gate strap is Metal1 along the lower end of the fingers, fed
+    at its left end only, so a cut strap leaves fingers open.
     Sources join a Metal1 strap at the upper end, drains a Metal2 plate.
     """
     check(params)
@@ -96,7 +114,12 @@ def draw(layout, name, params):
                    x + l / 2, R["Cnt.a"], R["Cnt.b"], 0)
     feed_x = gates[0] - FEED_LEN
     box(cell, "Metal1", feed_x, strap_lo, gates[-1] + l, strap_hi)
-    label(cell, "Metal1", "G", feed_x, strap_lo, feed_x + 0.3, strap_hi)
+    feed = (feed_x, strap_lo, feed_x + FEED_PAD, strap_hi)
+    if ports:
+        label(cell, "Metal1", "G", *feed)
+    box(cell, "Metal2", *feed)
+    cut_column(cell, "Via1", strap_lo, strap_hi, feed_x + FEED_PAD / 2, R["V1.a"], VIA_SPACE,
+               R["V1.c1"])
 
     # source strap on Metal1
     source_lo = column_hi + M1_SPACE
@@ -105,7 +128,8 @@ def draw(layout, name, params):
     drains = columns[1::2]
     half = COLUMN_W / 2
     box(cell, "Metal1", sources[0] - half, source_lo, sources[-1] + half, source_hi)
-    label(cell, "Metal1", "S", sources[0] - half, source_lo, sources[0] + 0.3, source_hi)
+    if ports:
+        label(cell, "Metal1", "S", sources[0] - half, source_lo, sources[0] + 0.3, source_hi)
     for x in sources:
         box(cell, "Metal1", x - half, column_lo, x + half, source_hi)
 
@@ -114,33 +138,52 @@ def draw(layout, name, params):
         box(cell, "Metal1", x - half, column_lo, x + half, column_hi)
         cut_column(cell, "Via1", column_lo, column_hi, x, R["V1.a"], VIA_SPACE, R["V1.c1"])
     box(cell, "Metal2", drains[0] - half, column_lo, drains[-1] + half, column_hi)
-    label(cell, "Metal2", "D", drains[0] - half, column_lo, drains[0] + half, column_hi)
+    if ports:
+        label(cell, "Metal2", "D", drains[0] - half, column_lo, drains[0] + half, column_hi)
 
-    # keep-out of the ring
-    gate_lo, gate_hi = 0, fw
+    outer, extent = surround(cell, polarity, active_w, fw, (gates[0], gates[-1] + l),
+                             (feed_x, strap_lo, active_w, source_hi),
+                             (0, poly_lo, active_w, fw + R["Gat.c"]),
+                             "B" if ports else None)
+    return SwitchGeometry(
+        cell=cell,
+        gate=feed,
+        source=(sources[0] - half, source_lo, sources[-1] + half, source_hi),
+        drain=(drains[0] - half, column_lo, drains[-1] + half, column_hi),
+        ring=outer,
+        extent=extent,
+    )
+
+
+def surround(cell, polarity, active_w, fw, gate_span, metal, poly, port):
+    """Implant, tie ring, well and thick oxide around a row of fingers.
+
+    The row's Activ is 0 to active_w by 0 to fw, its gates span gate_span in
+    x, and metal and poly are the extents of its Metal1 and GatPoly.
+    Returns the outer edge of the ring Activ and the outer edge of the cell.
+    """
     if polarity == "p":
-        implant = (-R["pSD.c"], gate_lo - R["pSD.i1"], active_w + R["pSD.c"], gate_hi + R["pSD.i1"])
+        implant = (-R["pSD.c"], -R["pSD.i1"], active_w + R["pSD.c"], fw + R["pSD.i1"])
         box(cell, "pSD", *implant)
         keep = [grow(implant, R["pSD.d1"])]
     else:
         keep = [grow((0, 0, active_w, fw), R["pSD.d"] + guard.PSD_GROW),
-                grow((gates[0], 0, gates[-1] + l, fw), R["pSD.j1"] + guard.PSD_GROW)]
-    keep.append(grow((feed_x, strap_lo, active_w, source_hi), M1_SPACE))
-    keep.append(grow((0, poly_lo, active_w, fw + R["Gat.c"]), R["Gat.d"]))
+                grow((gate_span[0], 0, gate_span[1], fw), R["pSD.j1"] + guard.PSD_GROW)]
+    keep.append(grow(metal, M1_SPACE))
+    keep.append(grow(poly, R["Gat.d"]))
     keep.append(grow((0, 0, active_w, fw), R["Act.b"]))
-    inner = grow(union(keep), RING_GAP)
-    inner = tuple(tech.snap(v) for v in inner)
+    inner = tuple(tech.snap(v) for v in grow(union(keep), RING_GAP))
 
-    # ring, well and thick oxide
     tie = "n" if polarity == "p" else "p"
-    outer = guard.ring(cell, tie, *inner, port="B")
+    outer = guard.ring(cell, tie, *inner, port=port)
     if polarity == "p":
-        well = grow(outer, R["NW.e1"])
-        box(cell, "NWell", *well)
-        box(cell, "ThickGateOx", *well)
+        extent = grow(outer, R["NW.e1"])
+        box(cell, "NWell", *extent)
+        box(cell, "ThickGateOx", *extent)
     else:
-        box(cell, "ThickGateOx", *grow(outer, R["TGO.a"]))
-    return cell
+        extent = grow(outer, R["TGO.a"])
+        box(cell, "ThickGateOx", *extent)
+    return outer, extent
 
 
 def grow(rect, by):
