@@ -39,6 +39,7 @@ schematics: $(STAMP)
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
 netlists: $(STAMP)
 	mkdir -p $(XHOME)/.xschem $(BUILD)/netlist
+	$(PY) -m rudrect.targets --out $(BUILD)/netlist/targets.spice
 	cd xschem && for cell in $$($(CURDIR)/$(PY) -m rudrect.cells); do \
 	    HOME=$(XHOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 	        -o $(CURDIR)/$(BUILD)/netlist -N $$cell.spice $$cell.sch || exit 1; \

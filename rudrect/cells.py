@@ -1,7 +1,7 @@
 # ============================================================================
 # cells.py    the signed-off cell instances and their generators
 # ============================================================================
-from rudrect.layout import inverter, pair, switch
+from rudrect.layout import capacitor, guard, inverter, pair, resistor, switch
 
 SWITCHES = {
     "switch_p": switch.SwitchParams(device="sg13_hv_pmos", w=60.0, fingers=12, l=0.45),
@@ -16,7 +16,24 @@ PAIRS = {
     "pair_p": pair.PairParams(w=8.0, l=1.0, units=4),
 }
 
+RESISTORS = {
+    "res_rhigh": resistor.ResistorParams(kind="rhigh", target=700e3),
+    "res_rppd":  resistor.ResistorParams(kind="rppd", target=20e3),
+}
+
+CAPACITORS = {
+    "cap_array": capacitor.CapacitorParams(target=32e-12, units=4),
+}
+
+GUARDS = {
+    "guard_sub":  guard.GuardParams(kind="p", field_w=20.0, field_h=10.0),
+    "guard_well": guard.GuardParams(kind="n", field_w=20.0, field_h=10.0),
+}
+
 PORTS = {name: ["D", "G", "S", "B"] for name in SWITCHES}
+PORTS.update({name: ["B"] for name in GUARDS})
+PORTS.update({name: ["PLUS", "MINUS"] for name in CAPACITORS})
+PORTS.update({name: ["P", "M", "B"] for name in RESISTORS})
 PORTS.update({name: params.ports for name, params in INVERTERS.items()})
 PORTS.update({name: pair.PORTS for name in PAIRS})
 
@@ -28,6 +45,14 @@ def write_gds(name, path):
         return switch.write(path, name, SWITCHES[name])
     if name in INVERTERS:
         return inverter.write(path, name, INVERTERS[name])
+    if name in RESISTORS:
+        resistor.write(path, name, RESISTORS[name])
+        return path
+    if name in GUARDS:
+        return guard.write(path, name, GUARDS[name])
+    if name in CAPACITORS:
+        capacitor.write(path, name, CAPACITORS[name])
+        return path
     if name in PAIRS:
         return pair.write(path, name, PAIRS[name])
     raise KeyError(f"no generator for cell '{name}'")

@@ -1,6 +1,10 @@
 # ============================================================================
 # guard.py    substrate (P+) and n-well (N+) guard rings
 # ============================================================================
+from dataclasses import dataclass
+
+import klayout.db as db
+
 from rudrect import tech
 from rudrect.layout.common import box, cut_column, cut_row, label
 
@@ -58,3 +62,43 @@ def ring(cell, kind, x1, y1, x2, y2, width=RING_W, port=None):
         label(cell, "Metal1", port, ox1, oy1, ox2, y1)
 
     return ox1, oy1, ox2, oy2
+
+
+@dataclass(frozen=True)
+class GuardParams:
+    kind: str                # "p" substrate ring, "n" n-well ring
+    field_w: float
+    field_h: float
+    kit: str = tech.KIT
+
+
+def check(params):
+    tech.check_kit(params.kit)
+    if params.kind not in ("p", "n"):
+        raise ValueError(f"unknown ring kind '{params.kind}': use 'p' or 'n'")
+    for value in (params.field_w, params.field_h):
+        if not value > 0:
+            raise ValueError(f"field sides must be positive, got {value} um")
+        if not tech.on_grid(value):
+            raise ValueError(f"field side {value} um is off the {tech.GRID} um grid")
+
+
+def draw(layout, name, params):
+    """A ring alone around an empty field, port B on the ring."""
+    check(params)
+    cell = layout.create_cell(name)
+    outer = ring(cell, params.kind, 0, 0, params.field_w, params.field_h, port="B")
+    if params.kind == "n":
+        margin = tech.RULES["NW.e1"]
+        box(cell, "NWell", outer[0] - margin, outer[1] - margin,
+            outer[2] + margin, outer[3] + margin)
+    return cell
+
+
+def write(path, name, params):
+    check(params)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    draw(layout, name, params)
+    layout.write(str(path))
+    return path

@@ -1,0 +1,172 @@
+# ============================================================================
+# __init__.py    GDS loading and reports of the own layout checks
+# ============================================================================
+import argparse
+import dataclasses
+import math
+import pathlib
+import sys
+
+import klayout.db as db
+
+from rudrect import tech
+
+# Layers that tech.LAYERS does not hold yet, from the layer table of
+# chapter 2 of "SG13G2 Layout Rules", Rev. 0.4.
+EXTRA_LAYERS = {
+    "IND":       (27, 0),
+    "TopMetal2": (134, 0),
+}
+
+PASS      = 0
+VIOLATION = 1
+ERROR     = 2
+
+
+class CheckError(Exception):
+    """A GDS that cannot be checked."""
+
+
+@dataclasses.dataclass
+class Violation:
+    rule: str
+    box: db.DBox         # um
+    value: float         # um, the measured distance or space
+
+
+@dataclasses.dataclass
+class Result:
+    check: str
+    path: str
+    worst_name: str                  # name of the worst figure in the report line
+    worst: float | None              # um, None when nothing was measured
+    violations: list
+    fields: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def count(self):
+        return len(self.violations)
+
+    @property
+    def boxes(self):
+        return [violation.box for violation in self.violations]
+
+    @property
+    def passed(self):
+        return not self.violations
+
+    def line(self):
+        parts = [self.check, self.path, f"{self.worst_name}={figure(self.worst)}",
+                 f"violations={self.count}"]
+        parts += [f"{key}={value}" for key, value in self.fields.items()]
+        return " ".join(parts)
+
+    def details(self):
+        for violation in self.violations:
+            area = violation.box
+            yield (f"  {violation.rule} {figure(violation.value)} um at "
+                   f"({area.left:.3f},{area.bottom:.3f};{area.right:.3f},{area.top:.3f})")
+
+
+def figure(value):
+    if value is None:
+        return "none"
+    if math.isinf(value):
+        return "inf"
+    return f"{value:.3f}"
+
+
+# ----------------------------------------------------------------------------
+# Loading
+# ----------------------------------------------------------------------------
+def load(path):
+    """Read a GDS and return the layout and its single top cell."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CheckError("missing file")
+    if path.stat().st_size == 0:
+        raise CheckError("empty file")
+
+    # KLayout reads several formats, and only a GDS stream is accepted here.
+    if not _is_gds(path):
+        raise CheckError("not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"unreadable GDS ({str(error).splitlines()[0]})") from None
+
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError("no top cell")
+    if len(tops) > 1:
+        names = ",".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"several top cells ({names})")
+    top = tops[0]
+    if all(top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()):
+        raise CheckError("no shapes")
+    return layout, top
+
+
+def _is_gds(path):
+    # A GDS stream opens with a HEADER record: length 6, type 0x00, data type 0x02.
+    with open(path, "rb") as stream:
+        return stream.read(4) == b"\x00\x06\x00\x02"
+
+
+# ----------------------------------------------------------------------------
+# Regions
+# ----------------------------------------------------------------------------
+def layer_number(name):
+    if name in tech.LAYERS:
+        return tech.LAYERS[name]
+    return EXTRA_LAYERS[name]
+
+
+def region(layout, cell, name):
+    """Merged, flat region of one drawing layer of a cell and its children."""
+    number, datatype = layer_number(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def dbu(layout, value):
+    return int(round(value / layout.dbu))
+
+
+def um_box(layout, box):
+    return box.to_dtype(layout.dbu)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def run_one(name, check, path):
+    """Run one check on one file, print its report and return an exit status."""
+    try:
+        result = check(path)
+    except CheckError as error:
+        print(f"{name} {path} error={str(error).replace(' ', '_')}")
+        print(f"  {error}")
+        return ERROR
+    print(result.line())
+    for line in result.details():
+        print(line)
+    return PASS if result.passed else VIOLATION
+
+
+def main(name, check, argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m rudrect.checks.{name}")
+    parser.add_argument("files", nargs="+", metavar="FILE.gds")
+    args = parser.parse_args(argv)
+    status = PASS
+    for path in args.files:
+        status = max(status, run_one(name, check, path))
+    return status
+
+
+def exit_with(status):
+    sys.stdout.flush()
+    sys.exit(status)
