@@ -49,8 +49,10 @@ netlists: $(STAMP)
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: $(STAMP)
+# own layout checks run on every built GDS
+test: gds
 	$(PY) -m pytest -q
+	$(PY) -m rudrect.checks.run $(BUILD)/gds
 
 signoff: gds netlists
 	for name in $(SIGNOFFS); do \

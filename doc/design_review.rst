@@ -11,9 +11,9 @@ Architecture*, the first-release plan of the active diode rectifier. The
 rectifier is the self-driven MOS diode of *High Frequency Limitations of Active
 Rectifier Circuits for RFID Applications*, section II.A, drawn on SG13G2
 thick-oxide devices. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it. Only the PMOS switch
-primitive (switch_p) and the primitives sign-off are built at present, and
-every cover that belongs to a later part is marked not built yet.
+the reason for none, and the test or run that covers it. Only the primitive
+library and its sign-off are built at present, and every cover that belongs to
+the active diode, its benches or its studies is marked not built yet.
 
 Findings R1 to R8 and N1 to N3 come from *Design review of the first-release
 plan*. Their figures are from schematic-level ngspice trials of the reference
@@ -301,3 +301,9 @@ junctions (none forward-biased in the negative half-cycle) and the one-ended
 gate strap. That review did not read extracted netlists, DRC, LVS and PEX run
 times, *Improvement of Charging Characteristics for Weak Coupled Passive
 RFID*, or mismatch samples.
+
+Two of these now have figures from the product. On the extracted switch_p,
+``signoff run signoff/primitives.toml`` at commit a6cf47d gave switch_ron of
+134.5, 186.3 and 101.0 Ohm at tt, ss_hot and ff_cold against the review's
+135, 186 and 101 Ohm, and an inverter threshold of 0.427, 0.445 and 0.407 of
+vdd against its 0.41 to 0.44.

@@ -24,7 +24,11 @@ ERROR     = 2
 
 
 class CheckError(Exception):
-    """A GDS that cannot be checked."""
+    """A GDS that cannot be checked, with a one-word reason for the report."""
+
+    def __init__(self, reason, detail):
+        super().__init__(detail)
+        self.reason = reason
 
 
 @dataclasses.dataclass
@@ -83,28 +87,28 @@ def load(path):
     """Read a GDS and return the layout and its single top cell."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise CheckError("missing file")
+        raise CheckError("missing", f"no file {path}")
     if path.stat().st_size == 0:
-        raise CheckError("empty file")
+        raise CheckError("empty", "file of zero bytes")
 
     # KLayout reads several formats, and only a GDS stream is accepted here.
     if not _is_gds(path):
-        raise CheckError("not a GDS file")
+        raise CheckError("not_gds", "no GDS header record at the start")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise CheckError(f"unreadable GDS ({str(error).splitlines()[0]})") from None
+        raise CheckError("unreadable", str(error).splitlines()[0]) from None
 
     tops = layout.top_cells()
     if not tops:
-        raise CheckError("no top cell")
+        raise CheckError("no_top_cell", "the library holds no cell")
     if len(tops) > 1:
         names = ",".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"several top cells ({names})")
+        raise CheckError("several_top_cells", f"top cells {names}")
     top = tops[0]
     if all(top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()):
-        raise CheckError("no shapes")
+        raise CheckError("no_shapes", f"cell {top.name} holds no shapes")
     return layout, top
 
 
@@ -148,7 +152,7 @@ def run_one(name, check, path):
     try:
         result = check(path)
     except CheckError as error:
-        print(f"{name} {path} error={str(error).replace(' ', '_')}")
+        print(f"{name} {path} error={error.reason}")
         print(f"  {error}")
         return ERROR
     print(result.line())

@@ -1,6 +1,7 @@
 # ============================================================================
 # wide_metal.py    metal space beside wide lines over a long run
 # ============================================================================
+import dataclasses
 import sys
 
 import klayout.db as db
@@ -17,14 +18,14 @@ R = tech.RULES
 TM2_BR = 5.00
 
 
+@dataclasses.dataclass(frozen=True)
 class Rule:
-    def __init__(self, name, layer, space, width, run, exclude=None):
-        self.name    = name
-        self.layer   = layer
-        self.space   = space         # least space, um
-        self.width   = width         # applies beside a line wider than this, um
-        self.run     = run           # and over a parallel run longer than this, um
-        self.exclude = exclude       # layer within which the rule is not checked
+    name:    str
+    layer:   str
+    space:   float               # least space, um
+    width:   float               # beside a line wider than this, um
+    run:     float               # over a parallel run longer than this, um
+    exclude: str | None = None   # layer within which the rule is not checked
 
 
 RULES = [Rule("M1.e", "Metal1", R["M1.e"], 0.30, 1.0),

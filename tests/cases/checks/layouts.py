@@ -223,11 +223,11 @@ def nplus_in_nwell(folder):
 # ----------------------------------------------------------------------------
 # Wide metal cases
 # ----------------------------------------------------------------------------
-NEIGHBOUR = {"Metal1": 0.20, "TopMetal2": 2.0}   # narrow line, default 0.20 or more
-
-
 def neighbour_width(layer, width):
-    return NEIGHBOUR.get(layer, 0.20) if width < 10 else 0.50
+    """Width of the narrow line beside a wide line of width."""
+    if layer == "TopMetal2":
+        return 2.0               # TM2.a
+    return 0.50 if width >= 10 else 0.20
 
 
 def line_pair(folder, layer, width, run, space, name):
@@ -241,7 +241,8 @@ def line_pair(folder, layer, width, run, space, name):
 def line_pair_in_ind(folder, width, run, space, name):
     sketch = Sketch(name)
     sketch.box("TopMetal2", 0, 0, width, run)
-    sketch.box("TopMetal2", width + space, 0, width + space + 2.0, run)
+    sketch.box("TopMetal2", width + space, 0,
+               width + space + neighbour_width("TopMetal2", width), run)
     sketch.box("IND", -5.0, -5.0, 2 * width + space + 7.0, run + 5.0)
     return sketch.write(folder)
 
