@@ -61,7 +61,7 @@ def symbol_text(ports):
     lines = [HEADER, "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}",
-             f"L 4 -40 -20 40 -20 {{}}", f"L 4 -40 {height - 20} 40 {height - 20} {{}}",
+             "L 4 -40 -20 40 -20 {}", f"L 4 -40 {height - 20} 40 {height - 20} {{}}",
              f"L 4 -40 -20 -40 {height - 20} {{}}", f"L 4 40 -20 40 {height - 20} {{}}",
              "T {@symname} -35 -40 0 0 0.2 0.2 {}", "T {@name} -35 " f"{height - 15} 0 0 0.2 0.2 {{}}"]
     for index, port in enumerate(ports):

@@ -4,35 +4,10 @@
 import klayout.db as db
 import pytest
 
-from rudrect import cells, tech
+from rudrect import cells
 from rudrect.layout import inverter, pair
 
-
-def drawn(module, params, name="dut"):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = module.draw(layout, name, params)
-    return layout, cell
-
-
-def region(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def labels(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    found = {}
-    if index is None:
-        return found
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found[shape.text_string] = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
-    return found
+from helpers import drawn, labels, region
 
 
 def net_polygon(metal, point):

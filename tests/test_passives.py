@@ -6,20 +6,9 @@ import pytest
 
 from rudrect import cells, tech
 from rudrect.layout import capacitor, guard, resistor
+from rudrect.layout.common import new_layout as fresh
 
-
-def region(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def fresh():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
+from helpers import region
 
 
 # ----------------------------------------------------------------------------

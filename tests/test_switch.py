@@ -7,30 +7,12 @@ import pytest
 from rudrect import cells, tech
 from rudrect.layout import switch
 
+import helpers
+from helpers import labels, region
+
 
 def drawn(params, name="dut"):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = switch.draw(layout, name, params)
-    return layout, cell
-
-
-def region(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def labels(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    found = {}
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found[shape.text_string] = shape.text.trans.disp
-    return found
+    return helpers.drawn(switch, params, name)
 
 
 def gates(layout, cell):
@@ -61,7 +43,7 @@ def test_gate_strap_is_one_shape_reaching_every_finger(params):
     layout, cell = drawn(params)
     metal = region(layout, cell, "Metal1")
     feed = labels(layout, cell, "Metal1.pin")["G"]
-    strap = [polygon for polygon in metal.each() if polygon.inside(db.Point(feed.x, feed.y))]
+    strap = [polygon for polygon in metal.each() if polygon.inside(feed)]
     assert len(strap) == 1
     strap = db.Region(strap[0])
 
@@ -78,7 +60,7 @@ def test_cut_strap_leaves_a_finger_open():
     layout, cell = drawn(SWITCH_P)
     metal = region(layout, cell, "Metal1")
     feed = labels(layout, cell, "Metal1.pin")["G"]
-    feed_point = db.Point(feed.x, feed.y)
+    feed_point = feed
     strap = [polygon for polygon in metal.each() if polygon.inside(feed_point)][0]
     poly = sorted(region(layout, cell, "GatPoly").each(), key=lambda p: p.bbox().left)
     contacts = region(layout, cell, "Cont")

@@ -4,10 +4,8 @@
 import math
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from rudrect import tech
-from rudrect.layout.common import box, label
+from rudrect.layout.common import box, label, write_cell
 
 # kit model at typical (capacitors_mod.lib, cornerCAP.lib), per um2 and per um
 AREA_F      = 1.5e-15
@@ -103,8 +101,4 @@ def draw(layout, name, params):
 
 def write(path, name, params):
     plan(params)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    _, array = draw(layout, name, params)
-    layout.write(str(path))
-    return array
+    return write_cell(path, draw, name, params)[1]

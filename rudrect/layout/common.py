@@ -8,6 +8,23 @@ import klayout.db as db
 from rudrect import tech
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def write_cell(path, draw, name, params):
+    """Draw one cell into a fresh layout and write it; returns what draw returns.
+
+    Callers check their parameters before this, so a bad one writes no file.
+    """
+    layout = new_layout()
+    drawn = draw(layout, name, params)
+    layout.write(str(path))
+    return drawn
+
+
 def dbu(value):
     return int(round(value / tech.DBU))
 

@@ -3,10 +3,8 @@
 # ============================================================================
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from rudrect import tech
-from rudrect.layout.common import box, cut_column, cut_row, label
+from rudrect.layout.common import box, cut_column, cut_row, label, write_cell
 
 RING_W = 0.36
 CONT_PITCH_SPACE = tech.RULES["Cnt.b1"]
@@ -97,8 +95,5 @@ def draw(layout, name, params):
 
 def write(path, name, params):
     check(params)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw(layout, name, params)
-    layout.write(str(path))
+    write_cell(path, draw, name, params)
     return path

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from rudrect import tech
 from rudrect.layout import switch
-from rudrect.layout.common import box, dbu, label
+from rudrect.layout.common import box, dbu, label, write_cell
 
 STACK_GAP  = 1.00      # between the NMOS oxide and the PMOS well, over TGO.e and NW.f1
 TRUNK_W    = 0.30
@@ -95,8 +95,5 @@ def shift(rect, dx, dy):
 
 def write(path, name, params):
     check(params)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw(layout, name, params)
-    layout.write(str(path))
+    write_cell(path, draw, name, params)
     return path

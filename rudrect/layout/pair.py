@@ -3,11 +3,9 @@
 # ============================================================================
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from rudrect import tech
 from rudrect.layout import switch
-from rudrect.layout.common import box, cut_column, label
+from rudrect.layout.common import box, cut_column, label, write_cell
 
 R = tech.RULES
 
@@ -131,8 +129,5 @@ def draw(layout, name, params):
 
 def write(path, name, params):
     check(params)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw(layout, name, params)
-    layout.write(str(path))
+    write_cell(path, draw, name, params)
     return path

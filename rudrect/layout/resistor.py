@@ -1,14 +1,11 @@
 # ============================================================================
 # resistor.py    serpentine rppd and rhigh poly resistors
 # ============================================================================
-import math
 from dataclasses import dataclass
-
-import klayout.db as db
 
 from rudrect import tech
 from rudrect.layout import guard
-from rudrect.layout.common import box, cut_column, label
+from rudrect.layout.common import box, cut_column, label, write_cell
 
 R = tech.RULES
 
@@ -100,9 +97,6 @@ def plan(params):
         if segment <= SEGMENT_MAX:
             break
         bends += 1
-    if segment < 2 * w:
-        bends = max(bends - 1, 0) if bends else 0
-        segment = (leff - bends * bend - extra) / (bends + 1)
     if bends == 0:
         segment = leff
         extra = 0.0
@@ -183,8 +177,4 @@ def draw(layout, name, params):
 
 def write(path, name, params):
     plan(params)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    _, shape = draw(layout, name, params)
-    layout.write(str(path))
-    return shape
+    return write_cell(path, draw, name, params)[1]

@@ -3,11 +3,9 @@
 # ============================================================================
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from rudrect import tech
 from rudrect.layout import guard
-from rudrect.layout.common import box, cut_column, dbu, label
+from rudrect.layout.common import box, cut_column, label, write_cell
 
 R = tech.RULES
 
@@ -197,10 +195,6 @@ def union(rects):
 
 
 def write(path, name, params):
-    """Check, draw and write one switch cell to a GDS file."""
     check(params)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    draw(layout, name, params)
-    layout.write(str(path))
+    write_cell(path, draw, name, params)
     return path
