@@ -31,6 +31,7 @@ $(STAMP): pyproject.toml
 # ----------------------------------------------------------------------------
 gds: $(STAMP)
 	$(PY) -m rudrect.build --out $(BUILD)/gds
+	$(PY) -m rudrect.sizing --out $(BUILD)/sizing.json
 
 # Committed schematics are rewritten from the generator; the tests compare them.
 schematics: $(STAMP)

@@ -39,6 +39,9 @@ PORTS.update({name: pair.PORTS for name in PAIRS})
 
 CELLS = sorted(PORTS)
 
+# blocks with a schematic and no layout yet
+BLOCKS = ["active_diode", "rectifier"]
+
 
 def write_gds(name, path):
     if name in SWITCHES:
@@ -59,4 +62,4 @@ def write_gds(name, path):
 
 
 if __name__ == "__main__":
-    print(" ".join(CELLS))
+    print(" ".join(CELLS + BLOCKS))
