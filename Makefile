@@ -6,7 +6,7 @@ VENV     := $(BUILD)/venv
 PY       := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 XHOME    := $(CURDIR)/$(BUILD)/home
-SIGNOFFS := primitives
+SIGNOFFS := primitives rectifier
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2

@@ -51,8 +51,10 @@ are listed below.
        source in their copy of the netlist. ``[ids]`` times ``[sdint]`` is
        the second method (Architecture, section 4). S3 moves the reverse_pct
        figure to that second method.
-     - * rect bench, one-PMOS probe deck with VDS of both signs (not built
-         yet)
+     - * one-PMOS probe deck in tests/test_bench_netlist.py: the probe reads
+         -20.80 and +75.38 uA at VD = 1.0 and 2.0 V, equal to a series
+         source; the kit readout agrees only as -[ids] times [sdint] for the
+         PMOS, and the form with a plus sign stands as a listed miss
        * rect bench copy with G1 tied low, reverse_pct above 50 % (not built
          yet)
        * loss_balance_13m56 and loss_balance_27m12 rows (not built yet)
@@ -84,7 +86,11 @@ are listed below.
        is lowered where no binding row pays for it, the datasheet states the
        remaining breach of the kit's rating, and the crossings add 2.2 V
        input (Architecture, sections 1.1, 4 and 7.2).
-     - * stress check, cases at 3.29 and 3.31 V (not built yet)
+     - * stress check, cases at 3.29 and 3.31 V and the 3.6 V hand case in
+         tests/test_bench_stress.py
+       * rect bench at tt on the schematic: vgate_max 3.41 V (M1 gate to
+         source), run ``signoff sim signoff/rectifier.toml rect --schematic
+         --corner tt --at freq=13.56e6 --samples 0`` at commit b424318
        * rect bench at ff_cold and 2.2 V input (not built yet)
    * - R4
      - The loss budget was split wrongly.
