@@ -59,10 +59,9 @@ def run(folder, name, text):
                                 stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path.name}, see {log}")
-    if "error" in log.read_text().lower().replace("reltol error", ""):
-        for line in log.read_text().splitlines():
-            if "error" in line.lower():
-                raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
+    for line in log.read_text().splitlines():
+        if "error" in line.lower():
+            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
 
 
 def key(signal):
