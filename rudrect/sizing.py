@@ -134,25 +134,153 @@ def round_to(value, step, up):
 
 
 # ----------------------------------------------------------------------------
-# Record
+# Committed record
 # ----------------------------------------------------------------------------
+RECORD = pathlib.Path(__file__).with_name("sizing_record.json")
+
+MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
+RES_MODELS = ("rhigh", "rppd")
+LAYOUT = {
+    "M1": "sg13_hv_pmos", "M2": "sg13_hv_pmos", "M3": "sg13_hv_pmos",
+    "M4": "sg13_hv_nmos", "M5": "sg13_hv_nmos",
+    "Rb2": RES_MODELS, "Rb5": RES_MODELS, "Cstore": "cap_cmim",
+}
+KEYS = {
+    "mos":   {"model": str, "w": float, "l": float, "ng": int},
+    "res":   {"model": str, "ohms": float, "w": float},
+    "cap":   {"model": str, "farads": float, "units": int},
+}
+
+
+class RecordError(ValueError):
+    pass
+
+
+def _kind(role):
+    return "mos" if role.startswith("M") else "res" if role.startswith("Rb") else "cap"
+
+
+def _finite(role, key, value, kind):
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise RecordError(f"{role}.{key} must be a whole number, got {value!r}")
+        return
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RecordError(f"{role}.{key} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise RecordError(f"{role}.{key} must be finite, got {value!r}")
+
+
+def check_devices(devices):
+    """Every role once, with its keys, types and ranges; raises RecordError."""
+    if not isinstance(devices, dict):
+        raise RecordError("devices must be a table of roles")
+    missing = sorted(set(LAYOUT) - set(devices))
+    extra = sorted(set(devices) - set(LAYOUT))
+    if missing or extra:
+        raise RecordError(f"roles missing {missing}, unknown {extra}")
+    for role, size in devices.items():
+        kind = _kind(role)
+        if not isinstance(size, dict) or set(size) != set(KEYS[kind]):
+            raise RecordError(f"{role} needs exactly the keys {sorted(KEYS[kind])}")
+        models = LAYOUT[role]
+        if size["model"] not in (models if isinstance(models, tuple) else (models,)):
+            raise RecordError(f"{role} model {size['model']!r} is not one of {models}")
+        for key, type_ in KEYS[kind].items():
+            if key != "model":
+                _finite(role, key, size[key], type_)
+                if not size[key] > 0:
+                    raise RecordError(f"{role}.{key} must be positive, got {size[key]!r}")
+        if kind == "mos":
+            least = tech.DEVICES[size["model"]]["l_min"]
+            if size["l"] < least - 1e-9:
+                raise RecordError(f"{role} L {size['l']} um is below the minimum of {least} um")
+            if not tech.on_grid(size["w"] / size["ng"]) or not tech.on_grid(size["l"]):
+                raise RecordError(f"{role} W {size['w']} um in {size['ng']} fingers or "
+                                  f"L {size['l']} um is off the {tech.GRID} um grid")
+        if kind == "res" and (size["w"] < 0.5 - 1e-9 or not tech.on_grid(size["w"])):
+            raise RecordError(f"{role} width {size['w']} um is under 0.5 um or off the grid")
+    return devices
+
+
+def load(path=RECORD):
+    """Devices of the committed sizing record."""
+    path = pathlib.Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no sizing record")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: does not parse ({error})")
+    if not isinstance(record, dict) or "devices" not in record:
+        raise RecordError(f"{path}: no devices table")
+    return check_devices(record["devices"])
+
+
+def change(devices, settings):
+    """Copy of devices with ROLE.KEY=VALUE settings applied."""
+    result = json.loads(json.dumps(devices))
+    for setting in settings:
+        target, _, text = setting.partition("=")
+        role, _, key = target.partition(".")
+        if role not in result or key not in result[role]:
+            raise RecordError(f"'{setting}' names no device key")
+        if key == "model":
+            result[role][key] = text
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"'{setting}' is no number")
+        if KEYS[_kind(role)][key] is int:
+            if value != int(value):
+                raise RecordError(f"'{setting}' must be a whole number")
+            value = int(value)
+        result[role][key] = value
+    return check_devices(result)
+
+
+def record_text(devices, command):
+    record = {
+        "generated": "by rudrect/sizing.py; edit with its command, never by hand",
+        "command": command,
+        "devices": devices,
+    }
+    return json.dumps(record, indent=2) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rudrect.sizing")
-    parser.add_argument("--out", default="build/sizing.json")
+    parser.add_argument("--out", help="copy the committed record here, checked")
+    parser.add_argument("--record", help="write a new record here: the first guess with --set")
+    parser.add_argument("--set", dest="settings", action="append", default=[],
+                        metavar="ROLE.KEY=VALUE")
+    parser.add_argument("--first-guess", action="store_true", help="print the budget equations")
     args = parser.parse_args(argv)
-    record = size()
-    path = pathlib.Path(args.out)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(asdict(record), indent=2) + "\n")
-    print(f"wrote {path}")
-    print(f"window {record.window_ns:.2f} ns, turn-on sink {record.turn_on_ua:.2f} uA, "
-          f"Rb2 {record.rb2_turn_on / 1e3:.1f} k (edge) against {record.rb2_loss / 1e3:.1f} k "
-          f"(loss), chosen {record.rb2 / 1e3:.0f} k, Rb5 {record.rb5 / 1e3:.0f} k "
-          f"(tau {record.rb5_tau_ns:.2f} ns at the high extreme, "
-          f"{record.rb5_loss_uw:.1f} uW at the low one)")
-    if not record.turn_on_closes:
-        print("note: the turn-on edge and the Rb2 bias loss do not close together; "
-              "Rb2 follows the loss budget and the turn-on is late")
+
+    try:
+        guess = size()
+        if args.first_guess:
+            print(f"window {guess.window_ns:.2f} ns, turn-on sink {guess.turn_on_ua:.2f} uA, "
+                  f"Rb2 {guess.rb2_turn_on / 1e3:.1f} k (edge) against "
+                  f"{guess.rb2_loss / 1e3:.1f} k (loss), Rb5 {guess.rb5 / 1e3:.0f} k "
+                  f"(tau {guess.rb5_tau_ns:.2f} ns at the high extreme, "
+                  f"{guess.rb5_loss_uw:.1f} uW at the low one)")
+        if args.record:
+            devices = change(guess.devices, args.settings)
+            command = " ".join(["python3 -m rudrect.sizing --record", args.record,
+                                *[f"--set {setting}" for setting in args.settings]])
+            pathlib.Path(args.record).write_text(record_text(devices, command))
+            print(f"wrote {args.record}")
+        if args.out:
+            devices = load()
+            path = pathlib.Path(args.out)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(devices, indent=2) + "\n")
+            print(f"wrote {path}")
+    except (RecordError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -346,7 +346,7 @@ def find_roles(devices, ports=("IN", "OUT", "GND"), storage=True):
 
     pmos = [device for device in devices if device.model == "sg13_hv_pmos"]
     nmos = [device for device in devices if device.model == "sg13_hv_nmos"]
-    rhigh = [device for device in devices if device.model == "rhigh"]
+    resistors = [device for device in devices if device.model in ("rhigh", "rppd")]
     caps = [device for device in devices if device.model == "cap_cmim"]
 
     # pass device and G1
@@ -390,11 +390,11 @@ def find_roles(devices, ports=("IN", "OUT", "GND"), storage=True):
         terminals = device.terminals
         return {terminals["P"], terminals["M"]}
 
-    found["Rb2"] = [device for device in rhigh if ends(device) == {net_s4, net_gnd}]
-    found["Rb5"] = [device for device in rhigh if ends(device) == {net_x, net_gnd}]
+    found["Rb2"] = [device for device in resistors if ends(device) == {net_s4, net_gnd}]
+    found["Rb5"] = [device for device in resistors if ends(device) == {net_x, net_gnd}]
     for role, net in (("Rb2", "S4"), ("Rb5", "X")):
         if not found[role]:
-            raise NetlistError(f"no {role}: rhigh between {net} and GND")
+            raise NetlistError(f"no {role}: rhigh or rppd between {net} and GND")
     found["Cstore"] = [device for device in caps
                        if device.terminals["PLUS"] == net_out and device.terminals["MINUS"] == net_gnd]
     if storage and not found["Cstore"]:

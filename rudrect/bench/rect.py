@@ -1,6 +1,7 @@
 # ============================================================================
 # rect.py    PCE, VCE, reverse charge and loss split of the rectifier
 # ============================================================================
+import math
 import os
 import pathlib
 import subprocess
@@ -16,8 +17,11 @@ CHUNK       = 50         # cycles per settling run
 WINDOW      = 10         # cycles per settling window
 SETTLED     = 1e-3       # V between the last two windows
 MEASURE     = 20         # cycles measured once settled
+LEAD        = 5          # cycles run ahead of the measured ones
 MOST        = 2000       # cycles before the bench gives up
 STEPS       = 400        # time steps per period (T/300 to T/500)
+SWING       = 0.1        # V, least G1 swing that counts as switching
+AGREE       = 0.1        # forward charge, channel against terminal probe
 TOP         = "rectifier"
 
 
@@ -26,21 +30,116 @@ class BenchError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+def number(name, text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name} is '{text}', not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{name} is {text}, it must be a finite positive number")
+    return value
+
+
+def environment():
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_FREQ")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise BenchError(f"SIGNOFF_HEADER {header} is not a file")
+    return {
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "header": header.resolve(),
+        "folder": folder,
+        "vdd": number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"]),
+        "freq": number("SIGNOFF_FREQ", os.environ["SIGNOFF_FREQ"]),
+    }
+
+
+def read_netlist(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"netlist {path} is missing")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise BenchError(f"netlist {path} is not text")
+    if not text.strip():
+        raise BenchError(f"netlist {path} is empty")
+    return text
+
+
+class Circuit:
+    """Flat rectifier with its roles and the probed copy."""
+
+    def __init__(self, text, gate_net=None):
+        self.gate_net = gate_net
+        parsed = netlist.parse(text)
+        self.flat = netlist.flatten(parsed, TOP)
+        self.roles = netlist.find_roles(self.flat.devices, storage=True)
+        self.listing = netlist.probes(self.roles)
+        self.body = netlist.probe_copy(self.flat, self.roles, gate_net=gate_net)
+
+    def m1_channel(self):
+        """Per M1 finger, its ids and sdint vectors and the sign that turns
+        ids times sdint into current from IN to OUT."""
+        out = self.roles.nets["OUT"].lower()
+        found = []
+        for device in self.roles.devices["M1"]:
+            inner = f"@n.{device.name.lower()}.n{device.model}"
+            terminals = {key: net.lower() for key, net in device.terminals.items()}
+            # PSP's ids times sdint is the current into the source terminal of
+            # the kit PMOS, measured against a 0 V probe (tests/test_bench_netlist.py)
+            sign = 1.0 if terminals["D"] == out else -1.0
+            found.append((f"{inner}[ids]", f"{inner}[sdint]", sign))
+        return found
+
+    def measured_signals(self):
+        signals = ["v(IN)", "v(OUT)", "i(Vin)", f"v({self.roles.nets['G1']})"]
+        if self.gate_net:
+            signals.append(f"v({self.gate_net})")
+        for role, members in self.listing.items():
+            for _, sources in members:
+                for probe in sources.values():
+                    signals += [f"v(p{probe[2:]})", f"i({probe})"]
+        for ids, sdint, _ in self.m1_channel():
+            signals += [ids, sdint]
+        return signals
+
+    def mos(self):
+        found = []
+        for role, members in self.listing.items():
+            for index, (device, (_, sources)) in enumerate(zip(self.roles.devices[role], members)):
+                if device.model.startswith("sg13_hv"):
+                    terminals = {key: "p" + probe[2:] for key, probe in sources.items()}
+                    found.append((f"{role}_{index}", device.model, terminals))
+        return found
+
+
+# ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(header, probed, vdd, freq, cycles, out_start, signals, data):
+def deck(header, body, drive, vdd, freq, cycles, out_start, signals, data):
     period = 1 / freq
     step = period / STEPS
     lines = [
         f"* rect bench, {cycles} cycles at {freq:.6g} Hz",
         f".include {header}",
-        probed,
+        body,
         f"Vin IN 0 sin(0 {vdd} {freq})",
         f"Iload OUT 0 {LOAD}",
+        *drive,
         f".ic v(OUT)={out_start}",
         ".options method=gear",
         ".control",
         "set num_threads=1",
+        "save " + " ".join(signals),
         f"tran {step} {cycles * period} 0 {step}",
         "linearize",
         f"wrdata {data} " + " ".join(signals),
@@ -65,13 +164,23 @@ def run(folder, name, text):
 
 
 def key(signal):
-    """Voltages by bare net name, which the stress check expects, currents as i(...)."""
+    """Voltages by bare net name, which the stress check expects, the rest as written."""
     signal = signal.lower()
     return signal[2:-1] if signal.startswith("v(") else signal
 
 
+def simulate(folder, name, text, signals):
+    """Runs a deck and reads its table, which is removed once read."""
+    run(folder, name, text)
+    data = folder / f"{name}.txt"
+    try:
+        return stress.read_wrdata(data, [key(signal) for signal in signals])
+    finally:
+        data.unlink(missing_ok=True)
+
+
 # ----------------------------------------------------------------------------
-# Figures
+# Settling and measuring
 # ----------------------------------------------------------------------------
 def window_mean(time, values, period, first, last):
     mask = (time >= first * period) & (time < last * period)
@@ -80,12 +189,77 @@ def window_mean(time, values, period, first, last):
     return float(values[mask].mean())
 
 
-def figures(time, signals, roles, listing, vdd, freq, cycles):
+def remaining(means):
+    """OUT still to come after three window means, for a geometric decay.
+
+    Returns None where the windows do not decay geometrically (a ratio of 0.99
+    or more), so the caller runs on.
+    """
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == 0 or second == 0:
+        return 0.0
+    ratio = second / first
+    if ratio <= 0:
+        return 0.0
+    if ratio >= 0.99:
+        return None
+    return second * ratio / (1 - ratio)
+
+
+def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, most=MOST):
+    """Runs chunks, which keep only OUT, until OUT moves less than SETTLED
+    between the last two windows and less than SETTLED is still to come;
+    returns the cycle count and the OUT to start from.
+
+    A chunk restarts from OUT alone, and OUT relaxes over about 75 cycles at
+    108 MHz, so each chunk starts from the level that its windows extrapolate
+    to rather than where it ended.
+    """
     period = 1 / freq
-    start = (cycles - MEASURE) * period
+    cycles = 0
+    out_start = START * vdd if out_start is None else out_start
+    while True:
+        if cycles >= most:
+            raise BenchError(f"OUT did not settle within {most} cycles")
+        name = f"chunk_{cycles}"
+        time, values = simulate(folder, name, deck(header, body, drive, vdd, freq, chunk,
+                                                   out_start, ["v(OUT)"], f"{name}.txt"),
+                                ["v(OUT)"])
+        cycles += chunk
+        means = [window_mean(time, values["out"], period, chunk - (3 - index) * WINDOW,
+                             chunk - (2 - index) * WINDOW) for index in range(3)]
+        still = remaining(means)
+        out_start = float(values["out"][-1]) + (still or 0.0)
+        if abs(means[2] - means[1]) < SETTLED and still is not None and abs(still) < SETTLED:
+            return cycles, out_start
+
+
+def measure(folder, header, body, drive, vdd, freq, out_start, signals):
+    length = LEAD + MEASURE
+    return simulate(folder, "measure", deck(header, body, drive, vdd, freq, length, out_start,
+                                            signals, "measure.txt"), signals)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def charges(time, current):
+    """Forward and reverse charge of a current over the sampled span."""
+    dt = np.diff(time, prepend=time[0])
+    forward = float(np.sum(np.clip(current, 0, None) * dt))
+    reverse = float(-np.sum(np.clip(current, None, 0) * dt))
+    return forward, reverse
+
+
+def figures(time, signals, circuit, vdd, freq):
+    period = 1 / freq
+    start = LEAD * period
     mask = time >= start - 1e-15
     if mask.sum() < MEASURE * STEPS // 2:
         raise BenchError("too few samples in the measured cycles")
+    for name, values in signals.items():
+        if not np.all(np.isfinite(values[mask])):
+            raise BenchError(f"{name} holds NaN or infinite values")
 
     def mean(values):
         return float(np.mean(values[mask]))
@@ -97,132 +271,162 @@ def figures(time, signals, roles, listing, vdd, freq, cycles):
         raise BenchError(f"Pin {p_in:.4g} W and Pout {p_out:.4g} W make no efficiency")
 
     losses = {}
-    for role, members in listing.items():
+    for role, members in circuit.listing.items():
         total = 0.0
         for _, sources in members:
-            for terminal, source in sources.items():
+            for source in sources.values():
                 node = "p" + source[2:]
                 total += mean(signals[node.lower()] * signals[f"i({source.lower()})"])
         losses[role] = total
-    lost = p_in - p_out
+    # an ideal gate drive feeds M1's gate from outside Pin
+    drive = 0.0
+    if circuit.gate_net:
+        for _, sources in circuit.listing["M1"]:
+            gate = sources["G"].lower()
+            drive += mean(signals["p" + gate[2:]] * signals[f"i({gate})"])
+    lost = p_in - p_out + drive
     balance = abs(sum(losses.values()) - lost) / lost * 100
 
-    # channel current of M1 into OUT, summed over the fingers
-    out_net = roles.nets["OUT"].lower()
+    # M1 from IN to OUT: channel current and the OUT-side terminal probes
+    out_net = circuit.roles.nets["OUT"].lower()
     channel = np.zeros_like(time)
-    for device, (_, sources) in zip(roles.devices["M1"], listing["M1"]):
-        for terminal in ("D", "S"):
-            if device.terminals[terminal].lower() == out_net:
-                channel -= signals[f"i({sources[terminal].lower()})"]
-    dt = np.diff(time[mask], prepend=time[mask][0])
-    forward = float(np.sum(np.clip(channel[mask], 0, None) * dt))
-    reverse = float(-np.sum(np.clip(channel[mask], None, 0) * dt))
-    if not forward > 0:
+    for ids, sdint, sign in circuit.m1_channel():
+        channel += sign * signals[ids] * signals[sdint]
+    terminal = np.zeros_like(time)
+    for device, (_, sources) in zip(circuit.roles.devices["M1"], circuit.listing["M1"]):
+        for name in ("D", "S"):
+            if device.terminals[name].lower() == out_net:
+                terminal -= signals[f"i({sources[name].lower()})"]
+    forward, reverse = charges(time[mask], channel[mask])
+    probe_forward, probe_reverse = charges(time[mask], terminal[mask])
+    if not forward > 0 or not probe_forward > 0:
         raise BenchError("M1 carries no forward charge")
+    if abs(forward - probe_forward) > AGREE * probe_forward:
+        raise BenchError(f"forward charge of M1 is {forward:.4g} C in the channel and "
+                         f"{probe_forward:.4g} C at the terminal, more than {AGREE:.0%} apart")
 
+    cycles = MEASURE
     result = {
         "pce": p_out / p_in * 100,
         "vce": mean(v_out) / vdd * 100,
         "reverse_pct": reverse / forward * 100,
+        "reverse_probe_pct": probe_reverse / probe_forward * 100,
+        "forward_fc": forward / cycles * 1e15,
+        "displacement_fc": (probe_reverse - reverse) / cycles * 1e15,
         "loss_balance_pct": balance,
         "pin_uw": p_in * 1e6,
         "pout_uw": p_out * 1e6,
     }
+    if circuit.gate_net:
+        result["drive_power_uw"] = drive * 1e6
     for role, value in losses.items():
         result[f"loss_{role.lower()}_pct"] = value / lost * 100
-    g1 = signals[roles.nets["G1"].lower()]
-    result.update(delays(time[mask], v_in[mask], v_out[mask], g1[mask]))
+    result["loss_m1_uw"] = losses["M1"] * 1e6
+    conducting = np.where(channel > 0, (v_in - v_out) * channel, 0.0)
+    result["loss_m1_conduction_uw"] = mean(conducting) * 1e6
     return result
 
 
-def delays(time, v_in, v_out, v_g1):
-    """Mean delay from IN crossing OUT to G1 passing the middle of its swing."""
+def crossings(time, values, level, rising):
+    """Times at which values pass level in the given sense, linearly interpolated."""
+    above = values > level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    low, high = values[index], values[index + 1]
+    share = (level - low) / (high - low)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def nearest(events, times, period):
+    """Signed time from each event to the nearest of times within half a period."""
+    result = []
+    for event in events:
+        if times.size == 0:
+            return None
+        offsets = times - event
+        best = offsets[np.argmin(np.abs(offsets))]
+        if abs(best) > period / 2:
+            return None
+        result.append(float(best))
+    return result
+
+
+def delays(time, v_in, v_out, v_g1, period):
+    """Signed delays from IN passing OUT to G1 passing the middle of its swing.
+
+    Turn-on is IN rising above OUT to G1 falling, turn-off is IN falling below
+    OUT to G1 rising, and an edge ahead of its crossing is negative.
+    """
+    swing = float(v_g1.max() - v_g1.min())
+    if swing < SWING:
+        raise BenchError(f"G1 swings only {swing * 1e3:.1f} mV and does not switch")
     middle = (v_g1.max() + v_g1.min()) / 2
-    above = v_in > v_out
-    low = v_g1 < middle
-    on, off = [], []
-    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
-        rising = above[index]
-        later = np.flatnonzero((low if rising else ~low)[index:])
-        if later.size:
-            delay = time[index + later[0]] - time[index]
-            (on if rising else off).append(delay)
-    if not on or not off:
-        raise BenchError("G1 does not switch in the measured cycles")
-    return {"g1_turn_on_ns": float(np.mean(on)) * 1e9, "g1_turn_off_ns": float(np.mean(off)) * 1e9}
+    difference = v_in - v_out
+    up = crossings(time, difference, 0.0, True)
+    down = crossings(time, difference, 0.0, False)
+    falls = crossings(time, v_g1, middle, False)
+    rises = crossings(time, v_g1, middle, True)
+
+    # crossings whose half-period neighbourhood lies inside the record
+    inside = lambda events: events[(events - time[0] >= period / 2)
+                                   & (time[-1] - events >= period / 2)]
+    up, down = inside(up), inside(down)
+    if up.size == 0 or down.size == 0:
+        raise BenchError("IN does not cross OUT in the measured cycles")
+    count = (time[-1] - time[0]) / period
+    for name, edges in (("falls", falls), ("rises", rises)):
+        if abs(edges.size - count) > 1.5:
+            raise BenchError(f"G1 {name} {edges.size} times in {count:.0f} cycles")
+    turn_on = nearest(up, falls, period)
+    turn_off = nearest(down, rises, period)
+    if turn_on is None or turn_off is None:
+        raise BenchError("G1 misses an edge within half a period of a crossing")
+
+    # the G1 fall that answers a rising crossing must come before the rise
+    # that answers the next falling crossing
+    for start, on in zip(up, turn_on):
+        later = np.flatnonzero(down > start)
+        if later.size and not start + on < down[later[0]] + turn_off[later[0]]:
+            raise BenchError("G1 moves the wrong way: it rises while IN is above OUT")
+    return {"g1_turn_on_ns": float(np.mean(turn_on)) * 1e9,
+            "g1_turn_off_ns": float(np.mean(turn_off)) * 1e9}
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def environment():
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_FREQ")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
+def report(result, found):
+    lines = [f"{name} = {value:.6g}" for name, value in result.items()]
+    lines.append(stress.report(found))
+    return "\n".join(lines)
 
 
 def main():
     env = environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd, freq = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_FREQ"])
-    source = pathlib.Path(env["SIGNOFF_NETLIST"])
-    if not source.is_file() or not source.read_text().strip():
-        raise BenchError(f"netlist {source} is missing or empty")
-
-    parsed = netlist.parse(source.read_text())
-    flat = netlist.flatten(parsed, TOP)
-    roles = netlist.find_roles(flat.devices, storage=True)
-    listing = netlist.probes(roles)
-    probed = netlist.probe_copy(flat, roles)
-
-    signals = ["v(IN)", "v(OUT)", "i(Vin)", f"v({roles.nets['G1']})"]
-    mos = []
-    for role, members in listing.items():
-        for index, (device, (name, sources)) in enumerate(zip(roles.devices[role], members)):
-            for terminal, probe in sources.items():
-                signals += [f"v(p{probe[2:]})", f"i({probe})"]
-            if device.model.startswith("sg13_hv"):
-                terminals = {terminal: "p" + probe[2:] for terminal, probe in sources.items()}
-                mos.append((f"{role}_{index}", device.model, terminals))
-    names = [key(signal) for signal in signals]
-
-    cycles, out_start = 0, START * vdd
-    while True:
-        if cycles >= MOST:
-            raise BenchError(f"OUT did not settle within {MOST} cycles")
-        data = folder / f"chunk_{cycles}.txt"
-        run(folder, f"chunk_{cycles}", deck(env["SIGNOFF_HEADER"], probed, vdd, freq, CHUNK,
-                                            out_start, signals, data.name))
-        time, values = stress.read_wrdata(data, names)
-        cycles += CHUNK
-        period = 1 / freq
-        last = window_mean(time, values["out"], period, CHUNK - WINDOW, CHUNK)
-        before = window_mean(time, values["out"], period, CHUNK - 2 * WINDOW, CHUNK - WINDOW)
-        out_start = float(values["out"][-1])
-        if abs(last - before) < SETTLED:
-            break
-
-    data = folder / "measure.txt"
-    length = MEASURE + 5
-    run(folder, "measure", deck(env["SIGNOFF_HEADER"], probed, vdd, freq, length, out_start,
-                                signals, data.name))
-    time, values = stress.read_wrdata(data, names)
-    result = figures(time, values, roles, listing, vdd, freq, length)
-    result["cycles_settled"] = cycles
-
+    circuit = Circuit(read_netlist(env["netlist"]))
+    folder, header, vdd, freq = env["folder"], env["header"], env["vdd"], env["freq"]
     period = 1 / freq
-    found = stress.device_stress(time, values, mos, (length - MEASURE) * period, length * period)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(stress.report(found))
+
+    cycles, out_start = settle(folder, header, circuit.body, [], vdd, freq)
+    signals = circuit.measured_signals()
+    time, values = measure(folder, header, circuit.body, [], vdd, freq, out_start, signals)
+    result = figures(time, values, circuit, vdd, freq)
+    mask = time >= LEAD * period - 1e-15
+    result.update(delays(time[mask], values["in"][mask], values["out"][mask],
+                         values[circuit.roles.nets["G1"].lower()][mask], period))
+    result["cycles_settled"] = cycles
+    found = stress.device_stress(time, values, circuit.mos(), LEAD * period,
+                                 (LEAD + MEASURE) * period)
+    print(report(result, found))
     return 0
 
 
-if __name__ == "__main__":
+def entry(function, name):
     try:
-        sys.exit(main())
+        sys.exit(function())
     except (BenchError, netlist.NetlistError, stress.StressError) as error:
-        print(f"rect: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    entry(main, "rect")

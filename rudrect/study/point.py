@@ -1,0 +1,203 @@
+# ============================================================================
+# point.py    one rectifier bench run at a chosen condition
+# ============================================================================
+import dataclasses
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from rudrect.layout import capacitor, resistor
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS   = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI     = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES  = {"typ", "wcs", "bcs"}
+FIGURE    = re.compile(r"^(\w+) = (\S+)$")
+
+
+class PointError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist from the sizing record
+# ----------------------------------------------------------------------------
+ACTIVE_DIODE = {
+    "M1": ("OUT", "G1", "IN", "OUT"),
+    "M2": ("G1", "G1", "OUT", "OUT"),
+    "M3": ("G1", "X", "OUT", "OUT"),
+    "M4": ("G1", "IN", "S4", "GND"),
+    "M5": ("OUT", "IN", "X", "GND"),
+    "Rb2": ("S4", "GND", "GND"),
+    "Rb5": ("X", "GND", "GND"),
+}
+
+
+def um(value):
+    return f"{value:.6g}u"
+
+
+def device_lines(devices):
+    """Device lines of active_diode, in the form xschem writes them."""
+    lines = []
+    for role, nets in ACTIVE_DIODE.items():
+        size = devices[role]
+        if role.startswith("M"):
+            lines.append(f"X{role} {' '.join(nets)} {size['model']} w={um(size['w'])} "
+                         f"l={um(size['l'])} ng={size['ng']} m=1")
+        else:
+            shape = resistor.plan(resistor.ResistorParams(size["model"], size["ohms"], size["w"]))
+            lines.append(f"X{role} {' '.join(nets)} {shape.kind} w={um(shape.w)} "
+                         f"l={um(round(shape.model_l, 4))} m=1 b={shape.bends}")
+    return lines
+
+
+def store_lines(devices):
+    store = devices["Cstore"]
+    array = capacitor.plan(capacitor.CapacitorParams(store["farads"], store["units"]))
+    return [f"XC{index + 1} OUT GND cap_cmim w={um(array.side)} l={um(array.side)} m=1"
+            for index in range(array.units)]
+
+
+def netlist_text(devices):
+    return "\n".join([
+        "* rectifier written by rudrect.study.point from a sizing record",
+        ".subckt rectifier IN OUT GND",
+        "x1 IN OUT GND active_diode",
+        *store_lines(devices),
+        ".ends",
+        ".subckt active_diode IN OUT GND",
+        *device_lines(devices),
+        ".ends",
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class Condition:
+    name: str
+    process: str = "tt"
+    temp: float = 27
+    res: str = "typ"
+    cap: str = "typ"
+    vdd: float = 2.0
+    sample: int = 0                 # 0 without mismatch, else the seed
+    params: tuple = ()              # (name, value) pairs set after the kit's
+
+    def check(self):
+        if self.process not in PROCESSES:
+            raise PointError(f"{self.name}: process {self.process!r} is not one of {PROCESSES}")
+        for kind in (self.res, self.cap):
+            if kind not in PASSIVES:
+                raise PointError(f"{self.name}: passive corner {kind!r} is not one of "
+                                 f"{sorted(PASSIVES)}")
+        if not self.vdd > 0 or self.sample < 0:
+            raise PointError(f"{self.name}: vdd {self.vdd} or sample {self.sample} out of range")
+
+
+LOCKED = {
+    "tt":      Condition("tt"),
+    "ss_hot":  Condition("ss_hot", "ss", 125, "wcs", "wcs"),
+    "ff_cold": Condition("ff_cold", "ff", -40, "bcs", "bcs"),
+}
+
+
+def header_text(condition, freq):
+    condition.check()
+    tail = "_mismatch" if condition.sample else ""
+    diode = condition.process if condition.process in ("ss", "ff") else "tt"
+    lines = [
+        f"* {condition.name} freq={freq:g}" + (f" sample {condition.sample}" if tail else ""),
+        f".lib {MODELS}/cornerMOSlv.lib mos_{condition.process}{tail}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{condition.process}{tail}",
+        f".lib {MODELS}/cornerRES.lib res_{condition.res}{tail}",
+        f".lib {MODELS}/cornerCAP.lib cap_{condition.cap}{tail}",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ{tail}",
+        f".lib {MODELS}/cornerDIO.lib dio_{diode}",
+        f".option seed={max(condition.sample, 1)}",
+        f".temp {condition.temp}",
+        f".param vdd={condition.vdd}",
+        f".param freq={freq}",
+    ]
+    lines += [f".param {name}={value}" for name, value in condition.params]
+    return "\n".join(lines) + "\n"
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+""" + "".join(f"osdi {OSDI / name}\n" for name in
+              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+def parse_output(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise PointError(f"bench printed a line that does not parse: {line!r}")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise PointError(f"bench printed a value that does not parse: {line!r}")
+    if not figures:
+        raise PointError("bench printed no figure")
+    return figures
+
+
+def run(devices, condition, freq, folder, bench="rect", timeout=1800):
+    """Figures of one bench run; a failed run raises PointError."""
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "netlist.spice").write_text(netlist_text(devices))
+    (folder / "header.spice").write_text(header_text(condition, freq))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    env = dict(os.environ,
+               SIGNOFF_NETLIST=str(folder / "netlist.spice"),
+               SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(condition.vdd),
+               SIGNOFF_FREQ=str(freq), SIGNOFF_CORNER=condition.name,
+               SIGNOFF_SEED=str(max(condition.sample, 1)),
+               SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([sys.executable, "-m", f"rudrect.bench.{bench}"], env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise PointError(f"{bench} at {condition.name} {freq:g} Hz timed out")
+    if result.returncode != 0:
+        raise PointError(f"{bench} at {condition.name} {freq:g} Hz: "
+                         f"{result.stderr.strip() or 'exit ' + str(result.returncode)}")
+    return parse_output(result.stdout)
+
+
+def run_many(jobs, folder, workers=4, bench="rect"):
+    """Runs (label, devices, condition, freq) jobs, one folder and one ngspice
+    thread per worker; returns {label: figures or the PointError}."""
+    folder = pathlib.Path(folder)
+    labels = [job[0] for job in jobs]
+    if len(set(labels)) != len(labels):
+        raise PointError("two jobs share a label")
+
+    def one(index_job):
+        index, (label, devices, condition, freq) = index_job
+        try:
+            return label, run(devices, condition, freq, folder / f"job_{index}", bench)
+        except PointError as error:
+            return label, error
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, enumerate(jobs)))

@@ -1,0 +1,249 @@
+# ============================================================================
+# test_bench_rect.py    G1 delays, charges and input checks of the rect bench
+# ============================================================================
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rudrect.bench import rect
+from rudrect.bench.rect import BenchError
+
+ROOT  = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "bench"
+
+FREQ    = 13.56e6
+PERIOD  = 1 / FREQ
+CYCLES  = 6
+PEAK    = 2.0        # V, IN amplitude
+LEVEL   = 1.4        # V, OUT
+HIGH    = 1.4        # V, G1 off
+LOW     = 0.6        # V, G1 on
+EDGE    = 0.2e-9     # s, G1 edge length
+NS      = 1e-9
+
+# IN passes OUT where sin(wt) = 0.7
+UP      = math.asin(LEVEL / PEAK) / (2 * math.pi * FREQ)
+DOWN    = (math.pi - math.asin(LEVEL / PEAK)) / (2 * math.pi * FREQ)
+ABOVE   = DOWN - UP     # 18.67 ns with IN above OUT
+
+
+def record(first=0):
+    """Time, IN and OUT over CYCLES periods at the bench's step."""
+    time = first * PERIOD + np.arange(CYCLES * rect.STEPS) * PERIOD / rect.STEPS
+    v_in = PEAK * np.sin(2 * math.pi * FREQ * time)
+    return time, v_in, np.full_like(time, LEVEL)
+
+
+def gate(time, falls, rises, high=HIGH, low=LOW):
+    """G1 with a linear edge of EDGE centred on every fall and rise time."""
+    edges = sorted([(at, high, low) for at in falls] + [(at, low, high) for at in rises])
+    points, levels = [], []
+    for at, before, after in edges:
+        points += [at - EDGE / 2, at + EDGE / 2]
+        levels += [before, after]
+    return np.interp(time, points, levels)
+
+
+def passes(first=0):
+    """Times at which IN rises above and falls below OUT, per period."""
+    ups = UP + (first + np.arange(CYCLES)) * PERIOD
+    return ups, ups + ABOVE
+
+
+# ----------------------------------------------------------------------------
+# G1 delays
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("turn_on, turn_off", [
+    (1.0, 2.0),
+    (-2.0, 1.5),
+    (1.0, 3.0),
+    (3.0, 1.0),
+], ids=["normal", "early", "on 1 off 3", "on 3 off 1"])
+def test_delays_read_as_set(turn_on, turn_off):
+    time, v_in, v_out = record()
+    ups, downs = passes()
+    v_g1 = gate(time, ups + turn_on * NS, downs + turn_off * NS)
+
+    result = rect.delays(time, v_in, v_out, v_g1, PERIOD)
+
+    assert result["g1_turn_on_ns"] == pytest.approx(turn_on, abs=0.05)
+    assert result["g1_turn_off_ns"] == pytest.approx(turn_off, abs=0.05)
+
+
+def test_delays_with_the_record_after_the_lead_cycles():
+    time, v_in, v_out = record(rect.LEAD)
+    ups, downs = passes(rect.LEAD)
+    v_g1 = gate(time, ups + 1.0 * NS, downs + 2.0 * NS)
+
+    result = rect.delays(time, v_in, v_out, v_g1, PERIOD)
+
+    assert result["g1_turn_on_ns"] == pytest.approx(1.0, abs=0.05)
+    assert result["g1_turn_off_ns"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_late_gate_past_the_window():
+    # G1 is low from 20 ns to 25 ns after IN rises above OUT, so both of its
+    # edges come after IN has fallen below OUT again
+    time, v_in, v_out = record()
+    ups, _ = passes()
+    v_g1 = gate(time, ups + 20 * NS, ups + 25 * NS)
+
+    result = rect.delays(time, v_in, v_out, v_g1, PERIOD)
+
+    assert ABOVE / NS == pytest.approx(18.67, abs=0.01)
+    assert result["g1_turn_on_ns"] == pytest.approx(20.0, abs=0.05)
+    assert result["g1_turn_off_ns"] == pytest.approx(25.0 - ABOVE / NS, abs=0.05)
+    assert result["g1_turn_on_ns"] != 0.0
+    assert result["g1_turn_off_ns"] != 0.0
+
+
+def test_swapped_polarity_fails():
+    time, v_in, v_out = record()
+    ups, downs = passes()
+    v_g1 = gate(time, falls=downs, rises=ups)
+
+    with pytest.raises(BenchError, match="wrong way"):
+        rect.delays(time, v_in, v_out, v_g1, PERIOD)
+
+
+@pytest.mark.parametrize("cycle", [1, 3, 5])
+def test_missing_fall_fails(cycle):
+    time, v_in, v_out = record()
+    ups, downs = passes()
+    keep = np.arange(CYCLES) != cycle
+    v_g1 = gate(time, ups[keep] + 1.0 * NS, downs[keep] + 2.0 * NS)
+
+    with pytest.raises(BenchError, match="misses an edge"):
+        rect.delays(time, v_in, v_out, v_g1, PERIOD)
+
+
+def test_flat_gate_fails():
+    time, v_in, v_out = record()
+
+    with pytest.raises(BenchError, match="does not switch"):
+        rect.delays(time, v_in, v_out, np.full_like(time, HIGH), PERIOD)
+
+
+@pytest.mark.parametrize("swing, switches", [(rect.SWING - 0.01, False),
+                                             (rect.SWING + 0.01, True)])
+def test_least_swing(swing, switches):
+    time, v_in, v_out = record()
+    ups, downs = passes()
+    v_g1 = gate(time, ups + 1.0 * NS, downs + 2.0 * NS, high=LOW + swing)
+
+    if switches:
+        result = rect.delays(time, v_in, v_out, v_g1, PERIOD)
+        assert result["g1_turn_on_ns"] == pytest.approx(1.0, abs=0.05)
+    else:
+        with pytest.raises(BenchError, match="does not switch"):
+            rect.delays(time, v_in, v_out, v_g1, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Forward and reverse charge
+# ----------------------------------------------------------------------------
+def sine_current(positive, negative, cycles=CYCLES):
+    time = np.linspace(0.0, cycles * PERIOD, cycles * rect.STEPS + 1)
+    wave = np.sin(2 * math.pi * FREQ * time)
+    return time, np.where(wave > 0, positive * wave, negative * wave)
+
+
+def test_sine_charges_by_hand():
+    # each lobe of A sin(wt) carries A T / pi
+    amplitude = 50e-6
+    time, current = sine_current(amplitude, amplitude)
+
+    forward, reverse = rect.charges(time, current)
+
+    assert forward == pytest.approx(CYCLES * amplitude * PERIOD / math.pi, rel=1e-4)
+    assert reverse == pytest.approx(CYCLES * amplitude * PERIOD / math.pi, rel=1e-4)
+
+
+@pytest.mark.parametrize("positive, negative", [(30e-6, 10e-6), (10e-6, 30e-6)])
+def test_unequal_lobes(positive, negative):
+    time, current = sine_current(positive, negative)
+
+    forward, reverse = rect.charges(time, current)
+
+    assert forward == pytest.approx(CYCLES * positive * PERIOD / math.pi, rel=1e-4)
+    assert reverse == pytest.approx(CYCLES * negative * PERIOD / math.pi, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Bench inputs
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def signoff(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* dummy model header for the rect bench input checks\n")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "binary.spice").write_bytes(b"\x00\xff\xfe\x01\x80\x9f binary \x00\xc3")
+    return {
+        "SIGNOFF_NETLIST": str(CASES / "rectifier_schematic.spice"),
+        "SIGNOFF_HEADER":  str(header),
+        "SIGNOFF_DIR":     str(tmp_path / "run"),
+        "SIGNOFF_VDD":     "2",
+        "SIGNOFF_FREQ":    "13.56e6",
+    }
+
+
+def test_good_inputs_pass_the_checks(signoff, monkeypatch):
+    for name, value in signoff.items():
+        monkeypatch.setenv(name, value)
+
+    env = rect.environment()
+    circuit = rect.Circuit(rect.read_netlist(env["netlist"]))
+
+    assert env["vdd"] == 2.0 and env["freq"] == 13.56e6
+    assert circuit.roles.nets["G1"] == "x1_G1"
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_NETLIST", "{tmp}/absent.spice",                 "is missing"),
+    ("SIGNOFF_NETLIST", str(CASES / "empty.spice"),           "no subcircuit"),
+    ("SIGNOFF_NETLIST", str(CASES / "garbled_text.spice"),    "outside any .subckt"),
+    ("SIGNOFF_NETLIST", "{tmp}/binary.spice",                 "not text"),
+    ("SIGNOFF_FREQ",    "abc",                                "SIGNOFF_FREQ is 'abc'"),
+    ("SIGNOFF_FREQ",    "0",                                  "SIGNOFF_FREQ is 0"),
+    ("SIGNOFF_VDD",     "two",                                "SIGNOFF_VDD is 'two'"),
+    ("SIGNOFF_VDD",     "-2",                                 "SIGNOFF_VDD is -2"),
+    ("SIGNOFF_DIR",     None,                                 "not set: SIGNOFF_DIR"),
+    ("SIGNOFF_DIR",     "{tmp}/absent",                       "is not a folder"),
+], ids=["netlist missing", "netlist empty", "garbled text", "binary netlist",
+        "freq abc", "freq 0", "vdd two", "vdd -2", "dir unset", "dir absent"])
+def test_bad_input_fails_in_one_line(signoff, tmp_path, name, value, message):
+    environment = {key: text for key, text in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    environment.update(signoff)
+    if value is None:
+        del environment[name]
+    else:
+        environment[name] = value.format(tmp=tmp_path)
+
+    run = subprocess.run([sys.executable, "-m", "rudrect.bench.rect"], cwd=ROOT,
+                         env=environment, capture_output=True, text=True, timeout=60)
+
+    assert run.returncode != 0
+    assert "Traceback" not in run.stderr
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert lines[0].startswith("rect: ")
+    assert message in lines[0]
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("text, good", [
+    ("0", False), ("-0", False), ("1e-30", True), ("nan", False), ("inf", False),
+    ("", False), ("3.3", True),
+])
+def test_number_limits(text, good):
+    if good:
+        assert rect.number("SIGNOFF_VDD", text) == float(text)
+    else:
+        with pytest.raises(BenchError, match="SIGNOFF_VDD"):
+            rect.number("SIGNOFF_VDD", text)

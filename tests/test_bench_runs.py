@@ -1,0 +1,160 @@
+# ============================================================================
+# test_bench_runs.py    rect, ideal and startup benches in ngspice
+# ============================================================================
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from rudrect import sizing
+from rudrect.bench import rect
+from rudrect.study import point
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+STARTUP = ROOT / "benches" / "startup.sp"
+TT      = point.LOCKED["tt"]
+
+
+def prepare(folder, freq, condition=TT):
+    """Run folder with the kit header and .spiceinit of a study point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(point.header_text(condition, freq))
+    (folder / ".spiceinit").write_text(point.SPICEINIT)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return (folder / "header.spice").resolve()
+
+
+# ----------------------------------------------------------------------------
+# Runs shared by the tests
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice not on PATH"
+    devices = sizing.load()
+    jobs = [("rect_13m56", devices, TT, 13.56e6), ("rect_108m48", devices, TT, 108.48e6)]
+    jobs += [(f"ideal_{freq:g}", devices, TT, freq) for freq in (13.56e6, 27.12e6, 54.24e6)]
+    folder = tmp_path_factory.mktemp("runs")
+    found = {}
+    for bench in ("rect", "ideal"):
+        chosen = [job for job in jobs if job[0].startswith(bench)]
+        found.update(point.run_many(chosen, folder / bench, workers=4, bench=bench))
+    failed = {label: str(result) for label, result in found.items()
+              if isinstance(result, Exception)}
+    assert not failed, failed
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Loss split against the hand formula (R4)
+# ----------------------------------------------------------------------------
+def test_m1_conduction_loss_against_hand_formula(runs):
+    # a switch of fixed on-resistance carries the load charge with a
+    # current-weighted drop of 0.8 x (amplitude - OUT)
+    result = runs["rect_13m56"]
+    vout = result["vce"] / 100 * TT.vdd
+    hand = rect.LOAD * 0.8 * (TT.vdd - vout) * 1e6
+    assert result["loss_m1_conduction_uw"] == pytest.approx(hand, rel=0.2)
+
+
+def test_conduction_is_most_of_the_m1_loss(runs):
+    result = runs["rect_13m56"]
+    assert 0.5 * result["loss_m1_uw"] < result["loss_m1_conduction_uw"] <= result["loss_m1_uw"]
+
+
+# ----------------------------------------------------------------------------
+# Settling above 50 MHz (R7)
+# ----------------------------------------------------------------------------
+def test_108m48_point_agrees_with_a_1000_cycle_run(runs, tmp_path):
+    freq = 108.48e6
+    bench_out = runs["rect_108m48"]["vce"] / 100 * TT.vdd
+    header = prepare(tmp_path, freq)
+    circuit = rect.Circuit(point.netlist_text(sizing.load()))
+    text = rect.deck(header, circuit.body, [], TT.vdd, freq, 1000, rect.START * TT.vdd,
+                     ["v(OUT)"], "long.txt")
+    time, values = rect.simulate(tmp_path, "long", text, ["v(OUT)"])
+    period = 1 / freq
+    last = (time >= 980 * period) & (time <= 1000 * period)
+    assert abs(float(values["out"][last].mean()) - bench_out) < 1e-3
+
+
+# ----------------------------------------------------------------------------
+# Reverse charge with M1's gate held low (R1)
+# ----------------------------------------------------------------------------
+def test_g1_tied_low_gives_reverse_above_half(tmp_path):
+    freq = 13.56e6
+    header = prepare(tmp_path, freq)
+    text = point.netlist_text(sizing.load()).replace(
+        ".subckt active_diode IN OUT GND\n", ".subckt active_diode IN OUT GND\nRtie G1 GND 1m\n")
+    circuit = rect.Circuit(text)
+    _, out_start = rect.settle(tmp_path, header, circuit.body, [], TT.vdd, freq)
+    time, values = rect.measure(tmp_path, header, circuit.body, [], TT.vdd, freq, out_start,
+                                circuit.measured_signals())
+    result = rect.figures(time, values, circuit, TT.vdd, freq)
+    assert result["reverse_pct"] > 50
+    assert result["reverse_probe_pct"] > 50
+
+
+# ----------------------------------------------------------------------------
+# Ideal drive as the upper bound (R8)
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("freq", [13.56e6, 27.12e6, 54.24e6])
+def test_ideal_drive_bounds_the_self_driven_run(runs, freq):
+    result = runs[f"ideal_{freq:g}"]
+    assert result["pce"] >= result["self_pce"]
+    assert result["reverse_pct"] <= result["self_reverse_pct"]
+
+
+def test_ideal_run_keeps_the_gate_levels_apart(runs):
+    result = runs["ideal_1.356e+07"]
+    assert result["gate_high"] - result["gate_low"] > rect.SWING
+    assert result["loss_balance_pct"] < 0.1
+
+
+# ----------------------------------------------------------------------------
+# Study netlist against the xschem netlist
+# ----------------------------------------------------------------------------
+def test_study_netlist_equals_the_schematic():
+    built = ROOT / "build" / "netlist" / "active_diode.spice"
+    assert built.is_file(), "run make netlists first"
+    lines = {line.strip() for line in built.read_text().splitlines() if line.startswith("X")}
+    assert lines == set(point.device_lines(sizing.load()))
+
+
+# ----------------------------------------------------------------------------
+# Start-up count
+# ----------------------------------------------------------------------------
+def run_startup(folder, body):
+    """startup.sp with a stand-in rectifier; returns exit code and figures."""
+    text = STARTUP.read_text()
+    title, rest = text.split("\n", 1)
+    deck = "\n".join([title, ".param vdd=2.0", ".param freq=13.56e6", body, rest])
+    (folder / "startup.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    figures = {match.group(1): float(match.group(2)) for match in
+               re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", run.stdout, re.MULTILINE)}
+    return run.returncode, figures, run.stdout
+
+
+def test_startup_count_on_an_exponential(tmp_path):
+    # OUT = 1.5 (1 - exp(-n / 50)) stays within 2 % after n = 50 ln 50 = 195.6
+    body = "\n".join([".subckt rectifier IN OUT GND",
+                      "Bout OUT GND V = 1.5 * (1 - exp(-time * 13.56e6 / 50))",
+                      ".ends"])
+    code, figures, output = run_startup(tmp_path, body)
+    assert code == 0, output
+    assert figures["cycles"] == 196
+    assert figures["vout_settled"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_startup_fails_when_out_never_settles(tmp_path):
+    body = "\n".join([".subckt rectifier IN OUT GND",
+                      "Bout OUT GND V = 0.1 + 1e-3 * time * 13.56e6",
+                      ".ends"])
+    code, figures, output = run_startup(tmp_path, body)
+    assert code != 0
+    assert "cycles" not in figures
