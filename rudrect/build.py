@@ -14,10 +14,22 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="cells to write, default all")
     args = parser.parse_args(argv)
 
+    # every name is checked before anything is written
+    unknown = [name for name in args.names if name not in cells.CELLS]
+    if unknown:
+        names = ", ".join(f"'{name}'" for name in unknown)
+        print(f"build: no layout generator for {names} (known cells: {' '.join(cells.CELLS)})",
+              file=sys.stderr)
+        return 2
+
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.names or cells.CELLS:
-        path = cells.write_gds(name, out / f"{name}.gds")
+        try:
+            path = cells.write_gds(name, out / f"{name}.gds")
+        except ValueError as error:
+            print(f"build: {name}: {error}", file=sys.stderr)
+            return 1
         print(f"wrote {path}")
     return 0
 

@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from cases.checks import kitdeck, layouts
@@ -107,13 +108,18 @@ def test_ring_with_one_unit_gap_fails(out, builder, rule):
     assert result.violations[0].rule == rule
 
 
-@pytest.mark.parametrize("builder", [layouts.nmos_without_ring, layouts.nmos_in_well_ring,
-                                     layouts.pmos_without_ring, layouts.pmos_ring_outside_well])
-def test_device_without_its_ring_fails(out, builder):
+# An N+ ring outside NWell is no tie, so it is reported as well.
+@pytest.mark.parametrize("builder, stray", [(layouts.nmos_without_ring, 0),
+                                            (layouts.nmos_in_well_ring, 1),
+                                            (layouts.pmos_without_ring, 0),
+                                            (layouts.pmos_ring_outside_well, 1)])
+def test_device_without_its_ring_fails(out, builder, stray):
     result = guard_rings.check(builder(out))
     assert result.fields["devices"] == 1
-    assert result.count == 1
+    assert result.count == 1 + stray
     assert result.worst == math.inf
+    rules = sorted(violation.rule for violation in result.violations)
+    assert rules.count("unrecognised") == stray
 
 
 @pytest.mark.parametrize("gaps", [(0.01, 0.2), (0.2, 0.01)])
@@ -122,6 +128,81 @@ def test_guard_ring_worst_of_two(out, gaps):
     assert result.fields["devices"] == 2
     assert result.worst == pytest.approx(0.2, abs=1e-9)
     assert result.count == 2
+
+
+# ----------------------------------------------------------------------------
+# Front ends that are not recognised
+# ----------------------------------------------------------------------------
+GUARD_STRAY = {
+    "nmos_gatpoly_unknown": ["N+ Activ outside NWell with no gate"],
+    "pmos_gatpoly_unknown": ["P+ Activ inside NWell with no gate"],
+    "pmos_nwell_unknown":   ["N+ Activ outside NWell with no gate",
+                             "P+ Activ under GatPoly outside NWell"],
+    "pmos_without_psd":     ["N+ Activ under GatPoly inside NWell"],
+    "nmos_in_nwell":        ["N+ Activ under GatPoly inside NWell",
+                             "P+ Activ inside NWell with no gate"],
+    "gatpoly_only":         ["GatPoly but no Activ in the cell"],
+}
+
+# An N+ island without a gate is the subject of LU.b, and Activ in NWell is
+# outside it, so latch-up passes two of the cases on their own figures.
+LATCHUP_STRAY = {
+    "nmos_gatpoly_unknown": [],
+    "pmos_gatpoly_unknown": [],
+    "pmos_nwell_unknown":   ["P+ Activ under GatPoly outside NWell"],
+    "pmos_without_psd":     ["N+ Activ under GatPoly inside NWell"],
+    "nmos_in_nwell":        ["N+ Activ under GatPoly inside NWell"],
+    "gatpoly_only":         ["GatPoly but no Activ in the cell"],
+}
+
+
+def notes(result):
+    return sorted(violation.note for violation in result.violations
+                  if violation.rule == "unrecognised")
+
+
+@pytest.mark.parametrize("name", GUARD_STRAY)
+def test_guard_rings_fail_on_front_end_not_recognised(out, name):
+    result = guard_rings.check(getattr(layouts, name)(out / "stray"))
+    assert result.fields["devices"] == 0
+    assert notes(result) == sorted(GUARD_STRAY[name])
+    assert not result.passed
+    text = "\n".join(result.details())
+    for note in GUARD_STRAY[name]:
+        assert f"unrecognised {note} at (" in text
+
+
+@pytest.mark.parametrize("name", LATCHUP_STRAY)
+def test_latchup_fails_on_front_end_not_recognised(out, name):
+    result = latchup.check(getattr(layouts, name)(out / "stray"))
+    assert notes(result) == sorted(LATCHUP_STRAY[name])
+    if LATCHUP_STRAY[name]:
+        assert not result.passed
+
+
+def test_latchup_counts_nplus_when_gatpoly_is_unknown(out):
+    result = latchup.check(layouts.nmos_gatpoly_unknown(out / "stray"))
+    assert (result.fields["nplus"], result.fields["ties"]) == (1, 1)
+    assert result.passed
+
+
+def test_pmos_without_nwell_has_no_substrate_tie(out):
+    # The PMOS source and drain are no substrate tie, so the ring has none.
+    result = latchup.check(layouts.pmos_nwell_unknown(out / "stray"))
+    assert result.fields["ties"] == 0
+    assert result.worst == math.inf
+
+
+@pytest.mark.parametrize("module", CHECKS, ids=lambda module: module.NAME)
+def test_stray_command_exit_status(out, module):
+    path = layouts.gatpoly_only(out / "stray_cli")
+    finished = command(module.NAME, path)
+    if module is wide_metal:
+        assert finished.returncode == checks.PASS, finished.stdout
+        assert "shapes=0" in finished.stdout
+    else:
+        assert finished.returncode == checks.VIOLATION, finished.stdout
+        assert "unrecognised GatPoly but no Activ in the cell at (" in finished.stdout
 
 
 # ----------------------------------------------------------------------------
@@ -188,16 +269,66 @@ def test_wide_metal_worst_of_two(out, spaces, reverse):
     assert sorted(round(violation.value, 3) for violation in result.violations) == [0.19, 0.21]
 
 
+# A jog of 5 nm splits the side of the wide line into two edges of 1.0 um.
+# Equal widths draw the same run without the jog.
+@pytest.mark.parametrize("widths", [(0.31, 0.305), (0.305, 0.31), (0.31, 0.31)])
+def test_wide_metal_run_across_a_jog(out, widths):
+    name = f"m1e_jog_{widths[0]:g}_{widths[1]:g}"
+    result = wide_metal.check(layouts.jogged_pair(out, widths, (1.0, 1.0), 0.21, name))
+    assert result.count == 1
+    assert result.violations[0].rule == "M1.e"
+    assert result.violations[0].value == pytest.approx(0.21, abs=1e-6)
+    assert result.boxes[0].height() == pytest.approx(2.0, abs=1e-6)
+    assert result.worst == pytest.approx(-0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("runs, violated", [((0.5, 0.5), False), ((0.5, 0.501), True),
+                                            ((0.501, 0.5), True)])
+def test_wide_metal_jogged_run_limit(out, runs, violated):
+    name = f"m1e_jog_run_{runs[0]:g}_{runs[1]:g}"
+    result = wide_metal.check(layouts.jogged_pair(out, (0.31, 0.305), runs, 0.21, name))
+    assert result.count == int(violated)
+
+
+@pytest.mark.parametrize("widths", [(0.31, 0.305), (0.305, 0.31)])
+def test_wide_metal_jogged_margin(out, widths):
+    # spaces 0.22 and 0.225: a run longer than 1 um forms only at 0.225
+    name = f"m1e_jog_margin_{widths[0]:g}_{widths[1]:g}"
+    result = wide_metal.check(layouts.jogged_pair(out, widths, (1.0, 1.0), 0.22, name))
+    assert result.count == 0
+    assert result.worst == pytest.approx(0.005, abs=1e-6)
+
+
+@pytest.mark.parametrize("stretch, violated", [(0.5, False), (1.0, False), (1.001, True)])
+def test_wide_metal_close_stretch_of_a_long_run(out, stretch, violated):
+    name = f"m1e_notch_{stretch:g}"
+    result = wide_metal.check(layouts.notched_pair(out, 0.31, 2.0, 0.25, 0.21, stretch, name))
+    assert result.count == int(violated)
+    if violated:
+        assert result.violations[0].value == pytest.approx(0.21, abs=1e-6)
+        assert result.worst == pytest.approx(-0.01, abs=1e-6)
+    else:
+        assert result.worst == pytest.approx(0.03, abs=1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Files that cannot be checked
 # ----------------------------------------------------------------------------
+def folder_path(folder):
+    path = pathlib.Path(folder) / "folder.gds"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
 BAD_FILES = {
-    "garbled":   (layouts.garbled, "unreadable"),
-    "text":      (layouts.text_file, "not_gds"),
-    "empty":     (layouts.empty_file, "empty"),
-    "no_cells":  (layouts.no_cells, "no_top_cell"),
-    "no_shapes": (layouts.no_shapes, "no_shapes"),
-    "missing":   (lambda folder: pathlib.Path(folder) / "missing.gds", "missing"),
+    "garbled":        (layouts.garbled, "unreadable"),
+    "text":           (layouts.text_file, "not_gds"),
+    "empty":          (layouts.empty_file, "empty"),
+    "no_cells":       (layouts.no_cells, "no_top_cell"),
+    "no_shapes":      (layouts.no_shapes, "no_shapes"),
+    "unknown_layers": (layouts.unknown_layers_only, "no_known_layers"),
+    "missing":        (lambda folder: pathlib.Path(folder) / "missing.gds", "missing"),
+    "folder":         (folder_path, "not_a_file"),
 }
 
 
@@ -241,21 +372,75 @@ def test_command_line(out, module, builder, status):
     assert int(match.group(5)) == (status == checks.VIOLATION)
 
 
+def test_crash_in_a_check_is_an_error(capsys):
+    def crash(path):
+        raise RuntimeError("inner failure")
+
+    assert checks.run_one("crash", crash, "any.gds") == checks.ERROR
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["crash any.gds error=crash", "  RuntimeError: inner failure"]
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+def summary(finished):
+    return finished.stdout.splitlines()[-1]
+
+
 def test_run_fails_on_folder_without_gds(out):
     folder = out / "no_gds"
     folder.mkdir()
     finished = command("run", folder)
-    assert finished.returncode != 0
-    assert "error=no_gds" in finished.stdout
+    assert finished.returncode == checks.ERROR
+    assert finished.stdout.splitlines()[0] == f"checks {folder} error=no_gds"
 
 
-def test_run_fails_on_one_bad_file(real_cells, out):
-    folder = out / "one_bad"
+def test_run_fails_on_missing_folder(out):
+    folder = out / "no_such_folder"
+    finished = command("run", folder)
+    assert finished.returncode == checks.ERROR
+    assert finished.stdout.splitlines()[0] == f"checks {folder} error=missing"
+
+
+def test_run_fails_on_a_file_for_a_folder(out):
+    path = layouts.nplus_at(out / "run_file", 19.9, "lu_inside")
+    finished = command("run", path)
+    assert finished.returncode == checks.ERROR
+    assert finished.stdout.splitlines() == [f"checks {path} error=not_a_folder",
+                                            f"  {path} is a file, give the folder that holds it"]
+
+
+def test_run_fails_on_one_violation(real_cells, out):
+    folder = out / "one_violation"
     shutil.copytree(real_cells, folder)
     layouts.nplus_at(folder, 20.1, "lu_past")
     finished = command("run", folder)
     assert finished.returncode == checks.VIOLATION
-    assert finished.stdout.splitlines()[-1].endswith("failed=1")
+    assert summary(finished) == (f"checks {folder} files={len(cells.CELLS) + 1} "
+                                 f"failed=1 errors=0")
+
+
+@pytest.mark.parametrize("kind", ["garbled", "unknown_layers"])
+def test_run_fails_on_one_unreadable_file(real_cells, out, kind):
+    folder = out / f"one_{kind}"
+    shutil.copytree(real_cells, folder)
+    BAD_FILES[kind][0](folder)
+    finished = command("run", folder)
+    assert finished.returncode == checks.ERROR
+    assert summary(finished) == (f"checks {folder} files={len(cells.CELLS) + 1} "
+                                 f"failed=0 errors=1")
+
+
+# garbled.gds is checked after a_lu_past.gds and before z_lu_past.gds
+@pytest.mark.parametrize("violating", ["a_lu_past", "z_lu_past"])
+def test_run_error_outranks_violation(out, violating):
+    folder = out / f"error_and_{violating}"
+    layouts.nplus_at(folder, 20.1, violating)
+    layouts.garbled(folder)
+    finished = command("run", folder)
+    assert finished.returncode == checks.ERROR
+    assert summary(finished) == f"checks {folder} files=2 failed=1 errors=1"
 
 
 # ----------------------------------------------------------------------------
@@ -270,19 +455,100 @@ def real_cells(out):
     return folder
 
 
+# What each check recognises in each cell
+RECOGNISED = {
+    # cell          guard_rings         latchup
+    #               devices ties rings  nplus ties well
+    "cap_array":   ((0, 0, 0),          (0, 0, 0)),
+    "guard_sub":   ((0, 1, 1),          (0, 1, 0)),
+    "guard_well":  ((0, 1, 1),          (0, 0, 1)),
+    "inverter":    ((2, 2, 2),          (1, 1, 2)),
+    "pair_p":      ((1, 1, 1),          (0, 0, 2)),
+    "res_rhigh":   ((0, 1, 1),          (0, 1, 0)),
+    "res_rppd":    ((0, 1, 1),          (0, 1, 0)),
+    "switch_n":    ((1, 1, 1),          (1, 1, 0)),
+    "switch_p":    ((1, 1, 1),          (0, 0, 2)),
+}
+FIELDS = {guard_rings: ("devices", "ties", "rings"), latchup: ("nplus", "ties", "well")}
+
+
+def test_every_cell_has_its_recognised_counts():
+    assert sorted(RECOGNISED) == cells.CELLS
+
+
 @pytest.mark.parametrize("name", cells.CELLS)
 @pytest.mark.parametrize("module", CHECKS, ids=lambda module: module.NAME)
 def test_real_cell_passes(real_cells, module, name):
     result = module.check(real_cells / f"{name}.gds")
     print(result.line())
     assert result.passed, "\n".join(result.details())
+    if module is wide_metal:
+        assert result.fields["shapes"] > 0
+    else:
+        found = tuple(result.fields[field] for field in FIELDS[module])
+        assert found == RECOGNISED[name][CHECKS.index(module)]
+
+
+LAYER_LOST = [("switch_n", "GatPoly"), ("switch_n", "pSD"),
+              ("switch_p", "GatPoly"), ("switch_p", "pSD"), ("switch_p", "NWell"),
+              ("inverter", "GatPoly"), ("inverter", "pSD"), ("inverter", "NWell"),
+              ("pair_p", "GatPoly"), ("pair_p", "pSD"), ("pair_p", "NWell")]
+
+
+def moved_to_unknown(source, folder, layer):
+    """Copy of a cell with one layer moved to the unknown layer."""
+    layout = db.Layout()
+    layout.read(str(source))
+    index = layout.find_layer(*tech.LAYERS[layer])
+    assert index is not None, f"{source.name} has no {layer}"
+    layout.move_layer(index, layout.layer(*layouts.UNKNOWN))
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{source.stem}_{layer}.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("name, layer", LAYER_LOST,
+                         ids=[f"{name}-{layer}" for name, layer in LAYER_LOST])
+def test_real_cell_with_a_layer_lost_fails(real_cells, out, name, layer):
+    folder = out / "layer_lost" / f"{name}_{layer}"
+    path = moved_to_unknown(real_cells / f"{name}.gds", folder, layer)
+    result = guard_rings.check(path)
+    assert "unrecognised" in {violation.rule for violation in result.violations}, result.line()
+    assert command("run", path.parent).returncode == checks.VIOLATION
 
 
 def test_run_passes_real_cells(real_cells):
     finished = command("run", real_cells)
     assert finished.returncode == checks.PASS, finished.stdout + finished.stderr
-    assert finished.stdout.splitlines()[-1] == (
-        f"checks {real_cells} files={len(cells.CELLS)} failed=0")
+    assert summary(finished) == f"checks {real_cells} files={len(cells.CELLS)} failed=0 errors=0"
+
+
+# ----------------------------------------------------------------------------
+# Build command
+# ----------------------------------------------------------------------------
+def build(folder, *names):
+    return subprocess.run([sys.executable, "-m", "rudrect.build", "--out", str(folder), *names],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("names", [["nosuchcell"], ["active_diode"], ["switch_n", "nosuchcell"]],
+                         ids=["nosuchcell", "active_diode", "one_known"])
+def test_build_refuses_unknown_cell(out, names):
+    folder = out / "build_unknown" / "_".join(names)
+    finished = build(folder, *names)
+    assert finished.returncode != 0
+    lines = finished.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("build: no layout generator for "), lines
+    assert f"'{names[-1]}'" in lines[0]
+    assert not folder.exists()
+
+
+def test_build_writes_a_known_cell(out):
+    folder = out / "build_known"
+    finished = build(folder, "switch_n")
+    assert finished.returncode == 0, finished.stderr
+    assert [path.name for path in folder.iterdir()] == ["switch_n.gds"]
 
 
 # ----------------------------------------------------------------------------
@@ -349,13 +615,39 @@ def test_kit_deck_agrees(out, rule):
         assert rule not in own_rules(module, gds), gds.name
 
 
+def deck_counts(gds, table, rule):
+    """Count of rule in the kit deck's report; a rule that did not run is an error."""
+    report = run_decks([(gds, table)])[0]
+    if rule not in report:
+        raise kitdeck.DeckError(f"{rule} did not run on {gds.name}: {report}")
+    return report[rule]
+
+
+# Listed kit-deck misses. Only a failed assertion counts as the expected
+# failure, so a deck that does not run, or an own check that no longer
+# flags the case, still fails these tests.
+#
 # The kit's LU.b keeps an N+ polygon when any part of it lies within 20 um
 # of a tie (not_interacting with the grown ties), although the rule text says
 # "any portion". The own check measures every point, so the two part here.
 @pytest.mark.kitdeck
-@pytest.mark.xfail(strict=True, reason="kit deck LU.b misses N+ Activ only partly beyond 20 um")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="measured: kit deck LU.b gives 0 on N+ Activ only partly beyond 20 um")
 def test_kit_deck_flags_nplus_partly_beyond(out):
     gds = layouts.nplus_at(out / "kitdeck", 20.1, "LU_b_partly_beyond")
-    assert "LU.b" in own_rules(latchup, gds)
-    report = run_decks([(gds, "latchup")])[0]
-    assert report.get("LU.b", 0) >= 1, report
+    if "LU.b" not in own_rules(latchup, gds):
+        pytest.fail("own latch-up check misses the case")
+    assert deck_counts(gds, "latchup", "LU.b") >= 1
+
+
+# The kit's M1.e applies projection_limits to single edges, and the 5 nm jog
+# cuts the 2.0 um side of the wide line into two edges of exactly 1.0 um.
+@pytest.mark.kitdeck
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="measured: kit deck M1.e gives 0 on a 2.0 um run at 0.210 to "
+                          "0.215 um broken by a 5 nm jog, each edge projecting 1.0 um")
+def test_kit_deck_flags_run_across_a_jog(out):
+    gds = layouts.jogged_pair(out / "kitdeck", (0.31, 0.305), (1.0, 1.0), 0.21, "M1_e_jog")
+    if "M1.e" not in own_rules(wide_metal, gds):
+        pytest.fail("own wide metal check misses the case")
+    assert deck_counts(gds, "metal1", "M1.e") >= 1

@@ -88,9 +88,18 @@ def test_pair_routes_are_equal_length_on_one_layer():
 PAIR_BAD = [
     (dict(units=3), "even whole number"),
     (dict(units=0), "even whole number"),
+    (dict(units=102, w=30.6), "even whole number from 2 to 100"),
+    (dict(units=4.0), "even whole number"),
+    (dict(units=True), "even whole number"),
     (dict(order="AABB"), "order must be"),
+    (dict(order=None), "order must be"),
     (dict(l=0.35), "below the kit minimum"),
+    (dict(l=10.005), "over the largest"),
+    (dict(l=float("nan")), "L must be finite"),
     (dict(w=-1.0), "W must be positive"),
+    (dict(w=float("inf")), "W must be finite"),
+    (dict(w=1e12), "over the largest"),
+    (dict(w="8"), "W must be a number"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
 ]
 
@@ -103,6 +112,16 @@ def test_pair_bad_parameter_writes_nothing(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
         pair.write(path, "bad", pair.PairParams(**fields))
     assert not path.exists()
+
+
+def test_largest_pair_draws(tmp_path):
+    params = pair.PairParams(w=30.0, l=0.45, units=100)
+    path = tmp_path / "largest.gds"
+    pair.write(path, "largest", params)
+    assert path.is_file()
+    layout, cell = drawn(pair, params)
+    channel = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    assert channel.count() == 2 * params.units + 2
 
 
 # ----------------------------------------------------------------------------
@@ -148,8 +167,16 @@ def test_inverter_ports():
 
 INVERTER_BAD = [
     (dict(l=0.40), "below the kit minimum of 0.45"),
+    (dict(l=10.005), "over the largest"),
+    (dict(l=float("inf")), "L must be finite"),
     (dict(wp=0.0), "W must be positive"),
+    (dict(wp=float("inf")), "W must be finite"),
+    (dict(wn=float("nan")), "W must be finite"),
+    (dict(wn=10.005), "over the largest"),
+    (dict(wp=1e12), "over the largest"),
+    (dict(wn="3.0"), "W must be a number"),
     (dict(split="yes"), "split must be"),
+    (dict(split=1), "split must be"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
 ]
 
@@ -162,3 +189,10 @@ def test_inverter_bad_parameter_writes_nothing(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
         inverter.write(path, "bad", inverter.InverterParams(**fields))
     assert not path.exists()
+
+
+def test_largest_inverter_draws(tmp_path):
+    params = inverter.InverterParams(wp=10.0, wn=10.0, l=10.0)
+    path = tmp_path / "largest.gds"
+    inverter.write(path, "largest", params)
+    assert path.is_file()

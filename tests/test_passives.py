@@ -74,10 +74,20 @@ def test_rhigh_carries_both_implants_and_rppd_only_psd():
 
 RESISTOR_BAD = [
     (dict(kind="rsil"), "unknown resistor kind"),
+    (dict(kind=None), "unknown resistor kind"),
+    (dict(kind=["rhigh"]), "unknown resistor kind"),
     (dict(w=0.45), "below the kit minimum"),
     (dict(w=0.502), "off the"),
+    (dict(w=10.005), "width 10.005 um is over the largest of 10.0 um"),
+    (dict(w=float("inf")), "width must be finite"),
+    (dict(w="0.5"), "width must be a number"),
     (dict(target=0.0), "target must be positive"),
     (dict(target=10.0), "below a 1 um"),
+    (dict(target=float("inf")), "target must be finite"),
+    (dict(target=float("nan")), "target must be finite"),
+    (dict(target=1e12), "over the"),
+    (dict(target="100e3"), "target must be a number"),
+    (dict(target=True), "target must be a number"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
 ]
 
@@ -90,6 +100,37 @@ def test_resistor_bad_parameter_writes_nothing(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
         resistor.write(path, "bad", resistor.ResistorParams(**fields))
     assert not path.exists()
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd"])
+def test_resistor_target_just_past_the_largest(tmp_path, kind):
+    largest = resistor.largest_ohms(kind, resistor.W_MIN)
+    path = tmp_path / "past.gds"
+    with pytest.raises(ValueError, match=f"over the .* ohm of {resistor.BENDS_MAX} bends"):
+        resistor.write(path, "past", resistor.ResistorParams(kind=kind, target=largest * 1.0001))
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd"])
+def test_resistor_largest_target_draws(tmp_path, kind):
+    target = resistor.largest_ohms(kind, resistor.W_MIN) * 0.9999
+    path = tmp_path / "largest.gds"
+    shape = resistor.write(path, "largest", resistor.ResistorParams(kind=kind, target=target))
+    assert path.is_file()
+    assert shape.bends == resistor.BENDS_MAX
+    assert shape.ohms == pytest.approx(target, rel=1e-3)
+    layout = fresh()
+    cell, _ = resistor.draw(layout, "largest", resistor.ResistorParams(kind=kind, target=target))
+    body = region(layout, cell, "PolyRes").bbox()
+    assert body.width() * tech.DBU < 70.0 and body.height() * tech.DBU < 22.0
+
+
+def test_resistor_widest_body_draws(tmp_path):
+    params = resistor.ResistorParams(kind="rhigh", target=100e3, w=resistor.W_MAX)
+    path = tmp_path / "widest.gds"
+    shape = resistor.write(path, "widest", params)
+    assert path.is_file()
+    assert shape.w == resistor.W_MAX
 
 
 # ----------------------------------------------------------------------------
@@ -120,7 +161,15 @@ def test_array_plan_and_drawing():
 
 CAPACITOR_BAD = [
     (dict(units=0), "units must be"),
+    (dict(units=101, target=101e-12), "units must be a whole number from 1 to 100"),
+    (dict(units=4.0), "units must be"),
+    (dict(units=True), "units must be"),
+    (dict(units=None), "units must be"),
     (dict(target=-1e-12), "target must be positive"),
+    (dict(target=float("inf")), "target must be finite"),
+    (dict(target=float("nan")), "target must be finite"),
+    (dict(target=1e12), "over the"),
+    (dict(target="32p"), "target must be a number"),
     (dict(target=40e-12, units=4), "over the"),
     (dict(target=1e-15, units=1), "below a unit"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
@@ -135,6 +184,14 @@ def test_capacitor_bad_parameter_writes_nothing(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
         capacitor.write(path, "bad", capacitor.CapacitorParams(**fields))
     assert not path.exists()
+
+
+def test_largest_array_draws(tmp_path):
+    params = capacitor.CapacitorParams(target=100e-12, units=capacitor.UNITS_MAX)
+    path = tmp_path / "largest.gds"
+    array = capacitor.write(path, "largest", params)
+    assert path.is_file()
+    assert array.units == capacitor.UNITS_MAX
 
 
 # ----------------------------------------------------------------------------
@@ -186,8 +243,14 @@ def test_gapped_ring_is_found_open():
 
 GUARD_BAD = [
     (dict(kind="x"), "unknown ring kind"),
+    (dict(kind=None), "unknown ring kind"),
     (dict(field_w=0.0), "positive"),
     (dict(field_h=10.002), "off the"),
+    (dict(field_w=1000.005), "field side field_w 1000.005 um is over the largest of 1000.0 um"),
+    (dict(field_h=1000.005), "field side field_h 1000.005 um is over the largest"),
+    (dict(field_w=float("inf")), "field_w must be finite"),
+    (dict(field_h=float("nan")), "field_h must be finite"),
+    (dict(field_w="20"), "field_w must be a number"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
 ]
 
@@ -200,3 +263,10 @@ def test_guard_bad_parameter_writes_nothing(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
         guard.write(path, "bad", guard.GuardParams(**fields))
     assert not path.exists()
+
+
+def test_largest_field_draws(tmp_path):
+    params = guard.GuardParams(kind="p", field_w=guard.FIELD_MAX, field_h=guard.FIELD_MAX)
+    path = tmp_path / "largest.gds"
+    guard.write(path, "largest", params)
+    assert path.is_file()

@@ -67,7 +67,7 @@ def test_bad_setting_raises(setting, message):
 
 
 def test_setting_just_inside_the_limits_passes():
-    devices = sizing.change(sizing.load(), ["M4.l=0.45", "Rb5.w=0.5", "M1.ng=4"])
+    devices = sizing.change(sizing.load(), ["M4.l=0.45", "Rb5.w=0.5", "M1.w=20", "M1.ng=4"])
     assert devices["M4"]["l"] == 0.45
 
 

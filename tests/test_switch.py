@@ -118,13 +118,27 @@ def test_drawing_is_on_grid():
 BAD = [
     (dict(w=0.0), "W must be positive"),
     (dict(w=-6.0), "W must be positive"),
+    (dict(w=float("inf")), "W must be finite"),
+    (dict(w=float("nan")), "W must be finite"),
+    (dict(w=1e12, fingers=1), "over the largest"),
+    (dict(w="6.0"), "W must be a number"),
+    (dict(w=None), "W must be a number"),
     (dict(fingers=0), "fingers"),
     (dict(fingers=2.5), "fingers"),
+    (dict(fingers=True), "fingers"),
+    (dict(fingers="2"), "fingers"),
+    (dict(fingers=101, w=30.3), "fingers must be a whole number from 1 to 100"),
     (dict(w=0.29, fingers=1), "below the kit minimum"),
+    (dict(w=10.005, fingers=1), "finger width 10.005 um is over the largest of 10.0 um"),
     (dict(w=5.002, fingers=1), "off the"),
     (dict(l=0.395), "below the kit minimum of 0.4"),
+    (dict(l=10.005), "L 10.005 um is over the largest of 10.0 um"),
     (dict(l=0.452), "off the"),
+    (dict(l=float("inf")), "L must be finite"),
+    (dict(l="0.45"), "L must be a number"),
     (dict(device="sg13_lv_pmos"), "unknown device type"),
+    (dict(device=["sg13_hv_pmos"]), "unknown device type"),
+    (dict(device=None), "unknown device type"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
 ]
 
@@ -151,3 +165,17 @@ def test_smallest_legal_finger_draws():
     params = switch.SwitchParams(device="sg13_hv_pmos", w=tech.FINGER_W_MIN, fingers=1, l=0.40)
     layout, cell = drawn(params)
     assert gates(layout, cell).count() == 1
+
+
+@pytest.mark.parametrize("change", [dict(w=10.0, fingers=1), dict(w=30.0, fingers=100),
+                                    dict(l=10.0)],
+                         ids=["finger_w_10", "fingers_100", "l_10"])
+def test_largest_switch_draws(tmp_path, change):
+    fields = dict(device="sg13_hv_nmos", w=6.0, fingers=2, l=0.45)
+    fields.update(change)
+    params = switch.SwitchParams(**fields)
+    path = tmp_path / "largest.gds"
+    switch.write(path, "largest", params)
+    assert path.is_file()
+    layout, cell = drawn(params)
+    assert gates(layout, cell).count() == params.fingers

@@ -34,8 +34,9 @@ class CheckError(Exception):
 @dataclasses.dataclass
 class Violation:
     rule: str
-    box: db.DBox         # um
-    value: float         # um, the measured distance or space
+    box: db.DBox             # um
+    value: float | None      # um, the measured distance or space
+    note: str = ""           # in place of a value, for a shape not recognised
 
 
 @dataclasses.dataclass
@@ -68,7 +69,8 @@ class Result:
     def details(self):
         for violation in self.violations:
             area = violation.box
-            yield (f"  {violation.rule} {figure(violation.value)} um at "
+            found = violation.note or f"{figure(violation.value)} um"
+            yield (f"  {violation.rule} {found} at "
                    f"({area.left:.3f},{area.bottom:.3f};{area.right:.3f},{area.top:.3f})")
 
 
@@ -86,6 +88,8 @@ def figure(value):
 def load(path):
     """Read a GDS and return the layout and its single top cell."""
     path = pathlib.Path(path)
+    if path.is_dir():
+        raise CheckError("not_a_file", f"{path} is a folder, give a GDS file")
     if not path.is_file():
         raise CheckError("missing", f"no file {path}")
     if path.stat().st_size == 0:
@@ -107,8 +111,20 @@ def load(path):
         names = ",".join(sorted(cell.name for cell in tops))
         raise CheckError("several_top_cells", f"top cells {names}")
     top = tops[0]
-    if all(top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()):
+    drawn = [index for index in layout.layer_indexes()
+             if not top.begin_shapes_rec(index).at_end()]
+    if not drawn:
         raise CheckError("no_shapes", f"cell {top.name} holds no shapes")
+
+    # A cell on none of the known layers gives every check nothing to measure.
+    known = set(tech.LAYERS.values()) | set(EXTRA_LAYERS.values())
+    found = sorted((layout.get_info(index).layer, layout.get_info(index).datatype)
+                   for index in drawn)
+    if not known.intersection(found):
+        names = ",".join(f"{number}/{datatype}" for number, datatype in found)
+        raise CheckError("no_known_layers",
+                         f"cell {top.name} holds shapes only on {names}, "
+                         f"none of them a {tech.KIT} layer that the checks know")
     return layout, top
 
 
@@ -136,6 +152,66 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+@dataclasses.dataclass
+class FrontEnd:
+    """Activ of a cell split by implant and well, each part with or without a gate."""
+    activ:    db.Region
+    gatpoly:  db.Region
+    nwell:    db.Region
+    cont:     db.Region
+    gates:    db.Region          # GatPoly over Activ
+    n_sub:    db.Region          # N+ Activ outside NWell
+    p_sub:    db.Region          # P+ Activ outside NWell
+    n_well:   db.Region          # N+ Activ inside NWell
+    p_well:   db.Region          # P+ Activ inside NWell
+
+    def gated(self, part):
+        return part.overlapping(self.gates)
+
+    def plain(self, part):
+        return part.not_overlapping(self.gates)
+
+
+def front_end(layout, cell):
+    activ = region(layout, cell, "Activ")
+    psd   = region(layout, cell, "pSD")
+    nwell = region(layout, cell, "NWell")
+    nplus = activ - psd
+    pplus = activ & psd
+    gatpoly = region(layout, cell, "GatPoly")
+    return FrontEnd(activ=activ, gatpoly=gatpoly, nwell=nwell,
+                    cont=region(layout, cell, "Cont"),
+                    gates=(gatpoly & activ).merged(),
+                    n_sub=(nplus - nwell).merged(), p_sub=(pplus - nwell).merged(),
+                    n_well=(nplus & nwell).merged(), p_well=(pplus & nwell).merged())
+
+
+def unrecognised(layout, front, plain_nplus=False, plain_pwell=False):
+    """Violations for front-end shapes that no check of this package recognises.
+
+    A gate whose implant does not match its well is no kit device, and GatPoly
+    in a cell without any Activ most often means Activ on a layer the checks
+    do not know. The two flags add N+ in the substrate and P+ in NWell with no
+    gate, which the guard ring check does not recognise either."""
+    found = []
+    if front.activ.is_empty() and not front.gatpoly.is_empty():
+        found.append(("GatPoly but no Activ in the cell", front.gatpoly))
+    else:
+        found.append(("P+ Activ under GatPoly outside NWell", front.gated(front.p_sub)))
+        found.append(("N+ Activ under GatPoly inside NWell", front.gated(front.n_well)))
+    if plain_nplus:
+        found.append(("N+ Activ outside NWell with no gate", front.plain(front.n_sub)))
+    if plain_pwell:
+        found.append(("P+ Activ inside NWell with no gate", front.plain(front.p_well)))
+
+    violations = []
+    for note, shapes in found:
+        for polygon in shapes.each():
+            violations.append(Violation("unrecognised", um_box(layout, polygon.bbox()), None,
+                                        note))
+    return violations
+
+
 def dbu(layout, value):
     return int(round(value / layout.dbu))
 
@@ -154,6 +230,11 @@ def run_one(name, check, path):
     except CheckError as error:
         print(f"{name} {path} error={error.reason}")
         print(f"  {error}")
+        return ERROR
+    except Exception as error:
+        # A crash gives no figure, so it is reported with the unreadable files.
+        print(f"{name} {path} error=crash")
+        print(f"  {type(error).__name__}: {error}")
         return ERROR
     print(result.line())
     for line in result.details():

@@ -47,27 +47,23 @@ def opening(device, ring):
 
 
 def measure(layout, cell):
-    activ   = checks.region(layout, cell, "Activ")
-    gatpoly = checks.region(layout, cell, "GatPoly")
-    psd     = checks.region(layout, cell, "pSD")
-    nwell   = checks.region(layout, cell, "NWell")
+    front = checks.front_end(layout, cell)
 
-    gates = gatpoly & activ
-    nplus = activ - psd
-    pplus = activ & psd
+    # ties, closed or not
+    substrate_ties = front.plain(front.p_sub)
+    well_ties = front.plain(front.n_well)
+    ties = list(substrate_ties.each()) + list(well_ties.each())
+    rings = sum(1 for tie in ties if tie.holes() > 0)
 
     # devices, each with the tie region that must enclose it
     pairs = []
-    nmos_gates = gates - psd - nwell
-    substrate_ring = pplus - nwell
-    for island in (nplus - nwell).merged().interacting(nmos_gates).each():
-        pairs.append(("nmos", db.Region(island), substrate_ring))
-    pmos_gates = gates & psd & nwell
-    for well in nwell.interacting(pmos_gates).each():
+    for island in front.gated(front.n_sub).each():
+        pairs.append(("nmos", db.Region(island), substrate_ties))
+    islands = front.gated(front.p_well)
+    for well in front.nwell.interacting(islands).each():
         well = db.Region(well)
-        well_ring = (nplus & well).merged()
-        for island in (pplus & well).merged().interacting(pmos_gates).each():
-            pairs.append(("pmos", db.Region(island), well_ring))
+        for island in (islands & well).merged().each():
+            pairs.append(("pmos", db.Region(island), (well_ties & well).merged()))
 
     worst = None
     violations = []
@@ -79,8 +75,9 @@ def measure(layout, cell):
             rule = "nmos_ring" if kind == "nmos" else "pmos_well_ring"
             violations.append(checks.Violation(rule, checks.um_box(layout, device.bbox()),
                                                width))
+    violations += checks.unrecognised(layout, front, plain_nplus=True, plain_pwell=True)
 
-    return worst, violations, {"devices": len(pairs)}
+    return worst, violations, {"devices": len(pairs), "ties": len(ties), "rings": rings}
 
 
 def check(path):

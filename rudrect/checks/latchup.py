@@ -58,13 +58,9 @@ def farthest(part, pieces, high):
 
 
 def measure(layout, cell):
-    activ  = checks.region(layout, cell, "Activ")
-    psd    = checks.region(layout, cell, "pSD")
-    nwell  = checks.region(layout, cell, "NWell")
-    cont   = checks.region(layout, cell, "Cont")
-
-    nplus = (activ - psd - nwell).merged()
-    ties  = ((activ & psd) - nwell).merged().overlapping(cont)
+    front = checks.front_end(layout, cell)
+    nplus = front.n_sub
+    ties  = front.plain(front.p_sub).overlapping(front.cont)
     limit = checks.dbu(layout, LIMIT)
 
     # figures per N+ island
@@ -87,7 +83,10 @@ def measure(layout, cell):
             violations.append(checks.Violation(RULE, checks.um_box(layout, beyond.bbox()),
                                                distance))
 
-    fields = {"nplus": nplus.count(), "ties": ties.count()}
+    violations += checks.unrecognised(layout, front)
+
+    fields = {"nplus": nplus.count(), "ties": ties.count(),
+              "well": front.n_well.count() + front.p_well.count()}
     return worst, violations, fields
 
 

@@ -15,26 +15,38 @@ CHECKS = {
 }
 
 
+def fail(folder, reason, detail):
+    print(f"checks {folder} error={reason}")
+    print(f"  {detail}")
+    return checks.ERROR
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rudrect.checks.run")
     parser.add_argument("folder", nargs="?", default="build/gds")
     args = parser.parse_args(argv)
 
     folder = pathlib.Path(args.folder)
-    files = sorted(folder.glob("*.gds")) if folder.is_dir() else []
+    if folder.is_file():
+        return fail(folder, "not_a_folder", f"{folder} is a file, give the folder that holds it")
+    if not folder.is_dir():
+        return fail(folder, "missing", f"no folder {folder}")
+    files = sorted(folder.glob("*.gds"))
     if not files:
-        print(f"checks {folder} error=no_gds")
-        print(f"  no *.gds in {folder}")
-        return checks.ERROR
+        return fail(folder, "no_gds", f"no *.gds in {folder}")
 
-    failed = 0
+    # Unreadable input outranks a violation, as in the single checks.
+    worst = checks.PASS
+    failed = errors = 0
     for path in files:
         status = checks.PASS
         for name, check in CHECKS.items():
             status = max(status, checks.run_one(name, check, path))
-        failed += status != checks.PASS
-    print(f"checks {folder} files={len(files)} failed={failed}")
-    return checks.VIOLATION if failed else checks.PASS
+        failed += status == checks.VIOLATION
+        errors += status == checks.ERROR
+        worst = max(worst, status)
+    print(f"checks {folder} files={len(files)} failed={failed} errors={errors}")
+    return worst
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 from rudrect import tech
-from rudrect.layout.common import box, label, write_cell
+from rudrect.layout.common import box, label, real, whole, write_cell
 
 # kit model at typical (capacitors_mod.lib, cornerCAP.lib), per um2 and per um
 AREA_F      = 1.5e-15
@@ -19,6 +19,7 @@ TM1_OVER     = 0.04      # TopMetal1 over MIM, keeps TV1.d to the outer vias
 VIA          = 0.42      # TV1.a
 VIA_SPACE    = 0.84      # over TV1.b
 VIA_IN       = 0.38      # over MIM.d
+UNITS_MAX    = 100       # a 10 x 10 array
 
 
 @dataclass(frozen=True)
@@ -42,8 +43,8 @@ def unit_farads(side):
 
 def check(params):
     tech.check_kit(params.kit)
-    if not isinstance(params.units, int) or params.units < 1:
-        raise ValueError(f"units must be a whole number of at least 1, got {params.units}")
+    whole("units", params.units, 1, UNITS_MAX)
+    real("target", params.target, "F")
     if not params.target > 0:
         raise ValueError(f"target must be positive, got {params.target} F")
     largest = unit_farads(math.sqrt(MIM_AREA_MAX))

@@ -2,6 +2,7 @@
 # common.py    shape helpers shared by the layout generators
 # ============================================================================
 import math
+import numbers
 
 import klayout.db as db
 
@@ -81,3 +82,28 @@ def cut_column(cell, name, y1, y2, x_center, size, space, margin):
         y = start + index * pitch
         box(cell, name, x_center - size / 2, y, x_center + size / 2, y + size)
     return n, start, start + (n - 1) * pitch + size
+
+
+# ----------------------------------------------------------------------------
+# Parameter checks
+# ----------------------------------------------------------------------------
+def real(name, value, unit):
+    """Raise ValueError unless value is a finite number; bool is refused."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value} {unit}")
+
+
+def whole(name, value, least, most, even=False):
+    """Raise ValueError unless value is a whole number from least to most."""
+    kind = "an even whole number" if even else "a whole number"
+    if (isinstance(value, bool) or not isinstance(value, numbers.Integral)
+            or not least <= value <= most or (even and value % 2)):
+        raise ValueError(f"{name} must be {kind} from {least} to {most}, got {value!r}")
+
+
+def choice(name, value, options, hint):
+    """Raise ValueError unless value is one of the strings in options."""
+    if not isinstance(value, str) or value not in options:
+        raise ValueError(f"unknown {name} {value!r}: {hint}")

@@ -4,11 +4,12 @@
 from dataclasses import dataclass
 
 from rudrect import tech
-from rudrect.layout.common import box, cut_column, cut_row, label, write_cell
+from rudrect.layout.common import box, choice, cut_column, cut_row, label, real, write_cell
 
 RING_W = 0.36
 CONT_PITCH_SPACE = tech.RULES["Cnt.b1"]
 PSD_GROW = tech.RULES["pSD.c1"] + 0.15           # pSD beyond the ring Activ
+FIELD_MAX = 1000.0                               # largest field side
 
 
 def ring(cell, kind, x1, y1, x2, y2, width=RING_W, port=None):
@@ -72,13 +73,16 @@ class GuardParams:
 
 def check(params):
     tech.check_kit(params.kit)
-    if params.kind not in ("p", "n"):
-        raise ValueError(f"unknown ring kind '{params.kind}': use 'p' or 'n'")
-    for value in (params.field_w, params.field_h):
+    choice("ring kind", params.kind, ("p", "n"), "use 'p' or 'n'")
+    for name, value in (("field_w", params.field_w), ("field_h", params.field_h)):
+        real(name, value, "um")
         if not value > 0:
-            raise ValueError(f"field sides must be positive, got {value} um")
+            raise ValueError(f"field sides must be positive, got {name} {value} um")
+        if value > FIELD_MAX:
+            raise ValueError(f"field side {name} {value} um is over the largest of "
+                             f"{FIELD_MAX} um")
         if not tech.on_grid(value):
-            raise ValueError(f"field side {value} um is off the {tech.GRID} um grid")
+            raise ValueError(f"field side {name} {value} um is off the {tech.GRID} um grid")
 
 
 def draw(layout, name, params):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from rudrect import tech
 from rudrect.layout import switch
-from rudrect.layout.common import box, cut_column, label, write_cell
+from rudrect.layout.common import box, cut_column, label, whole, write_cell
 
 R = tech.RULES
 
@@ -31,11 +31,9 @@ PORTS = ["A", "B", "S", "W"]
 
 def check(params):
     tech.check_kit(params.kit)
-    if params.order not in ("ABBA", "BAAB"):
-        raise ValueError(f"order must be ABBA or BAAB, got '{params.order}'")
-    if not isinstance(params.units, int) or params.units < 2 or params.units % 2:
-        raise ValueError(f"units per device must be an even whole number of at least 2, "
-                         f"got {params.units}")
+    if not isinstance(params.order, str) or params.order not in ("ABBA", "BAAB"):
+        raise ValueError(f"order must be ABBA or BAAB, got {params.order!r}")
+    whole("units per device", params.units, 2, switch.FINGERS_MAX, even=True)
     switch.check(switch.SwitchParams("sg13_hv_pmos", params.w, params.units, params.l,
                                      params.kit))
     positions = {"A": [], "B": []}

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from rudrect import tech
 from rudrect.layout import guard
-from rudrect.layout.common import box, cut_column, label, write_cell
+from rudrect.layout.common import box, choice, cut_column, label, real, write_cell
 
 R = tech.RULES
 
@@ -19,6 +19,7 @@ KAPPA      = 1.85        # bend correction, a corner square counts 1/kappa
 MODEL_PS   = 0.18        # segment space that the bend term assumes
 
 W_MIN      = 0.50        # Rppd.a, Rhi.a
+W_MAX      = 10.0        # widest body drawn, with one head contact at any width
 SPACE      = 0.18        # segment space, equal to MODEL_PS
 SEGMENT_MAX = 20.0       # straight length per segment
 END_GAP    = 0.20        # body end beyond the turn row, clears Gat.b to the turns
@@ -28,6 +29,11 @@ SAL_OVER   = 0.20        # Sal.c
 IMPLANT    = 0.18        # Rppd.b, Rhi.c
 EXTBLOCK   = 0.20        # over Rppd.d, Rhi.e
 RING_GAP   = 0.50
+
+# The kit's rhigh and rppd cells take at most 100 bends (rhigh_maxB, rppd_maxB
+# in sg13g2_tech.json), so a serpentine of 101 full segments is the largest
+# drawn: about 69 x 21 um at w = 0.5 um, 6.8 MOhm of rhigh or 1.06 MOhm of rppd.
+BENDS_MAX  = 100
 
 
 @dataclass(frozen=True)
@@ -60,20 +66,37 @@ def model_ohms(kind, w, l, bends):
     return terms["rsh"] * leff / (weff + terms["xw"]) + 2 * terms["rzspec"] / (w * 1e-6)
 
 
+def largest_ohms(kind, w):
+    """Typical resistance of BENDS_MAX bends with every segment at SEGMENT_MAX."""
+    extra = 2 * (w + END_GAP)
+    return model_ohms(kind, w, SEGMENT_MAX + extra / (BENDS_MAX + 1), BENDS_MAX)
+
+
 def check(params):
     tech.check_kit(params.kit)
-    if params.kind not in MODEL:
-        raise ValueError(f"unknown resistor kind '{params.kind}': use rhigh or rppd")
+    choice("resistor kind", params.kind, MODEL, "use rhigh or rppd")
+
+    # width
+    real("width", params.w, "um")
     if params.w < W_MIN - 1e-9:
         raise ValueError(f"width {params.w} um is below the kit minimum of {W_MIN} um")
+    if params.w > W_MAX + 1e-9:
+        raise ValueError(f"width {params.w} um is over the largest of {W_MAX} um")
     if not tech.on_grid(params.w):
         raise ValueError(f"width {params.w} um is off the {tech.GRID} um grid")
+
+    # target
+    real("target", params.target, "ohm")
     if not params.target > 0:
         raise ValueError(f"target must be positive, got {params.target} ohm")
     heads = model_ohms(params.kind, params.w, 0, 0)
     if params.target < heads + model_ohms(params.kind, params.w, 1.0, 0) - heads:
         raise ValueError(f"target {params.target} ohm is below a 1 um {params.kind} "
                          f"at {params.w} um")
+    largest = largest_ohms(params.kind, params.w)
+    if params.target > largest:
+        raise ValueError(f"target {params.target:.6g} ohm is over the {largest:.6g} ohm of "
+                         f"{BENDS_MAX} bends of {params.kind} at {params.w} um")
 
 
 def plan(params):
@@ -91,12 +114,12 @@ def plan(params):
     bend = 2 / KAPPA * weff + MODEL_PS
     extra = 2 * (w + END_GAP)
 
-    bends = 0
-    while True:
+    for bends in range(BENDS_MAX + 1):
         segment = (leff - bends * bend - extra) / (bends + 1)
-        if segment <= SEGMENT_MAX:
+        if segment <= SEGMENT_MAX + 1e-9:
             break
-        bends += 1
+    else:
+        raise AssertionError(f"target {params.target} ohm needs over {BENDS_MAX} bends")
     if bends == 0:
         segment = leff
         extra = 0.0

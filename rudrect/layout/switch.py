@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from rudrect import tech
 from rudrect.layout import guard
-from rudrect.layout.common import box, cut_column, label, write_cell
+from rudrect.layout.common import box, choice, cut_column, label, real, whole, write_cell
 
 R = tech.RULES
 
@@ -18,6 +18,12 @@ FEED_LEN  = 0.60                                 # gate strap beyond the first g
 FEED_PAD  = 0.30                                 # Via1 landing at the feed point
 VIA_SPACE = 0.29                                 # V1.b1, vias may form an array
 RING_GAP  = 0.10
+
+# Largest switch drawn, after the kit's HV MOS cells (nmosHV_maxW, _maxL and
+# _maxNG in sg13g2_tech.json), with their width limit taken per finger.
+FINGER_W_MAX = 10.0
+L_MAX        = 10.0
+FINGERS_MAX  = 100
 
 
 @dataclass(frozen=True)
@@ -36,23 +42,32 @@ class SwitchParams:
 def check(params):
     """Raise ValueError for a switch that the generator cannot draw."""
     tech.check_kit(params.kit)
-    if params.device not in tech.DEVICES:
-        raise ValueError(f"unknown device type '{params.device}': use one of "
-                         + ", ".join(sorted(tech.DEVICES)))
-    if not isinstance(params.fingers, int) or params.fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, got {params.fingers}")
+    choice("device type", params.device, tech.DEVICES,
+           "use one of " + ", ".join(sorted(tech.DEVICES)))
+    whole("fingers", params.fingers, 1, FINGERS_MAX)
+
+    # width
+    real("W", params.w, "um")
     if not params.w > 0:
         raise ValueError(f"W must be positive, got {params.w} um")
     finger_w = params.finger_w
     if finger_w < tech.FINGER_W_MIN - 1e-9:
         raise ValueError(f"finger width {finger_w:.4g} um is below the kit minimum "
                          f"of {tech.FINGER_W_MIN} um")
+    if finger_w > FINGER_W_MAX + 1e-9:
+        raise ValueError(f"finger width {finger_w:.6g} um is over the largest of "
+                         f"{FINGER_W_MAX} um")
     if not tech.on_grid(finger_w):
         raise ValueError(f"finger width {finger_w:.6g} um is off the {tech.GRID} um grid")
+
+    # length
+    real("L", params.l, "um")
     l_min = tech.DEVICES[params.device]["l_min"]
     if params.l < l_min - 1e-9:
         raise ValueError(f"L {params.l} um is below the kit minimum of {l_min} um "
                          f"for {params.device}")
+    if params.l > L_MAX + 1e-9:
+        raise ValueError(f"L {params.l} um is over the largest of {L_MAX} um")
     if not tech.on_grid(params.l):
         raise ValueError(f"L {params.l} um is off the {tech.GRID} um grid")
 

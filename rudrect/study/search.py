@@ -93,6 +93,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--folder", default="build/study/search")
     parser.add_argument("--out", default="build/study/search.json")
+    parser.add_argument("--set", dest="settings", action="append", default=[],
+                        metavar="ROLE.KEY=VALUE", help="start from the record with these changes")
     args = parser.parse_args(argv)
 
     lines = []
@@ -101,7 +103,8 @@ def main(argv=None):
         print(text, flush=True)
         lines.append(text)
 
-    best, best_score, runs = search(sizing.load(), pathlib.Path(args.folder), args.workers,
+    start = sizing.change(sizing.load(), args.settings)
+    best, best_score, runs = search(start, pathlib.Path(args.folder), args.workers,
                                     args.rounds, args.step, args.limit, log)
     pathlib.Path(args.out).write_text(json.dumps({"score": best_score, "runs": runs,
                                                   "devices": best, "log": lines}, indent=2))

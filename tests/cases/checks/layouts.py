@@ -20,7 +20,8 @@ class Sketch:
         self.cell = self.layout.create_cell(name)
 
     def box(self, name, x1, y1, x2, y2):
-        number, datatype = checks.layer_number(name)
+        """Box on a named layer, or on a (number, datatype) pair."""
+        number, datatype = name if isinstance(name, tuple) else checks.layer_number(name)
         index = self.layout.layer(number, datatype)
         self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2),
                                                max(x1, x2), max(y1, y2)))
@@ -51,17 +52,18 @@ def substrate_tie(sketch, x1, y1, x2, y2, cont=True):
         contact(sketch, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
-def nmos(sketch, x, y):
+def nmos(sketch, x, y, gatpoly="GatPoly"):
     """Two-terminal NMOS of 1 um by 0.45 um, lower left Activ corner at x, y."""
     sketch.box("Activ", x, y, x + 1.5, y + 1.0)
-    sketch.box("GatPoly", x + 0.525, y - 0.18, x + 0.975, y + 1.18)
+    sketch.box(gatpoly, x + 0.525, y - 0.18, x + 0.975, y + 1.18)
     sketch.box("ThickGateOx", x - 0.5, y - 0.5, x + 2.0, y + 1.5)
 
 
-def pmos(sketch, x, y):
+def pmos(sketch, x, y, gatpoly="GatPoly", psd=True):
     """Two-terminal PMOS of 1 um by 0.45 um, lower left Activ corner at x, y."""
-    nmos(sketch, x, y)
-    sketch.box("pSD", x - 0.4, y - 0.4, x + 1.9, y + 1.4)
+    nmos(sketch, x, y, gatpoly=gatpoly)
+    if psd:
+        sketch.box("pSD", x - 0.4, y - 0.4, x + 1.9, y + 1.4)
 
 
 def ring(sketch, kind, x1, y1, x2, y2, width=0.36, gap=0.0):
@@ -88,16 +90,17 @@ def ring(sketch, kind, x1, y1, x2, y2, width=0.36, gap=0.0):
     contact(sketch, (ox1 + x1) / 2, (oy1 + oy2) / 2)
 
 
-def guarded_nmos(sketch, x, y, gap=0.0):
-    nmos(sketch, x, y)
+def guarded_nmos(sketch, x, y, gap=0.0, gatpoly="GatPoly"):
+    nmos(sketch, x, y, gatpoly=gatpoly)
     ring(sketch, "p", x - 1.0, y - 1.0, x + 2.5, y + 2.0, gap=gap)
 
 
-def guarded_pmos(sketch, x, y, well_ring=True, gap=0.0):
-    pmos(sketch, x, y)
+def guarded_pmos(sketch, x, y, well_ring=True, gap=0.0, gatpoly="GatPoly", psd=True,
+                 nwell="NWell"):
+    pmos(sketch, x, y, gatpoly=gatpoly, psd=psd)
     if well_ring:
         ring(sketch, "n", x - 1.0, y - 1.0, x + 2.5, y + 2.0, gap=gap)
-    sketch.box("NWell", x - 2.0, y - 2.0, x + 3.5, y + 3.0)
+    sketch.box(nwell, x - 2.0, y - 2.0, x + 3.5, y + 3.0)
 
 
 # ----------------------------------------------------------------------------
@@ -149,6 +152,60 @@ def two_ring_gaps(folder, gaps, name):
     sketch = Sketch(name)
     guarded_nmos(sketch, 0, 0, gap=gaps[0])
     guarded_nmos(sketch, 8.0, 0, gap=gaps[1])
+    return sketch.write(folder)
+
+
+# ----------------------------------------------------------------------------
+# Front ends that no check recognises
+# ----------------------------------------------------------------------------
+# 255/0 is no layer of the kit, and stands for a layer that was mapped wrongly.
+UNKNOWN = (255, 0)
+
+
+def unknown_layers_only(folder):
+    sketch = Sketch("unknown_layers_only")
+    sketch.box(UNKNOWN, 0, 0, 2.0, 2.0)
+    return sketch.write(folder)
+
+
+def nmos_gatpoly_unknown(folder):
+    """Guarded NMOS whose GatPoly lies on an unknown layer."""
+    sketch = Sketch("nmos_gatpoly_unknown")
+    guarded_nmos(sketch, 0, 0, gatpoly=UNKNOWN)
+    return sketch.write(folder)
+
+
+def pmos_nwell_unknown(folder):
+    """Guarded PMOS whose NWell lies on an unknown layer."""
+    sketch = Sketch("pmos_nwell_unknown")
+    guarded_pmos(sketch, 0, 0, nwell=UNKNOWN)
+    return sketch.write(folder)
+
+
+def pmos_without_psd(folder):
+    sketch = Sketch("pmos_without_psd")
+    guarded_pmos(sketch, 0, 0, psd=False)
+    return sketch.write(folder)
+
+
+def pmos_gatpoly_unknown(folder):
+    """Guarded PMOS in its well whose GatPoly lies on an unknown layer."""
+    sketch = Sketch("pmos_gatpoly_unknown")
+    guarded_pmos(sketch, 0, 0, gatpoly=UNKNOWN)
+    return sketch.write(folder)
+
+
+def nmos_in_nwell(folder):
+    """Guarded NMOS with an NWell drawn over it."""
+    sketch = Sketch("nmos_in_nwell")
+    guarded_nmos(sketch, 0, 0)
+    sketch.box("NWell", -2.5, -2.5, 4.0, 3.5)
+    return sketch.write(folder)
+
+
+def gatpoly_only(folder):
+    sketch = Sketch("gatpoly_only")
+    sketch.box("GatPoly", 0, 0, 0.45, 2.0)
     return sketch.write(folder)
 
 
@@ -256,6 +313,31 @@ def two_neighbours(folder, layer, width, run, spaces, name, reverse=False):
              (width + spaces[1], width + spaces[1] + narrow)]
     for x1, x2 in reversed(lines) if reverse else lines:
         sketch.box(layer, x1, 0, x2, run)
+    return sketch.write(folder)
+
+
+def jogged_pair(folder, widths, runs, space, name, layer="Metal1"):
+    """Wide line of two stacked parts, widths and runs from the bottom, beside a narrow line.
+
+    The narrow line runs the whole height at space from the wider part, so
+    the narrower part sees space plus the difference of the widths."""
+    sketch = Sketch(name)
+    sketch.box(layer, 0, 0, widths[0], runs[0])
+    sketch.box(layer, 0, runs[0], widths[1], runs[0] + runs[1])
+    x = max(widths) + space
+    sketch.box(layer, x, 0, x + neighbour_width(layer, max(widths)), runs[0] + runs[1])
+    return sketch.write(folder)
+
+
+def notched_pair(folder, width, run, space, close, stretch, name, layer="Metal1"):
+    """Line pair at space over run, closer (at close) over a stretch in the middle."""
+    sketch = Sketch(name)
+    sketch.box(layer, 0, 0, width, run)
+    narrow = neighbour_width(layer, width)
+    sketch.box(layer, width + space, 0, width + space + narrow, run)
+    middle = run / 2
+    sketch.box(layer, width + close, middle - stretch / 2, width + space,
+               middle + stretch / 2)
     return sketch.write(folder)
 
 

@@ -1,6 +1,6 @@
 # rudrect-primitives
 
-Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store exist as generated schematics, sized by `rudrect/sizing.py`, and are measured on the schematic by the rect bench (`python3 -m rudrect.bench.rect`, run by signoff). Their first figures are in `doc/active_diode.rst`, and no layout exists yet.
+Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store exist as generated schematics. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes and every view reads. They are measured on the schematic by three benches that signoff runs: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the same circuit with an ideal comparator on M1's gate) and `startup` (`benches/startup.sp`). Their figures are in `doc/active_diode.rst`, and no layout of the block exists yet.
 
 ## Running
 
@@ -12,6 +12,12 @@ On a fresh machine, from the project root:
 | `make test` | runs the tests (pytest) |
 
 `.ci/run` does both, prints `signoff/pending` and fails when a test fails or a sign-off says FAIL.
+
+To run one bench point by hand, use signoff, which supplies the kit models, the corner and the `.spiceinit` with the OSDI models (run directly, ngspice stops with "Unable to find definition of model"):
+
+    signoff sim signoff/rectifier.toml rect --schematic --corner tt --at freq=13.56e6 --samples 0
+
+The studies outside CI (`python3 -m rudrect.study.closure` for sizing variants at the locked corners, `python3 -m rudrect.study.search` for the coordinate search) write their own headers and `.spiceinit` into `build/study/`.
 
 ## Tools
 
