@@ -3,8 +3,8 @@
 # ============================================================================
 import argparse
 import json
-import math
 import pathlib
+import random
 import sys
 
 from rudrect import sizing, tech
@@ -85,6 +85,28 @@ def search(devices, folder, workers, rounds, step, limit, log):
     return best, best_score, runs
 
 
+def sample(devices, folder, workers, count, seed, spread, log):
+    """Scores count points drawn around devices, every variable scaled by a
+    log-normal factor of the given spread; returns the best point."""
+    conditions = list(point.LOCKED.values())
+    draw = random.Random(seed)
+    points = {}
+    for number in range(count):
+        candidate = devices
+        for name in VARIABLES:
+            candidate = moved(candidate, name, draw.lognormvariate(0, spread))
+        points[f"draw{number}"] = candidate
+    results = closure.evaluate(points, conditions, folder, workers)
+    scores = {label: score(result, conditions) for label, result in results.items()}
+    for label in sorted(scores, key=scores.get, reverse=True):
+        log(f"{label:8s} {scores[label]:+.3f} " + " ".join(
+            f"{name}={points[label][VARIABLES[name][0]][VARIABLES[name][1]]:g}"
+            for name in VARIABLES))
+    label = max(scores, key=scores.get)
+    runs = sum(len(result) for result in results.values())
+    return points[label], scores[label], runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rudrect.study.search")
     parser.add_argument("--rounds", type=int, default=8)
@@ -93,6 +115,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--folder", default="build/study/search")
     parser.add_argument("--out", default="build/study/search.json")
+    parser.add_argument("--sample", type=int, default=0,
+                        help="score this many random points around the start instead")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--spread", type=float, default=0.18)
     parser.add_argument("--set", dest="settings", action="append", default=[],
                         metavar="ROLE.KEY=VALUE", help="start from the record with these changes")
     args = parser.parse_args(argv)
@@ -104,8 +130,12 @@ def main(argv=None):
         lines.append(text)
 
     start = sizing.change(sizing.load(), args.settings)
-    best, best_score, runs = search(start, pathlib.Path(args.folder), args.workers,
-                                    args.rounds, args.step, args.limit, log)
+    if args.sample:
+        best, best_score, runs = sample(start, pathlib.Path(args.folder), args.workers,
+                                        args.sample, args.seed, args.spread, log)
+    else:
+        best, best_score, runs = search(start, pathlib.Path(args.folder), args.workers,
+                                        args.rounds, args.step, args.limit, log)
     pathlib.Path(args.out).write_text(json.dumps({"score": best_score, "runs": runs,
                                                   "devices": best, "log": lines}, indent=2))
     log(f"best {best_score:+.3f} after {runs} bench runs, written to {args.out}")
