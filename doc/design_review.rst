@@ -11,9 +11,10 @@ Architecture*, the first-release plan of the active diode rectifier. The
 rectifier is the self-driven MOS diode of *High Frequency Limitations of Active
 Rectifier Circuits for RFID Applications*, section II.A, drawn on SG13G2
 thick-oxide devices. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it. Only the primitive
-library and its sign-off are built at present, and every cover that belongs to
-the active diode, its benches or its studies is marked not built yet.
+the reason for none, and the test or run that covers it. The primitive library
+with its sign-off and the active diode on the schematic with its rect, ideal
+and startup benches are built. Every cover that needs the block layout, the
+faults or the crossings study is marked not built yet.
 
 Findings R1 to R8 and N1 to N3 come from *Design review of the first-release
 plan*. Their figures are from schematic-level ngspice trials of the reference
@@ -55,9 +56,13 @@ are listed below.
          -20.80 and +75.38 uA at VD = 1.0 and 2.0 V, equal to a series
          source; the kit readout agrees only as -[ids] times [sdint] for the
          PMOS, and the form with a plus sign stands as a listed miss
-       * rect bench copy with G1 tied low, reverse_pct above 50 % (not built
-         yet)
-       * loss_balance_13m56 and loss_balance_27m12 rows (not built yet)
+       * rect bench copy with G1 tied low through 1 mOhm, reverse_pct and the
+         probe figure both above 50 % (tests/test_bench_runs.py)
+       * the rect bench stops when the forward charge of the channel and of
+         the terminal probes differ by more than 10 %
+       * loss_balance_13m56 and loss_balance_27m12 rows, which are no check on
+         the schematic, where every element is probed (2e-9 %), and become
+         one after extraction (not built yet)
    * - R2
      - The specification rows do not catch an undersized M4.
      - M4 cut from 3 to 0.3 um moved pce_27m12 from 68.24 to 67.79 % at tt,
@@ -88,10 +93,11 @@ are listed below.
        input (Architecture, sections 1.1, 4 and 7.2).
      - * stress check, cases at 3.29 and 3.31 V and the 3.6 V hand case in
          tests/test_bench_stress.py
-       * rect bench at tt on the schematic: vgate_max 3.41 V (M1 gate to
-         source), run ``signoff sim signoff/rectifier.toml rect --schematic
-         --corner tt --at freq=13.56e6 --samples 0`` at commit b424318
-       * rect bench at ff_cold and 2.2 V input (not built yet)
+       * rect bench on the schematic of the closed sizing: vgate_max 3.71,
+         3.67 and 3.75 V at tt, ss_hot and ff_cold (M1 gate to source), run
+         ``signoff sim signoff/rectifier.toml rect --schematic`` at commit
+         9126cdc
+       * rect bench at 2.2 V input (not built yet)
    * - R4
      - The loss budget was split wrongly.
      - At VCE of 82 % the current-weighted drop across M1 is
@@ -105,7 +111,10 @@ are listed below.
        where the budget closes with about 2 uW to spare. S4 finds that
        margin missing.
      - rect bench, M1 conduction loss against the hand formula at tt within
-       20 % (not built yet)
+       20 % (tests/test_bench_runs.py). It is a listed miss on the closed
+       sizing, 5.60 uW against 4.56 uW by hand, 22.7 % over, because M1
+       conducts as a diode until G1 has fallen. On the plan's start point it
+       came within 20 %.
    * - R5
      - The timing budget used the period and left out the turn-off edge. The
        Rb2 bound was inverted.
@@ -118,8 +127,12 @@ are listed below.
      - Both edges are budgeted against the window, Rb5 and its body
        capacitance become design variables, and the Rb2 bounds are corrected
        (Architecture, section 8.2). Trials use the kit's rhigh model.
-     - * rect bench, G1 turn-on and turn-off delays (not built yet)
-       * Rb5 sweep of the active diode block (not built yet)
+     - * rect bench, signed G1 turn-on and turn-off delays, held by
+         synthetic waveforms in tests/test_bench_rect.py; on the closed
+         sizing the turn-off edge takes 4.0 to 4.2 ns at 13.56 MHz
+       * Rb5 sweep from 250 kOhm to 1 MOhm at the three corners, *rudrect-
+         primitives: active MOS diode*, section 8, run ``python3 -m
+         rudrect.study.closure --sweep Rb5.ohms=...`` at commit 9126cdc
    * - R6
      - The start point misses every 13.56 MHz row at every corner.
      - PCE, VCE and reverse charge were 72.7, 78.2 and 12.1 % at ss_hot,
@@ -130,8 +143,11 @@ are listed below.
      - The start point is stated as a start only, both edges are budgeted at
        the resistor extremes, and the rows must pass on the schematic at all
        three corners before layout (Architecture, sections 1.3 and 8.2).
-     - rect bench at tt, ss_hot and ff_cold on the schematic, then on the
-       extracted netlist (not built yet)
+     - * rect bench at tt, ss_hot and ff_cold on the schematic: every binding
+         row met, least margin 1.37 points (reverse charge 3.63 % at
+         ff_cold), run ``signoff sim signoff/rectifier.toml rect
+         --schematic`` at commit 9126cdc
+       * the same on the extracted netlist (not built yet)
    * - R7
      - A fixed run length never settles above about 50 MHz.
      - OUT moved 1.4 mV between the last two 10-cycle windows at 54.24 MHz
@@ -143,7 +159,11 @@ are listed below.
        stops with an error at 2000 cycles, and a sweep may start from the
        settled OUT of the point before (Architecture, section 4).
      - rect bench, the 108.48 MHz point printing and agreeing with a
-       1000-cycle run within 1 mV (not built yet)
+       1000-cycle run within 1 mV (tests/test_bench_runs.py). The 1 mV
+       criterion alone stopped 7.7 mV short, because OUT relaxes by a ratio
+       of 0.89 per 10 cycles there. Each chunk now starts from the level that
+       its last three windows extrapolate to, and the bench stops only when
+       less than 1 mV is still to come.
    * - R8
      - An ideal drive timed from a self-driven first pass is no upper bound.
      - Edges at the self-driven crossing (IN = 1.61 V) let the ideal drive
@@ -154,7 +174,9 @@ are listed below.
      - The ideal drive switches at the crossings of v(IN) over v(OUT) in the
        same run (Architecture, section 4).
      - ideal bench, ideal PCE at or above and ideal reverse charge at or below
-       the self-driven figures at all three frequencies (not built yet)
+       the self-driven figures at 13.56, 27.12 and 54.24 MHz
+       (tests/test_bench_runs.py). At tt on the closed sizing the ideal PCE
+       is 79.63, 79.16 and 79.55 % against 77.85, 73.74 and 63.89 %.
 
 
 2. Minor findings
@@ -182,8 +204,10 @@ the order given.
      - minor
      - The mismatch rows run at tt and ff_cold, and the worst sample is rerun
        at every crossing (Architecture, sections 2 and 7.2).
-     - * rect bench, pce_13m56_mc and reverse_13m56_mc at tt and ff_cold
-         (not built yet)
+     - * rect bench, pce_13m56_mc and reverse_13m56_mc at tt and ff_cold on
+         the schematic: reverse charge up to 4.07 % (ff_cold, sample 6), run
+         ``signoff sim signoff/rectifier.toml rect --schematic`` at commit
+         9126cdc
        * crossings study, worst sample at every crossing (not built yet)
    * - N2
      - The size of M2 conflicted with unit fingers of M1.
@@ -198,18 +222,19 @@ the order given.
      - minor
      - The CI time estimate is updated (Architecture, section 8.4). A step of
        T/300 to T/500 kept PCE within 0.01 point of T/1500 in the trials.
-     - ``.ci/run`` with the rectifier sign-off inside 60 minutes (not built
-       yet)
+     - ``.ci/run`` with the rectifier sign-off inside 60 minutes; on the
+       schematic the whole sign-off took 56 s on 8 cores, and the extracted
+       benches are not built yet
 
 
 3. Second review of the plan
 ============================
 
 The cases of the second review of the plan are listed below. They were found
-by reading the plan and the specification only. None has been simulated yet,
-and a case may still turn out wrong once its part is built. Each threatens a
-binding row and is rated serious. Every part they touch comes later, and the
-fix column states the rule that part must follow.
+by reading the plan and the specification only. S3 and S4 have since been
+measured on the schematic of the closed sizing, and S1, S2 and S5 wait for the
+crossings study. Each threatens a binding row and is rated serious, and the
+fix column states the rule that its part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +287,11 @@ fix column states the rule that part must follow.
        times ``[sdint]``, summed over the fingers). The terminal probe stays
        as the cross-check, and the displacement charge is stated
        (Architecture, section 4).
-     - rect bench, reverse_pct from the channel current against the terminal
-       probe (not built yet)
+     - rect bench, reverse_pct from the channel current with the terminal
+       probe printed beside it (reverse_probe_pct). On the closed sizing the
+       probe reads 0.17 to 0.23 point less at 13.56 MHz, with about 3.5 fC
+       of displacement charge per cycle, the direction the case predicts and
+       a tenth of its size.
    * - S4
      - The turn-on budget needs over twice the current Rb2 allows, and the
        loss budget cannot pay for it.
@@ -278,8 +306,12 @@ fix column states the rule that part must follow.
        the late turn-on it gives (Architecture, sections 8.1 and 8.2). If they
        do not close, a pull-down that acts only during turn-on goes to design
        review before layout starts, because it changes the reference circuit.
-     - * sizing code, budgets with one G1 sink current (not built yet)
-       * rect bench, G1 turn-on delay and loss rows (not built yet)
+     - * sizing code: the first guess reproduces the case (35 kOhm for the
+         edge against 587 kOhm for the loss)
+       * the closed sizing takes a late turn-on instead of a new pull-down:
+         Rb2 is 154 kOhm rppd, the turn-on delay is 0.26 to 1.79 ns and every
+         binding row is met at the three corners, so no change of the
+         reference circuit was needed
    * - S5
      - The lowest input amplitude is run only with fast, hot transistors.
      - The operating range includes 1.8 V at -40 C, but the crossings use
