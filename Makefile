@@ -51,7 +51,7 @@ netlists: $(STAMP)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 # own layout checks run on every built GDS
-test: gds
+test: gds netlists
 	$(PY) -m pytest -q
 	$(PY) -m rudrect.checks.run $(BUILD)/gds
 

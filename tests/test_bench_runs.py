@@ -162,3 +162,23 @@ def test_startup_fails_when_out_never_settles(tmp_path):
     code, figures, output = run_startup(tmp_path, body)
     assert code != 0
     assert "cycles" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Study runner against signoff
+# ----------------------------------------------------------------------------
+def test_study_point_equals_signoff_sim(runs, tmp_path):
+    # the studies write their own kit header, so one point is held to signoff's
+    assert shutil.which("signoff"), "signoff not on PATH"
+    run = subprocess.run(["signoff", "sim", "signoff/rectifier.toml", "rect", "--schematic",
+                          "--corner", "tt", "--at", "freq=13.56e6", "--samples", "0",
+                          "--out", str(tmp_path / "sim")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    match = re.search(r"^rect tt freq=\S+: pce=(\S+), vce=(\S+), reverse_pct=(\S+),",
+                      run.stdout, re.MULTILINE)
+    assert match, run.stdout
+    study = runs["rect_13m56"]
+    assert float(match.group(1)) == pytest.approx(study["pce"], abs=0.01)
+    assert float(match.group(2)) == pytest.approx(study["vce"], abs=0.01)
+    assert float(match.group(3)) == pytest.approx(study["reverse_pct"], abs=0.01)

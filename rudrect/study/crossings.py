@@ -1,0 +1,166 @@
+# ============================================================================
+# crossings.py    rect bench at the crossings of the operating range
+# ============================================================================
+import argparse
+import csv
+import pathlib
+import re
+import subprocess
+import sys
+
+from rudrect import sizing
+from rudrect.study import closure, point
+
+RHIGH = {"wcs": 1700, "bcs": 1020}      # ohm per square, cornerRES.lib
+RPPD  = {"wcs": 286, "bcs": 234}
+
+
+def split(rhigh, rppd):
+    return (("rsh_rhigh", RHIGH[rhigh]), ("rsh_rppd", RPPD[rppd]))
+
+
+C = point.Condition
+CROSSINGS = [
+    C("slow_cold",          "ss", -40, "wcs", "wcs", 2.0),
+    C("slow_cold_1v8",      "ss", -40, "wcs", "wcs", 1.8),
+    C("fast_hot_1v8",       "ff", 125, "bcs", "bcs", 1.8),
+    C("sf_cold",            "sf", -40, "wcs", "wcs", 2.0),
+    C("fs_cold",            "fs", -40, "wcs", "wcs", 2.0),
+    C("sf_hot",             "sf", 125, "bcs", "bcs", 2.0),
+    C("fs_hot",             "fs", 125, "bcs", "bcs", 2.0),
+    C("ss_hot_bcs",         "ss", 125, "bcs", "bcs", 2.0),
+    C("ff_cold_wcs",        "ff", -40, "wcs", "wcs", 2.0),
+    C("ss_hot_1v8",         "ss", 125, "wcs", "wcs", 1.8),
+    C("sf_hot_1v8",         "sf", 125, "wcs", "wcs", 1.8),
+    C("fs_cold_split",      "fs", -40, "wcs", "bcs", 2.0, params=split("wcs", "bcs")),
+    C("ss_hot_split",       "ss", 125, "wcs", "wcs", 2.0, params=split("bcs", "wcs")),
+    C("ff_cold_2v2",        "ff", -40, "bcs", "bcs", 2.2),
+    C("ss_hot_2v2",         "ss", 125, "wcs", "wcs", 2.2),
+]
+MC_ROWS = {"pce_13m56_mc": (75.0, "min"), "reverse_13m56_mc": (5.0, "max")}
+SAMPLE  = re.compile(r"^(\w+) freq=\S+ sample (\d+)$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Worst mismatch sample of a sign-off run
+# ----------------------------------------------------------------------------
+def worst_sample(path):
+    """(corner, sample, row, margin) of the least margin over the mismatch rows
+    of a signoff values.csv."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no values table")
+    worst = None
+    with open(path, newline="") as table:
+        reader = csv.DictReader(table)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise CrossingError(f"{path}: no row, where and value columns")
+        for line in reader:
+            if line["row"] not in MC_ROWS:
+                continue
+            match = SAMPLE.match(line["where"] or "")
+            if not match:
+                raise CrossingError(f"{path}: '{line['where']}' names no sample")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise CrossingError(f"{path}: value '{line['value']}' does not parse")
+            bound, sense = MC_ROWS[line["row"]]
+            margin = closure.margin(value, bound, sense)
+            if worst is None or margin < worst[3]:
+                worst = (match.group(1), int(match.group(2)), line["row"], margin)
+    if worst is None:
+        raise CrossingError(f"{path}: no mismatch sample")
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Runs and report
+# ----------------------------------------------------------------------------
+def jobs(devices, sample):
+    found = []
+    for condition in CROSSINGS:
+        for freq in closure.FREQS:
+            found.append(((condition.name, 0, freq), devices, condition, freq))
+            mismatched = point.Condition(**{**condition.__dict__, "sample": sample})
+            found.append(((condition.name, sample, freq), devices, mismatched, freq))
+    return found
+
+
+def cell(result, figure, bound=None, sense=None):
+    if not isinstance(result, dict):
+        return "failed"
+    value = result[figure]
+    text = f"{value:.2f}"
+    if bound is not None and closure.margin(value, bound, sense) < 0:
+        text += " (missed)"
+    return text
+
+
+def report_rows(results, sample):
+    """One row per crossing and sample: figures at both frequencies."""
+    rows = []
+    for condition in CROSSINGS:
+        for number in (0, sample):
+            slow = results[(condition.name, number, 13.56e6)]
+            fast = results[(condition.name, number, 27.12e6)]
+            rows.append([
+                condition.name + (f", sample {number}" if number else ""),
+                f"{condition.process}, {condition.temp:g} C, {condition.res}"
+                + ("" if not condition.params else " (" + ", ".join(
+                    f"{name} {value}" for name, value in condition.params) + ")")
+                + f", {condition.vdd:g} V",
+                cell(slow, "pce", 75, "min"), cell(slow, "vce", 82, "min"),
+                cell(slow, "reverse_pct", 5, "max"), cell(fast, "pce", 65, "min"),
+                cell(fast, "reverse_pct"), cell(slow, "vgate_max"),
+            ])
+    return rows
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rudrect.study.crossings")
+    parser.add_argument("--values", default="build/signoff/rectifier/spec/values.csv",
+                        help="values.csv of the sign-off run that names the worst sample")
+    parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--folder", default="build/study/crossings")
+    parser.add_argument("--out", default="build/study/crossings.csv")
+    args = parser.parse_args(argv)
+
+    try:
+        corner, sample, row, margin = worst_sample(args.values)
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    print(f"worst mismatch sample: {corner} sample {sample} ({row}, margin {margin:+.2f})")
+    results = point.run_many(jobs(sizing.load(), sample), pathlib.Path(args.folder),
+                             args.workers)
+    rows = report_rows(results, sample)
+    header = ["crossing", "condition", "pce 13.56", "vce 13.56", "reverse 13.56",
+              "pce 27.12", "reverse 27.12", "vgate_max"]
+    with open(args.out, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(header)
+        writer.writerows(rows)
+    for row in rows:
+        print(" | ".join(row))
+    failed = [label for label, result in results.items() if not isinstance(result, dict)]
+    for label in failed:
+        print(f"failed: {label}: {results[label]}")
+    print(f"commit {commit()}, {len(results)} runs, table in {args.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

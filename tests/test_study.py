@@ -1,0 +1,163 @@
+# ============================================================================
+# test_study.py    margins, worst picks and reports of the studies
+# ============================================================================
+import json
+
+import pytest
+
+from rudrect import sizing
+from rudrect.study import closure, crossings, point, search
+
+CONDITIONS = [point.LOCKED["tt"], point.LOCKED["ss_hot"]]
+
+
+def result(pce=78.0, vce=85.0, reverse=3.0):
+    return {"pce": pce, "vce": vce, "reverse_pct": reverse}
+
+
+def results(**changes):
+    """Figures at tt and ss_hot, both frequencies, with some replaced."""
+    found = {(condition.name, freq): result() for condition in CONDITIONS
+             for freq in closure.FREQS}
+    found.update(changes.get("replace", {}))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Margins and the worst of them
+# ----------------------------------------------------------------------------
+def test_margin_senses():
+    assert closure.margin(76.0, 75.0, "min") == pytest.approx(1.0)
+    assert closure.margin(4.0, 5.0, "max") == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_picks_the_lesser_margin_in_both_orders(first, second):
+    found = results(replace={(first, 13.56e6): result(vce=83.0),
+                             (second, 13.56e6): result(vce=82.5)})
+    least, place = closure.worst(closure.margins(found, CONDITIONS))
+    assert least == pytest.approx(0.5)
+    assert place == ("vce_13m56", second)
+
+
+def test_point_just_past_a_limit_is_negative():
+    found = results(replace={("ss_hot", 13.56e6): result(reverse=5.001)})
+    least, place = closure.worst(closure.margins(found, CONDITIONS))
+    assert least == pytest.approx(-0.001)
+    assert place == ("reverse_13m56", "ss_hot")
+
+
+def test_failed_run_is_the_worst_point():
+    found = results(replace={("tt", 27.12e6): point.PointError("ngspice failed")})
+    least, place = closure.worst(closure.margins(found, CONDITIONS))
+    assert least == float("-inf")
+    assert place == ("pce_27m12", "tt")
+
+
+def test_run_missing_a_figure_is_the_worst_point():
+    found = results(replace={("tt", 13.56e6): {"pce": 80.0}})
+    assert closure.worst(closure.margins(found, CONDITIONS))[0] == float("-inf")
+
+
+@pytest.mark.parametrize("text", ["pce = 77.1\nnonsense here", "pce = abc", ""])
+def test_garbage_bench_output_fails(text):
+    with pytest.raises(point.PointError):
+        point.parse_output(text)
+
+
+def test_bench_output_parses():
+    assert point.parse_output("pce = 77.1\nvce = 8.5e1\n") == {"pce": 77.1, "vce": 85.0}
+
+
+# ----------------------------------------------------------------------------
+# Search steps
+# ----------------------------------------------------------------------------
+def test_moved_keeps_m1_fingers_near_five_um_and_on_grid():
+    devices = search.moved(sizing.load(), "w1", 1.5)
+    size = devices["M1"]
+    assert 4.0 <= size["w"] / size["ng"] <= 6.0
+    assert sizing.check_devices(devices) is devices
+
+
+def test_moved_stays_inside_the_variable_range():
+    devices = search.moved(sizing.load(), "rb2", 1e6)
+    assert devices["Rb2"]["ohms"] == search.VARIABLES["rb2"][3]
+
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+def test_header_of_a_mismatch_sample():
+    text = point.header_text(point.Condition("x", "fs", -40, "wcs", "bcs", 1.8, sample=6,
+                                             params=(("rsh_rppd", 234),)), 13.56e6)
+    assert "cornerMOShv.lib mos_fs_mismatch" in text
+    assert "cornerRES.lib res_wcs_mismatch" in text
+    assert ".option seed=6" in text
+    assert ".temp -40" in text
+    assert text.index("res_wcs") < text.index(".param rsh_rppd=234")
+
+
+@pytest.mark.parametrize("change", [dict(process="nokit"), dict(res="typical"),
+                                    dict(vdd=0.0), dict(sample=-1)])
+def test_bad_condition_fails(change):
+    condition = point.Condition("bad", **change)
+    with pytest.raises(point.PointError):
+        point.header_text(condition, 13.56e6)
+
+
+def test_split_crossings_set_the_two_sheets_apart():
+    found = {condition.name: dict(condition.params) for condition in crossings.CROSSINGS}
+    assert found["fs_cold_split"] == {"rsh_rhigh": 1700, "rsh_rppd": 234}
+    assert found["ss_hot_split"] == {"rsh_rhigh": 1020, "rsh_rppd": 286}
+
+
+# ----------------------------------------------------------------------------
+# Worst mismatch sample of a sign-off run
+# ----------------------------------------------------------------------------
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_sample_in_both_orders(tmp_path, order):
+    lines = ["reverse_13m56_mc,ff_cold freq=13560000.0 sample 6,4.07,%,schematic",
+             "reverse_13m56_mc,tt freq=13560000.0 sample 2,3.40,%,schematic",
+             "pce_13m56_mc,ff_cold freq=13560000.0 sample 1,77.5,%,schematic"]
+    if order:
+        lines.reverse()
+    corner, sample, row, margin = crossings.worst_sample(values(tmp_path, lines))
+    assert (corner, sample, row) == ("ff_cold", 6, "reverse_13m56_mc")
+    assert margin == pytest.approx(0.93)
+
+
+def test_worst_sample_just_past_a_limit(tmp_path):
+    lines = ["reverse_13m56_mc,tt freq=13560000.0 sample 3,4.0,%,schematic",
+             "pce_13m56_mc,tt freq=13560000.0 sample 4,74.99,%,schematic"]
+    corner, sample, row, margin = crossings.worst_sample(values(tmp_path, lines))
+    assert (sample, row) == (4, "pce_13m56_mc")
+    assert margin == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([], "no mismatch sample"),
+    (["pce_13m56,tt freq=13560000.0,77.8,%,schematic"], "no mismatch sample"),
+    (["pce_13m56_mc,tt freq=13560000.0,77.8,%,schematic"], "names no sample"),
+    (["pce_13m56_mc,tt freq=13560000.0 sample 1,abc,%,schematic"], "does not parse"),
+])
+def test_worst_sample_bad_tables_fail(tmp_path, lines, message):
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.worst_sample(values(tmp_path, lines))
+
+
+def test_worst_sample_missing_or_headless_table_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="no values table"):
+        crossings.worst_sample(tmp_path / "none.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(crossings.CrossingError, match="columns"):
+        crossings.worst_sample(path)
