@@ -2,6 +2,7 @@
 # search.py    coordinate search of the active diode sizes
 # ============================================================================
 import argparse
+import dataclasses
 import json
 import pathlib
 import random
@@ -9,6 +10,7 @@ import sys
 
 from rudrect import sizing, tech
 from rudrect.study import closure, point
+from rudrect.study import crossings as crossings_module
 
 # variable: (role, key, least, most)
 VARIABLES = {
@@ -42,53 +44,128 @@ def moved(devices, name, factor):
     return sizing.check_devices(result)
 
 
+# discrete moves: name -> list of (role, key, value) settings per choice
+CHOICES = {
+    "l12":  [[("M1", "l", value), ("M2", "l", value)] for value in (0.45, 0.5)],
+    "l3":   [[("M3", "l", value)] for value in (0.45, 0.5)],
+    "l45":  [[("M4", "l", value), ("M5", "l", value)] for value in (0.45, 0.6)],
+    "rb2k": [[("Rb2", "model", kind)] for kind in ("rppd", "rhigh")],
+    "rb5k": [[("Rb5", "model", kind)] for kind in ("rhigh", "rppd")],
+}
+LOCKED_MARGIN = 1.0     # points kept at the locked corners, above the rows
+
+
+def chosen(devices, name, settings):
+    result = json.loads(json.dumps(devices))
+    for role, key, value in settings:
+        result[role][key] = value
+    return sizing.check_devices(result)
+
+
+def neighbours(devices, step, discrete):
+    found = {}
+    for name in VARIABLES:
+        for factor in (1 + step, 1 / (1 + step)):
+            candidate = moved(devices, name, factor)
+            if candidate != devices:
+                found[f"{name}*{factor:.3f}"] = candidate
+    if discrete:
+        for name, options in CHOICES.items():
+            for index, settings in enumerate(options):
+                candidate = chosen(devices, name, settings)
+                if candidate != devices:
+                    found[f"{name}={index}"] = candidate
+    return found
+
+
 def score(results, conditions):
     return closure.worst(closure.margins(results, conditions))[0]
 
 
-def search(devices, folder, workers, rounds, step, limit, log):
-    """Coordinate search on the worst margin over the locked corners.
+class Objective:
+    """Least margin of a point: over the locked corners less LOCKED_MARGIN,
+    over the crossings, and over the worst mismatch sample at the worst
+    crossing. Without crossings it is the least margin at the locked corners."""
 
-    Each round tries every variable up and down by step, keeps the best
-    neighbour if it improves, and halves the step otherwise. The count of
-    bench runs is capped by limit.
+    def __init__(self, folder, workers, crossings=False, sample=None):
+        self.folder = folder
+        self.workers = workers
+        self.locked = list(point.LOCKED.values())
+        self.crossings = list(crossings_module.CROSSINGS) if crossings else []
+        self.sample = sample
+        self.worst_crossing = None
+        self.runs = 0
+
+    def conditions(self):
+        found = self.locked + self.crossings
+        if self.sample and self.worst_crossing:
+            found.append(dataclasses.replace(self.worst_crossing, sample=self.sample,
+                                             name=self.worst_crossing.name + "_mc"))
+        return found
+
+    def evaluate(self, points):
+        conditions = self.conditions()
+        results = closure.evaluate(points, conditions, self.folder, self.workers)
+        self.runs += sum(len(result) for result in results.values())
+        scores = {}
+        for label, result in results.items():
+            locked = closure.worst(closure.margins(result, self.locked))
+            others = [condition for condition in conditions if condition not in self.locked]
+            if not others:
+                scores[label] = (locked[0], locked[1])
+                continue
+            crossed = closure.worst(closure.margins(result, others))
+            scores[label] = min((locked[0] - LOCKED_MARGIN, locked[1]), crossed)
+        return scores, results
+
+    def follow(self, results):
+        """Worst crossing of the kept point, where the mismatch sample runs next."""
+        if not self.crossings:
+            return
+        _, (row, name) = closure.worst(closure.margins(results, self.crossings))
+        self.worst_crossing = next(c for c in self.crossings if c.name == name)
+
+
+def search(devices, objective, rounds, step, limit, log, discrete=False):
+    """Coordinate search on the objective.
+
+    Each round tries every variable up and down by step (and every discrete
+    choice), keeps the best neighbour if it improves, and halves the step
+    otherwise. The count of bench runs is capped by limit.
     """
-    conditions = list(point.LOCKED.values())
-    runs = 0
     best = devices
-    found = closure.evaluate({"start": best}, conditions, folder, workers)["start"]
-    runs += len(found)
-    best_score = score(found, conditions)
-    log(f"start {best_score:+.3f}")
+    scores, results = objective.evaluate({"start": best})
+    objective.follow(results["start"])
+    if objective.sample:
+        scores, results = objective.evaluate({"start": best})
+    best_score, place = scores["start"]
+    log(f"start {best_score:+.3f} at {place}")
     for number in range(rounds):
-        trials = {}
-        for name in VARIABLES:
-            for factor in (1 + step, 1 / (1 + step)):
-                candidate = moved(best, name, factor)
-                if candidate != best:
-                    trials[f"{name}*{factor:.3f}"] = candidate
-        if runs + len(trials) * len(conditions) * len(closure.FREQS) > limit:
+        trials = neighbours(best, step, discrete)
+        trials["kept"] = best
+        per_point = len(objective.conditions()) * len(closure.FREQS)
+        if objective.runs + len(trials) * per_point > limit:
             log(f"stopped: the next round would pass {limit} bench runs")
             break
-        results = closure.evaluate(trials, conditions, folder, workers)
-        runs += sum(len(result) for result in results.values())
-        scores = {label: score(result, conditions) for label, result in results.items()}
-        for label in sorted(scores, key=scores.get, reverse=True):
-            log(f"round {number} {label:12s} {scores[label]:+.3f}")
-        label = max(scores, key=scores.get)
-        if scores[label] > best_score:
-            best, best_score = trials[label], scores[label]
+        scores, results = objective.evaluate(trials)
+        best_score = scores["kept"][0]
+        for label in sorted(scores, key=lambda key: scores[key][0], reverse=True)[:5]:
+            log(f"round {number} {label:12s} {scores[label][0]:+.3f} at {scores[label][1]}")
+        label = max(scores, key=lambda key: scores[key][0])
+        if label != "kept" and scores[label][0] > best_score:
+            best, best_score = trials[label], scores[label][0]
             log(f"round {number} keeps {label} at {best_score:+.3f}")
         else:
+            label = "kept"
             step /= 2
             log(f"round {number} keeps the point, step now {step:.3f}")
-    return best, best_score, runs
+        objective.follow(results[label])
+    return best, best_score, objective.runs
 
 
-def sample(devices, folder, workers, count, seed, spread, log):
+def sample(devices, objective, count, seed, spread, log):
     """Scores count points drawn around devices, every variable scaled by a
     log-normal factor of the given spread; returns the best point."""
-    conditions = list(point.LOCKED.values())
     draw = random.Random(seed)
     points = {}
     for number in range(count):
@@ -96,15 +173,13 @@ def sample(devices, folder, workers, count, seed, spread, log):
         for name in VARIABLES:
             candidate = moved(candidate, name, draw.lognormvariate(0, spread))
         points[f"draw{number}"] = candidate
-    results = closure.evaluate(points, conditions, folder, workers)
-    scores = {label: score(result, conditions) for label, result in results.items()}
-    for label in sorted(scores, key=scores.get, reverse=True):
-        log(f"{label:8s} {scores[label]:+.3f} " + " ".join(
+    scores, _ = objective.evaluate(points)
+    for label in sorted(scores, key=lambda key: scores[key][0], reverse=True):
+        log(f"{label:8s} {scores[label][0]:+.3f} " + " ".join(
             f"{name}={points[label][VARIABLES[name][0]][VARIABLES[name][1]]:g}"
             for name in VARIABLES))
-    label = max(scores, key=scores.get)
-    runs = sum(len(result) for result in results.values())
-    return points[label], scores[label], runs
+    label = max(scores, key=lambda key: scores[key][0])
+    return points[label], scores[label][0], objective.runs
 
 
 def main(argv=None):
@@ -119,6 +194,12 @@ def main(argv=None):
                         help="score this many random points around the start instead")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--spread", type=float, default=0.18)
+    parser.add_argument("--crossings", action="store_true",
+                        help="add the crossings and the worst mismatch sample to the objective")
+    parser.add_argument("--values", default="build/signoff/rectifier/spec/values.csv",
+                        help="values.csv of the sign-off run that names the worst sample")
+    parser.add_argument("--discrete", action="store_true",
+                        help="also try the lengths and resistor kinds")
     parser.add_argument("--set", dest="settings", action="append", default=[],
                         metavar="ROLE.KEY=VALUE", help="start from the record with these changes")
     args = parser.parse_args(argv)
@@ -129,13 +210,18 @@ def main(argv=None):
         print(text, flush=True)
         lines.append(text)
 
+    mc_sample = None
+    if args.crossings:
+        corner, mc_sample, row, margin = crossings_module.worst_sample(args.values)
+        log(f"worst mismatch sample {mc_sample} ({corner}, {row}, margin {margin:+.2f})")
+    objective = Objective(pathlib.Path(args.folder), args.workers, args.crossings, mc_sample)
     start = sizing.change(sizing.load(), args.settings)
     if args.sample:
-        best, best_score, runs = sample(start, pathlib.Path(args.folder), args.workers,
-                                        args.sample, args.seed, args.spread, log)
+        best, best_score, runs = sample(start, objective, args.sample, args.seed, args.spread,
+                                        log)
     else:
-        best, best_score, runs = search(start, pathlib.Path(args.folder), args.workers,
-                                        args.rounds, args.step, args.limit, log)
+        best, best_score, runs = search(start, objective, args.rounds, args.step, args.limit,
+                                        log, args.discrete)
     pathlib.Path(args.out).write_text(json.dumps({"score": best_score, "runs": runs,
                                                   "devices": best, "log": lines}, indent=2))
     log(f"best {best_score:+.3f} after {runs} bench runs, written to {args.out}")
