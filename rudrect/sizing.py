@@ -256,6 +256,11 @@ def main(argv=None):
     parser.add_argument("--set", dest="settings", action="append", default=[],
                         metavar="ROLE.KEY=VALUE")
     parser.add_argument("--first-guess", action="store_true", help="print the budget equations")
+    parser.add_argument("--search", action="store_true",
+                        help="search over the corners, crossings and worst mismatch sample, "
+                             "then write the result as --record (default the committed one)")
+    parser.add_argument("--from-search", metavar="FILE",
+                        help="write the result of a finished search as --record")
     args = parser.parse_args(argv)
 
     try:
@@ -266,7 +271,20 @@ def main(argv=None):
                   f"{guess.rb2_loss / 1e3:.1f} k (loss), Rb5 {guess.rb5 / 1e3:.0f} k "
                   f"(tau {guess.rb5_tau_ns:.2f} ns at the high extreme, "
                   f"{guess.rb5_loss_uw:.1f} uW at the low one)")
-        if args.record:
+        if args.search or args.from_search:
+            found = pathlib.Path(args.from_search or "build/study/search_full.json")
+            if args.search:
+                from rudrect.study import search
+                search.main(["--crossings", "--discrete", "--out", str(found)])
+            result = json.loads(found.read_text())
+            devices = check_devices(result["devices"])
+            command = (f"{result['command']} at commit {result['commit']}, then "
+                       f"python3 -m rudrect.sizing --from-search {found}")
+            target = pathlib.Path(args.record or RECORD)
+            target.write_text(record_text(devices, command))
+            print(f"wrote {target}, search score {result['score']:+.3f} "
+                  f"after {result['runs']} bench runs")
+        elif args.record:
             devices = change(guess.devices, args.settings)
             command = " ".join(["python3 -m rudrect.sizing --record", args.record,
                                 *[f"--set {setting}" for setting in args.settings]])

@@ -161,3 +161,70 @@ def test_worst_sample_missing_or_headless_table_fails(tmp_path):
     path.write_text("a,b\n1,2\n")
     with pytest.raises(crossings.CrossingError, match="columns"):
         crossings.worst_sample(path)
+
+
+# ----------------------------------------------------------------------------
+# Objective and search with a stand-in bench
+# ----------------------------------------------------------------------------
+def canned(table):
+    """closure.evaluate stand-in: figures per (label, condition name)."""
+    def evaluate(points, conditions, folder, workers):
+        found = {}
+        for label in points:
+            found[label] = {}
+            for condition in conditions:
+                for freq in closure.FREQS:
+                    value = table(label, points[label], condition, freq)
+                    found[label][(condition.name, freq)] = value
+        return found
+    return evaluate
+
+
+@pytest.mark.parametrize("locked_vce, crossing_vce, expected", [
+    (83.2, 82.6, 0.2),      # locked corners bind, less the point kept above the rows
+    (85.0, 82.3, 0.3),      # a crossing binds
+])
+def test_objective_takes_locked_margin_less_one_point(monkeypatch, tmp_path, locked_vce,
+                                                      crossing_vce, expected):
+    def table(label, devices, condition, freq):
+        locked = condition.name in point.LOCKED
+        return result(pce=80.0, vce=locked_vce if locked else crossing_vce, reverse=1.0)
+    monkeypatch.setattr(closure, "evaluate", canned(table))
+    objective = search.Objective(tmp_path, 1, crossings=True)
+    scores, _ = objective.evaluate({"a": sizing.load()})
+    assert scores["a"][0] == pytest.approx(expected)
+
+
+def test_objective_counts_a_failed_crossing_run_as_worst(monkeypatch, tmp_path):
+    def table(label, devices, condition, freq):
+        if condition.name == "fs_cold_split" and freq == 27.12e6:
+            return point.PointError("no settle")
+        return result()
+    monkeypatch.setattr(closure, "evaluate", canned(table))
+    objective = search.Objective(tmp_path, 1, crossings=True)
+    scores, _ = objective.evaluate({"a": sizing.load()})
+    assert scores["a"] == (float("-inf"), ("pce_27m12", "fs_cold_split"))
+
+
+def test_objective_adds_the_sample_at_the_worst_crossing(monkeypatch, tmp_path):
+    def table(label, devices, condition, freq):
+        return result(reverse=4.5 if condition.name == "sf_hot" else 3.0)
+    monkeypatch.setattr(closure, "evaluate", canned(table))
+    objective = search.Objective(tmp_path, 1, crossings=True, sample=6)
+    _, results = objective.evaluate({"a": sizing.load()})
+    objective.follow(results["a"])
+    added = objective.conditions()[-1]
+    assert (added.name, added.process, added.sample) == ("sf_hot_mc", "sf", 6)
+
+
+def test_search_keeps_the_better_neighbour(monkeypatch, tmp_path):
+    # margin grows with W1 up to 30 um and falls beyond it
+    def table(label, devices, condition, freq):
+        return result(pce=80.0, vce=85.0 - abs(devices["M1"]["w"] - 30.0) / 10, reverse=1.0)
+    monkeypatch.setattr(closure, "evaluate", canned(table))
+    objective = search.Objective(tmp_path, 1)
+    start = sizing.change(sizing.load(), ["M1.w=20", "M1.ng=4"])
+    best, score, runs = search.search(start, objective, rounds=3, step=0.2, limit=10000,
+                                      log=lambda text: None)
+    assert best["M1"]["w"] > 20
+    assert score > 2.0

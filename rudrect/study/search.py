@@ -222,8 +222,11 @@ def main(argv=None):
     else:
         best, best_score, runs = search(start, objective, args.rounds, args.step, args.limit,
                                         log, args.discrete)
-    pathlib.Path(args.out).write_text(json.dumps({"score": best_score, "runs": runs,
-                                                  "devices": best, "log": lines}, indent=2))
+    command = "python3 -m rudrect.study.search " + " ".join(
+        sys.argv[1:] if argv is None else argv)
+    pathlib.Path(args.out).write_text(json.dumps({
+        "command": command.strip(), "commit": crossings_module.commit(), "score": best_score,
+        "runs": runs, "devices": best, "log": lines}, indent=2))
     log(f"best {best_score:+.3f} after {runs} bench runs, written to {args.out}")
     return 0
 
