@@ -2,6 +2,7 @@
 # test_study.py    margins, worst picks and reports of the studies
 # ============================================================================
 import json
+import math
 
 import pytest
 
@@ -228,3 +229,34 @@ def test_search_keeps_the_better_neighbour(monkeypatch, tmp_path):
                                       log=lambda text: None)
     assert best["M1"]["w"] > 20
     assert score > 2.0
+
+
+# ----------------------------------------------------------------------------
+# W1 study
+# ----------------------------------------------------------------------------
+from rudrect.study import w1 as w1_study
+
+
+def test_w1_record_keeps_fingers_near_five_um():
+    devices = w1_study.with_w1(sizing.load(), 45.0)
+    assert devices["M1"]["ng"] == 9
+    assert devices["M1"]["w"] == pytest.approx(45.0)
+
+
+def test_frequency_limit_against_a_known_curve():
+    # PCE falls by 10 points per octave from 80 % at 13.56 MHz, so it meets
+    # 70 % at exactly 27.12 MHz and the bisection stays within 2.2 % below it
+    def pce(freq):
+        return 80.0 - 10.0 * math.log2(freq / 13.56e6)
+    grid = {freq: pce(freq) for freq in w1_study.GRID}
+    grid[27.12e6] = 69.99
+    limit = w1_study.frequency_limit(grid, lambda freq: pce(freq) >= 70.0 - 1e-9 and
+                                     freq <= 27.12e6 * 0.999)
+    assert 13.56e6 * 1.9 < limit < 27.12e6
+
+
+def test_frequency_limit_edges():
+    assert w1_study.frequency_limit({13.56e6: 69.9, 27.12e6: 60.0}, lambda f: False) is None
+    assert w1_study.frequency_limit({13.56e6: 75.0, 27.12e6: 71.0}, lambda f: True) == 27.12e6
+    with pytest.raises(w1_study.StudyError):
+        w1_study.limit_between(2e6, 1e6, lambda f: True)
