@@ -208,7 +208,8 @@ the order given.
          the schematic: reverse charge up to 4.07 % (ff_cold, sample 6), run
          ``signoff sim signoff/rectifier.toml rect --schematic`` at commit
          9126cdc
-       * crossings study, worst sample at every crossing (not built yet)
+       * crossings study, the worst sample of the sign-off run at every
+         crossing, *rudrect-primitives: crossings study*, section 2
    * - N2
      - The size of M2 conflicted with unit fingers of M1.
      - M2 needs 2 to 8 um against M1's 5 um fingers.
@@ -259,7 +260,9 @@ fix column states the rule that its part must follow.
      - Every crossing of the crossings study (Architecture, section 7.2) also
        runs at 27.12 MHz against the specification's 65 % limit, including ff
        at -40 C with wcs resistors.
-     - crossings study at 27.12 MHz (not built yet)
+     - crossings study (``python3 -m rudrect.study.crossings``), the
+       27.12 MHz columns at every crossing, *rudrect-primitives: crossings
+       study*, section 2
    * - S2
      - No run uses skewed NMOS and PMOS corners, which move both switching
        edges most.
@@ -273,7 +276,8 @@ fix column states the rule that its part must follow.
      - The crossings add the kit's sf and fs transistor corners at -40 and
        125 C, at both binding frequencies (13.56 and 27.12 MHz). M3, M5 and
        Rb5 are sized to pass there.
-     - crossings study, sf and fs runs (not built yet)
+     - crossings study, rows sf_cold, fs_cold, sf_hot and fs_hot at both
+       binding frequencies, *rudrect-primitives: crossings study*, section 2
    * - S3
      - Gate charge hides part of the reverse charge in reverse_pct.
      - A 0 V probe on the OUT side also carries displacement current. As G1
@@ -324,11 +328,80 @@ fix column states the rule that its part must follow.
      - A crossing is added at ss, -40 C, wcs resistors and 1.8 V input, held
        to the specification's PCE, VCE and reverse-charge limits
        (Architecture, sections 2 and 7.2).
-     - crossings study, ss at -40 C with wcs resistors and 1.8 V input (not
-       built yet)
+     - crossings study, row slow_cold_1v8, *rudrect-primitives: crossings
+       study*, section 2
 
 
-4. Checked and found sound
+4. Review of the sizing change
+==============================
+
+The findings of *Design review of the first-release plan*, section 4, are
+listed below. They were reproduced by that review on schematic decks of the
+plan's start point, and the figures are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - VCE at ss_hot has 0.18 point of margin, so it fails after extraction.
+     - 2 fF on G1 gives 81.98 %, 5 fF on G1 with 3 fF on X and S4 gives
+       81.78 %, and Rb2 at +4.6 % gives 81.99 %.
+     - serious
+     - The search keeps at least 1 point in each row at the locked corners
+       and reruns on the extracted netlist of each candidate once a layout
+       exists (Architecture, section 1.3).
+     - * sizing search objective, which subtracts 1 point from the least
+         margin at the locked corners (rudrect/study/search.py, tests in
+         tests/test_study.py)
+       * extracted rect bench at ss_hot (not built yet)
+   * - C2
+     - Slow and hot at 1.8 V input was not a crossing.
+     - ss, 125 C, wcs and 1.8 V gives VCE of 79.86 %.
+     - serious
+     - ss and sf at 125 C, wcs and 1.8 V are crossings and enter the search
+       objective (Architecture, section 7.2).
+     - crossings study, rows ss_hot_1v8 and sf_hot_1v8
+   * - C3
+     - Rb2 (rppd) and Rb5 (rhigh) no longer track each other.
+     - fs at -40 C with rhigh at 1700 and rppd at 234 Ohm/sq gives reverse
+       charge of 5.78 %, and 6.05 % with the worst mismatch sample. ss at
+       125 C with rhigh at 1020 and rppd at 286 Ohm/sq gives VCE of 81.89 %.
+     - serious
+     - Two split-resistor crossings set rsh_rhigh and rsh_rppd apart, and
+       the search includes both.
+     - crossings study, rows fs_cold_split and ss_hot_split, which set
+       ``.param rsh_rhigh`` and ``.param rsh_rppd`` after the kit's corner
+       library (tests/test_study.py holds the two settings)
+   * - C4
+     - A crossing fails once the worst mismatch sample is added.
+     - fs, -40 C, wcs gives 4.87 % reverse charge, and 5.11 % with the worst
+       ff_cold sample.
+     - serious
+     - The worst crossing with the worst mismatch sample enters the search
+       objective.
+     - * crossings study, the sample rows of every crossing, including
+         fs_cold
+       * search objective, which adds the worst sample at the worst crossing
+         (tests/test_study.py)
+   * - C5
+     - Budget figures were stale.
+     - Section 8.1 budgeted the gate charge of a 60 um M1 and the bias of a
+       590 kOhm Rb2, and the rhigh range was given as 0.57 to 1.48.
+     - minor
+     - Sections 8.1 and 8.3 of the plan are updated, and the loss terms come
+       from the rect bench's split.
+     - rect bench loss split, *rudrect-primitives: active MOS diode*,
+       section 5
+
+
+5. Checked and found sound
 ==========================
 
 *Design review of the first-release plan*, section 3, found the following
