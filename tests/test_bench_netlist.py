@@ -362,3 +362,26 @@ def test_r1_ids_times_sdint_equals_probe(r1_points):
 def test_r1_ids_times_sdint_is_minus_probe_for_pmos(r1_points):
     for point in r1_points.values():
         assert -point["ids"] * point["sdint"] == pytest.approx(point["probe"], rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Pieces of an "rc" extraction
+# ----------------------------------------------------------------------------
+def test_roles_found_on_whole_nets_of_an_rc_extraction():
+    flat, roles = load("rectifier_extracted_rc.spice", "rectifier")
+    assert roles.nets["G1"] == "x1_g1"
+    gates = {device.terminals["G"] for device in roles.devices["M1"]}
+    assert gates == {"x1_g1", "x1_g1__a1", "x1_g1__a2"}
+    assert len(roles.devices["M1"]) == 3
+
+
+@pytest.mark.parametrize("text, value", [("0.25", 0.25), ("4.7k", 4700.0), ("3meg", 3e6),
+                                         ("2.5f", 2.5e-15), ("1e3", 1000.0), ("12m", 0.012)])
+def test_spice_numbers(text, value):
+    assert netlist.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["abc", "1.2.3k", ""])
+def test_bad_spice_numbers_fail(text):
+    with pytest.raises(NetlistError):
+        netlist.spice_number(text)

@@ -325,12 +325,48 @@ def _single(role, values):
     return next(iter(values))
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Value of a SPICE number with its scale suffix (1.2k, 3meg, 4.7f)."""
+    lowered = text.lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[:-len(suffix)]) * SCALE[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lowered)
+    except ValueError:
+        raise NetlistError(f"value '{text}' is no number")
+
+
+def base(net):
+    """Net a piece belongs to: Magic's "rc" extraction names the other pieces
+    of a net NET__SUFFIX and joins them by wiring resistors."""
+    return net.split("__", 1)[0]
+
+
 def find_roles(devices, ports=("IN", "OUT", "GND"), storage=True):
     """Sort the kit devices into the roles of the reference circuit.
 
     Every device must fall in exactly one role, and the nets IN, OUT, GND,
     G1, X and S4 must all differ. storage says whether Cstore must be there.
+    Roles are found on whole nets, and the devices keep their own pieces.
     """
+    proxies = [Device(device.name, device.model, tuple(base(net) for net in device.nets),
+                      device.params) for device in devices]
+    roles = _find_roles(proxies, ports, storage)
+    originals = {proxy.name: device for proxy, device in zip(proxies, devices)}
+    found = {role: [originals[proxy.name] for proxy in members]
+             for role, members in roles.devices.items()}
+    return Roles(found, roles.nets)
+
+
+def _find_roles(devices, ports, storage):
     net_in, net_out, net_gnd = ports
     nets = {"IN": net_in, "OUT": net_out, "GND": net_gnd}
     found = {role: [] for role in ROLES}

@@ -85,6 +85,13 @@ class Circuit:
         self.roles = netlist.find_roles(self.flat.devices, storage=True)
         self.listing = netlist.probes(self.roles)
         self.body = netlist.probe_copy(self.flat, self.roles, gate_net=gate_net)
+        self.wiring = []
+        for element in self.flat.wiring:
+            if element.name[0].upper() == "R":
+                ohms = netlist.spice_number(element.value)
+                if not ohms > 0:
+                    raise BenchError(f"wiring resistor {element.name} of {element.value} ohm")
+                self.wiring.append((element.nets, ohms))
 
     def m1_channel(self):
         """Per M1 finger, its ids and sdint vectors and the sign that turns
@@ -93,7 +100,7 @@ class Circuit:
         found = []
         for device in self.roles.devices["M1"]:
             inner = f"@n.{device.name.lower()}.n{device.model}"
-            terminals = {key: net.lower() for key, net in device.terminals.items()}
+            terminals = {key: netlist.base(net).lower() for key, net in device.terminals.items()}
             # PSP's ids times sdint is the current into the source terminal of
             # the kit PMOS, measured against a 0 V probe (tests/test_bench_netlist.py)
             sign = 1.0 if terminals["D"] == out else -1.0
@@ -110,6 +117,13 @@ class Circuit:
                     signals += [f"v(p{probe[2:]})", f"i({probe})"]
         for ids, sdint, _ in self.m1_channel():
             signals += [ids, sdint]
+        known = {signal.lower() for signal in signals}
+        for nets, _ in self.wiring:
+            for net in nets:
+                signal = f"v({net})"
+                if net.lower() not in netlist_ground() and signal.lower() not in known:
+                    signals.append(signal)
+                    known.add(signal.lower())
         return signals
 
     def mos(self):
@@ -285,6 +299,14 @@ def figures(time, signals, circuit, vdd, freq):
             gate = sources["G"].lower()
             drive += mean(signals["p" + gate[2:]] * signals[f"i({gate})"])
     lost = p_in - p_out + drive
+
+    # wiring resistors of an extracted netlist, from their end voltages
+    if circuit.wiring:
+        total = 0.0
+        for (first, second), ohms in circuit.wiring:
+            drop = net_voltage(signals, first, time) - net_voltage(signals, second, time)
+            total += mean(drop * drop) / ohms
+        losses["wiring"] = total
     balance = abs(sum(losses.values()) - lost) / lost * 100
 
     # M1 from IN to OUT: channel current and the OUT-side terminal probes
@@ -295,7 +317,7 @@ def figures(time, signals, circuit, vdd, freq):
     terminal = np.zeros_like(time)
     for device, (_, sources) in zip(circuit.roles.devices["M1"], circuit.listing["M1"]):
         for name in ("D", "S"):
-            if device.terminals[name].lower() == out_net:
+            if netlist.base(device.terminals[name]).lower() == out_net:
                 terminal -= signals[f"i({sources[name].lower()})"]
     forward, reverse = charges(time[mask], channel[mask])
     probe_forward, probe_reverse = charges(time[mask], terminal[mask])
@@ -325,6 +347,16 @@ def figures(time, signals, circuit, vdd, freq):
     conducting = np.where(channel > 0, (v_in - v_out) * channel, 0.0)
     result["loss_m1_conduction_uw"] = mean(conducting) * 1e6
     return result
+
+
+def netlist_ground():
+    return {"0", "gnd"}
+
+
+def net_voltage(signals, net, time):
+    if net.lower() in netlist_ground():
+        return np.zeros_like(time)
+    return signals[net.lower()]
 
 
 def crossings(time, values, level, rising):
