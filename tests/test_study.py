@@ -168,17 +168,11 @@ def test_worst_sample_missing_or_headless_table_fails(tmp_path):
 # Objective and search with a stand-in bench
 # ----------------------------------------------------------------------------
 def canned(table):
-    """closure.evaluate stand-in: figures per (label, condition name)."""
-    def evaluate(points, conditions, folder, workers):
-        found = {}
-        for label in points:
-            found[label] = {}
-            for condition in conditions:
-                for freq in closure.FREQS:
-                    value = table(label, points[label], condition, freq)
-                    found[label][(condition.name, freq)] = value
-        return found
-    return evaluate
+    """point.run_many stand-in: figures from table(label, devices, condition, freq)."""
+    def run_many(jobs, folder, workers=4, bench="rect"):
+        return {label: table(label, devices, condition, freq)
+                for label, devices, condition, freq in jobs}
+    return run_many
 
 
 @pytest.mark.parametrize("locked_vce, crossing_vce, expected", [
@@ -190,10 +184,28 @@ def test_objective_takes_locked_margin_less_one_point(monkeypatch, tmp_path, loc
     def table(label, devices, condition, freq):
         locked = condition.name in point.LOCKED
         return result(pce=80.0, vce=locked_vce if locked else crossing_vce, reverse=1.0)
-    monkeypatch.setattr(closure, "evaluate", canned(table))
+    monkeypatch.setattr(point, "run_many", canned(table))
     objective = search.Objective(tmp_path, 1, crossings=True)
     scores, _ = objective.evaluate({"a": sizing.load()})
     assert scores["a"][0] == pytest.approx(expected)
+
+
+def test_neighbour_reruns_only_the_active_conditions(monkeypatch, tmp_path):
+    ran = []
+
+    def table(label, devices, condition, freq):
+        ran.append((label, condition.name))
+        crossing = condition.name == "ss_hot_1v8"
+        return result(pce=80.0, vce=82.5 if crossing else 86.0, reverse=1.0)
+    monkeypatch.setattr(point, "run_many", canned(table))
+    objective = search.Objective(tmp_path, 1, crossings=True)
+    scores, results = objective.evaluate({"kept": sizing.load()}, full=("kept",))
+    objective.follow(results["kept"])
+    ran.clear()
+    scores, _ = objective.evaluate({"near": sizing.load()})
+    names = {name for _, name in ran}
+    assert "ss_hot_1v8" in names and "slow_cold" not in names
+    assert scores["near"][0] == pytest.approx(0.5)
 
 
 def test_objective_counts_a_failed_crossing_run_as_worst(monkeypatch, tmp_path):
@@ -201,7 +213,7 @@ def test_objective_counts_a_failed_crossing_run_as_worst(monkeypatch, tmp_path):
         if condition.name == "fs_cold_split" and freq == 27.12e6:
             return point.PointError("no settle")
         return result()
-    monkeypatch.setattr(closure, "evaluate", canned(table))
+    monkeypatch.setattr(point, "run_many", canned(table))
     objective = search.Objective(tmp_path, 1, crossings=True)
     scores, _ = objective.evaluate({"a": sizing.load()})
     assert scores["a"] == (float("-inf"), ("pce_27m12", "fs_cold_split"))
@@ -210,7 +222,7 @@ def test_objective_counts_a_failed_crossing_run_as_worst(monkeypatch, tmp_path):
 def test_objective_adds_the_sample_at_the_worst_crossing(monkeypatch, tmp_path):
     def table(label, devices, condition, freq):
         return result(reverse=4.5 if condition.name == "sf_hot" else 3.0)
-    monkeypatch.setattr(closure, "evaluate", canned(table))
+    monkeypatch.setattr(point, "run_many", canned(table))
     objective = search.Objective(tmp_path, 1, crossings=True, sample=6)
     _, results = objective.evaluate({"a": sizing.load()})
     objective.follow(results["a"])
@@ -222,7 +234,7 @@ def test_search_keeps_the_better_neighbour(monkeypatch, tmp_path):
     # margin grows with W1 up to 30 um and falls beyond it
     def table(label, devices, condition, freq):
         return result(pce=80.0, vce=85.0 - abs(devices["M1"]["w"] - 30.0) / 10, reverse=1.0)
-    monkeypatch.setattr(closure, "evaluate", canned(table))
+    monkeypatch.setattr(point, "run_many", canned(table))
     objective = search.Objective(tmp_path, 1)
     start = sizing.change(sizing.load(), ["M1.w=20", "M1.ng=4"])
     best, score, runs = search.search(start, objective, rounds=3, step=0.2, limit=10000,

@@ -82,10 +82,18 @@ def score(results, conditions):
     return closure.worst(closure.margins(results, conditions))[0]
 
 
+ACTIVE = 2.5            # points above the least margin within which a condition is rerun
+
+
 class Objective:
     """Least margin of a point: over the locked corners less LOCKED_MARGIN,
     over the crossings, and over the worst mismatch sample at the worst
-    crossing. Without crossings it is the least margin at the locked corners."""
+    crossing. Without crossings it is the least margin at the locked corners.
+
+    The kept point runs every condition. A neighbour runs only the conditions
+    where the kept point's margin lies within ACTIVE of its least margin, and
+    keeps the kept point's margins elsewhere; the kept point of the next round
+    runs everything again, so a condition wrongly left out shows there."""
 
     def __init__(self, folder, workers, crossings=False, sample=None):
         self.folder = folder
@@ -94,6 +102,8 @@ class Objective:
         self.crossings = list(crossings_module.CROSSINGS) if crossings else []
         self.sample = sample
         self.worst_crossing = None
+        self.active = None
+        self.kept_margins = {}
         self.runs = 0
 
     def conditions(self):
@@ -103,63 +113,89 @@ class Objective:
                                              name=self.worst_crossing.name + "_mc"))
         return found
 
-    def evaluate(self, points):
-        conditions = self.conditions()
-        results = closure.evaluate(points, conditions, self.folder, self.workers)
-        self.runs += sum(len(result) for result in results.values())
+    def margins(self, result, conditions):
+        """Margin per (row, condition), the locked corners less LOCKED_MARGIN."""
+        table = closure.margins(result, conditions)
+        if self.crossings:
+            for (row, name), value in table.items():
+                if name in point.LOCKED and value is not None:
+                    table[(row, name)] = value - LOCKED_MARGIN
+        return table
+
+    def evaluate(self, points, full=()):
+        """Scores of points; those labelled in full run every condition."""
+        every = self.conditions()
+        jobs = []
+        for label, devices in points.items():
+            chosen = every if (label in full or self.active is None) else [
+                condition for condition in every if condition.name in self.active]
+            for condition in chosen:
+                for freq in closure.FREQS:
+                    jobs.append(((label, condition.name, freq), devices, condition, freq))
+        found = point.run_many(jobs, self.folder, self.workers)
+        self.runs += len(jobs)
+        results = {label: {} for label in points}
+        for (label, name, freq), result in found.items():
+            results[label][(name, freq)] = result
         scores = {}
         for label, result in results.items():
-            locked = closure.worst(closure.margins(result, self.locked))
-            others = [condition for condition in conditions if condition not in self.locked]
-            if not others:
-                scores[label] = (locked[0], locked[1])
-                continue
-            crossed = closure.worst(closure.margins(result, others))
-            scores[label] = min((locked[0] - LOCKED_MARGIN, locked[1]), crossed)
+            ran = {name for name, _ in result}
+            table = self.margins(result, [c for c in every if c.name in ran])
+            for place, value in self.kept_margins.items():
+                if place[1] not in ran:
+                    table[place] = value
+            scores[label] = closure.worst(table)
         return scores, results
 
-    def follow(self, results):
-        """Worst crossing of the kept point, where the mismatch sample runs next."""
-        if not self.crossings:
-            return
-        _, (row, name) = closure.worst(closure.margins(results, self.crossings))
-        self.worst_crossing = next(c for c in self.crossings if c.name == name)
+    def follow(self, result):
+        """Takes the kept point's full result: its worst crossing, where the
+        mismatch sample runs next, and the conditions its neighbours rerun."""
+        every = self.conditions()
+        self.kept_margins = self.margins(result, every)
+        least = closure.worst(self.kept_margins)[0]
+        self.active = {name for (_, name), value in self.kept_margins.items()
+                       if value is None or value < least + ACTIVE}
+        if self.crossings:
+            _, (row, name) = closure.worst(closure.margins(result, self.crossings))
+            self.worst_crossing = next(c for c in self.crossings if c.name == name)
+            self.active.add(name + "_mc")
 
 
 def search(devices, objective, rounds, step, limit, log, discrete=False):
     """Coordinate search on the objective.
 
-    Each round tries every variable up and down by step (and every discrete
-    choice), keeps the best neighbour if it improves, and halves the step
-    otherwise. The count of bench runs is capped by limit.
+    Each round runs the kept point in full and tries every variable up and
+    down by step (and every discrete choice), keeps the best neighbour if it
+    improves, and halves the step otherwise. The count of bench runs is
+    capped by limit.
     """
     best = devices
-    scores, results = objective.evaluate({"start": best})
-    objective.follow(results["start"])
-    if objective.sample:
-        scores, results = objective.evaluate({"start": best})
-    best_score, place = scores["start"]
-    log(f"start {best_score:+.3f} at {place}")
-    for number in range(rounds):
-        trials = neighbours(best, step, discrete)
-        trials["kept"] = best
+    best_score = None
+    for number in range(rounds + 1):
+        trials = {"kept": best}
+        if number:
+            trials.update(neighbours(best, step, discrete))
         per_point = len(objective.conditions()) * len(closure.FREQS)
         if objective.runs + len(trials) * per_point > limit:
-            log(f"stopped: the next round would pass {limit} bench runs")
+            log(f"stopped: the next round could pass {limit} bench runs")
             break
-        scores, results = objective.evaluate(trials)
+        scores, results = objective.evaluate(trials, full=("kept",))
+        objective.follow(results["kept"])
+        if objective.sample and objective.worst_crossing and number == 0:
+            scores, results = objective.evaluate(trials, full=("kept",))
+            objective.follow(results["kept"])
         best_score = scores["kept"][0]
-        for label in sorted(scores, key=lambda key: scores[key][0], reverse=True)[:5]:
+        for label in sorted(scores, key=lambda key: scores[key][0], reverse=True):
             log(f"round {number} {label:12s} {scores[label][0]:+.3f} at {scores[label][1]}")
+        if not number:
+            continue
         label = max(scores, key=lambda key: scores[key][0])
         if label != "kept" and scores[label][0] > best_score:
-            best, best_score = trials[label], scores[label][0]
-            log(f"round {number} keeps {label} at {best_score:+.3f}")
+            best = trials[label]
+            log(f"round {number} moves to {label} at {scores[label][0]:+.3f}")
         else:
-            label = "kept"
             step /= 2
             log(f"round {number} keeps the point, step now {step:.3f}")
-        objective.follow(results[label])
     return best, best_score, objective.runs
 
 
