@@ -272,3 +272,22 @@ def test_frequency_limit_edges():
     assert w1_study.frequency_limit({13.56e6: 75.0, 27.12e6: 71.0}, lambda f: True) == 27.12e6
     with pytest.raises(w1_study.StudyError):
         w1_study.limit_between(2e6, 1e6, lambda f: True)
+
+
+def test_report_lists_every_point():
+    log = ["worst mismatch sample 6 (ff_cold, reverse_13m56_mc, margin +0.93)",
+           "round 0 kept         -0.787 at ('vce_13m56', 'ss_hot_1v8')",
+           "round 1 w5*1.150     -0.726 at ('vce_13m56', 'ss_hot_1v8')",
+           "round 1 rb5k=1       -inf at ('pce_27m12', 'slow_cold_1v8')",
+           "round 1 moves to w5*1.150 at -0.726"]
+    text = json.dumps({"command": "c", "commit": "abc", "score": -0.726, "runs": 10,
+                       "devices": sizing.load(), "log": log})
+    written = search.report([("Full search", text)])
+    assert written.count("   * - ") == 4
+    assert "-0.726" in written and "-inf" in written
+
+
+def test_report_of_an_empty_log_fails():
+    text = json.dumps({"score": 0, "runs": 0, "devices": sizing.load(), "log": ["start"]})
+    with pytest.raises(ValueError):
+        search.report([("Empty", text)])
