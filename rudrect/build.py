@@ -15,16 +15,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # every name is checked before anything is written
-    unknown = [name for name in args.names if name not in cells.CELLS]
+    known = cells.CELLS + cells.BLOCKS
+    unknown = [name for name in args.names if name not in known]
     if unknown:
         names = ", ".join(f"'{name}'" for name in unknown)
-        print(f"build: no layout generator for {names} (known cells: {' '.join(cells.CELLS)})",
+        print(f"build: no layout generator for {names} (known cells: {' '.join(known)})",
               file=sys.stderr)
         return 2
 
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name in args.names or cells.CELLS:
+    for name in args.names or known:
         try:
             path = cells.write_gds(name, out / f"{name}.gds")
         except ValueError as error:

@@ -1,6 +1,7 @@
 # ============================================================================
 # cells.py    the signed-off cell instances and their generators
 # ============================================================================
+from rudrect.blocks import active_diode, rectifier
 from rudrect.layout import capacitor, guard, inverter, pair, resistor, switch
 
 SWITCHES = {
@@ -39,8 +40,12 @@ PORTS.update({name: pair.PORTS for name in PAIRS})
 
 CELLS = sorted(PORTS)
 
-# blocks with a schematic and no layout yet
-BLOCKS = ["active_diode", "rectifier"]
+# blocks, drawn from the sizing record
+BLOCK_GENERATORS = {
+    "active_diode": active_diode,
+    "rectifier":    rectifier,
+}
+BLOCKS = list(BLOCK_GENERATORS)
 
 
 def write_gds(name, path):
@@ -58,6 +63,8 @@ def write_gds(name, path):
         return path
     if name in PAIRS:
         return pair.write(path, name, PAIRS[name])
+    if name in BLOCK_GENERATORS:
+        return BLOCK_GENERATORS[name].write(path, name)
     raise KeyError(f"no generator for cell '{name}'")
 
 

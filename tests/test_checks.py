@@ -532,8 +532,8 @@ def build(folder, *names):
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
-@pytest.mark.parametrize("names", [["nosuchcell"], ["active_diode"], ["switch_n", "nosuchcell"]],
-                         ids=["nosuchcell", "active_diode", "one_known"])
+@pytest.mark.parametrize("names", [["nosuchcell"], ["active_diodes"], ["switch_n", "nosuchcell"]],
+                         ids=["nosuchcell", "near_block", "one_known"])
 def test_build_refuses_unknown_cell(out, names):
     folder = out / "build_unknown" / "_".join(names)
     finished = build(folder, *names)

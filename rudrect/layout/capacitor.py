@@ -37,6 +37,15 @@ class Array:
     farads: float            # stated target, kit model at typical
 
 
+@dataclass(frozen=True)
+class CapacitorGeometry:
+    """Plates that a block uses to wire an array instance."""
+    cell: object
+    array: Array
+    top: tuple               # TopMetal1 plate, PLUS
+    bottom: tuple            # Metal5 plate, MINUS
+
+
 def unit_farads(side):
     return AREA_F * side * side + PERIMETER_F * 4 * side
 
@@ -72,6 +81,15 @@ def draw(layout, name, params):
 
     Ports PLUS on TopMetal1 and MINUS on Metal5.
     """
+    drawn = build(layout, name, params)
+    return drawn.cell, drawn.array
+
+
+def build(layout, name, params, ports=True):
+    """Draw the array as a new cell of layout and return its plates.
+
+    The ports are labelled unless ports is false (a subcell of a block).
+    """
     array = plan(params)
     cell = layout.create_cell(name)
     s = array.side
@@ -93,11 +111,14 @@ def draw(layout, name, params):
 
     width = (array.columns - 1) * pitch + s
     height = (rows - 1) * pitch + s
-    box(cell, "Metal5", -M5_OVER, -M5_OVER, width + M5_OVER, height + M5_OVER)
-    box(cell, "TopMetal1", -TM1_OVER, -TM1_OVER, width + TM1_OVER, height + TM1_OVER)
-    label(cell, "TopMetal1", "PLUS", 0, 0, 2.0, 2.0)
-    label(cell, "Metal5", "MINUS", -M5_OVER, -M5_OVER, -M5_OVER + 0.5, height + M5_OVER)
-    return cell, array
+    bottom = (-M5_OVER, -M5_OVER, width + M5_OVER, height + M5_OVER)
+    top = (-TM1_OVER, -TM1_OVER, width + TM1_OVER, height + TM1_OVER)
+    box(cell, "Metal5", *bottom)
+    box(cell, "TopMetal1", *top)
+    if ports:
+        label(cell, "TopMetal1", "PLUS", 0, 0, 2.0, 2.0)
+        label(cell, "Metal5", "MINUS", -M5_OVER, -M5_OVER, -M5_OVER + 0.5, height + M5_OVER)
+    return CapacitorGeometry(cell, array, top, bottom)
 
 
 def write(path, name, params):

@@ -45,6 +45,15 @@ class ResistorParams:
 
 
 @dataclass(frozen=True)
+class ResistorGeometry:
+    """Boxes that a block uses to wire a resistor instance."""
+    cell: object
+    shape: object            # Serpentine
+    heads: tuple             # Metal1 over the P and M head contacts
+    ring: tuple              # outer edge of the substrate ring Activ
+
+
+@dataclass(frozen=True)
 class Serpentine:
     kind: str
     w: float
@@ -136,6 +145,15 @@ def draw(layout, name, params):
 
     Ports P and M on the heads and B on the substrate ring.
     """
+    drawn = build(layout, name, params)
+    return drawn.cell, drawn.shape
+
+
+def build(layout, name, params, ports=True):
+    """Draw the resistor as a new cell of layout and return its geometry.
+
+    The ports are labelled unless ports is false (a subcell of a block).
+    """
     shape = plan(params)
     cell = layout.create_cell(name)
     w, s, n = shape.w, shape.segment, shape.bends
@@ -178,8 +196,9 @@ def draw(layout, name, params):
         metal = (x + 0.02, min(lo, hi) - R["M1.c1"], x + w - 0.02, max(lo, hi) + R["M1.c1"])
         box(cell, "Metal1", *metal)
         heads.append(metal)
-    for metal, port in zip(heads, ("P", "M")):
-        label(cell, "Metal1", port, *metal)
+    if ports:
+        for metal, port in zip(heads, ("P", "M")):
+            label(cell, "Metal1", port, *metal)
 
     # blocks and implants
     x1, x2 = 0.0, n * pitch + w
@@ -194,8 +213,8 @@ def draw(layout, name, params):
     # substrate ring
     inner = tuple(tech.snap(v) for v in (x1 - EXTBLOCK - RING_GAP, y1 - EXTBLOCK - RING_GAP,
                                          x2 + EXTBLOCK + RING_GAP, y2 + EXTBLOCK + RING_GAP))
-    guard.ring(cell, "p", *inner, port="B")
-    return cell, shape
+    outer = guard.ring(cell, "p", *inner, port="B" if ports else None)
+    return ResistorGeometry(cell, shape, tuple(heads), outer)
 
 
 def write(path, name, params):
