@@ -179,3 +179,15 @@ def test_largest_switch_draws(tmp_path, change):
     assert path.is_file()
     layout, cell = drawn(params)
     assert gates(layout, cell).count() == params.fingers
+
+
+@pytest.mark.parametrize("finger", [0.3, 0.5, 0.63, 0.64, 5.0])
+def test_every_drain_column_holds_a_via(finger):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    params = switch.SwitchParams("sg13_hv_nmos", finger * 2, 2, 0.45)
+    drawn = switch.build(layout, "narrow", params, ports=False)
+    number, datatype = tech.LAYERS["Via1"]
+    vias = db.Region(drawn.cell.begin_shapes_rec(layout.layer(number, datatype)))
+    x1, y1, x2, y2 = (round(value / tech.DBU) for value in drawn.drain)
+    assert (vias & db.Region(db.Box(x1, y1, x2, y2))).count() >= 1

@@ -30,6 +30,7 @@ class DiodeGeometry:
     out_ring: tuple          # Metal1 ring of M1, OUT
     gnd_ring: tuple          # Metal1 ring of Rb2, GND
     gnd_left: tuple          # Metal1 ring of Rb5, GND
+    terminals: dict = None   # (role, terminal): Metal1 box of a device terminal
 
 
 def switch_params(size):
@@ -239,8 +240,17 @@ def build(layout, name, devices=None):
     for port, (metal, rect) in ports.items():
         label(cell, metal, port, *rect)
 
+    terminals = {("Rb2", "P"): rb2["P"], ("Rb2", "M"): rb2["M"],
+                 ("Rb5", "P"): rb5["P"], ("Rb5", "M"): rb5["M"]}
+    for role, drawn in (("M1", m1), ("M2", m2), ("M3", m3), ("M4", m4), ("M5", m5)):
+        terminals[(role, "G")] = drawn["gate"]
+        # source and drain at their first column, level with the diffusion
+        source = column(drawn["source"], "left")
+        drain = column(drawn["drain"], "left")
+        terminals[(role, "S")] = (source[0], drain[1], source[2], drain[3])
+        terminals[(role, "D")] = drain
     return DiodeGeometry(cell=cell, ports=ports, out_ring=m1["ring"], gnd_ring=rb2["ring"],
-                         gnd_left=rb5["ring"])
+                         gnd_left=rb5["ring"], terminals=terminals)
 
 
 def write(path, name, devices=None):

@@ -1,6 +1,7 @@
 # ============================================================================
 # switch.py    multi-finger thick-oxide MOS switch with gate strap
 # ============================================================================
+import math
 from dataclasses import dataclass
 
 from rudrect import tech
@@ -146,13 +147,21 @@ def build(layout, name, params, ports=True):
     for x in sources:
         box(cell, "Metal1", x - half, column_lo, x + half, source_hi)
 
-    # drain plate on Metal2
+    # drain plate on Metal2; a column of one contact is too short for a Via1
+    # with its end caps, so it grows to hold one
+    drain_lo, drain_hi = column_lo, column_hi
+    short = R["V1.a"] + 2 * R["V1.c1"] - (column_hi - column_lo)
+    if short > 0:
+        grow_by = tech.GRID * math.ceil(short / 2 / tech.GRID - 1e-9)
+        drain_lo, drain_hi = column_lo - grow_by, column_hi + grow_by
     for x in drains:
-        box(cell, "Metal1", x - half, column_lo, x + half, column_hi)
-        cut_column(cell, "Via1", column_lo, column_hi, x, R["V1.a"], VIA_SPACE, R["V1.c1"])
-    box(cell, "Metal2", drains[0] - half, column_lo, drains[-1] + half, column_hi)
+        box(cell, "Metal1", x - half, drain_lo, x + half, drain_hi)
+        if not cut_column(cell, "Via1", drain_lo, drain_hi, x, R["V1.a"], VIA_SPACE,
+                          R["V1.c1"])[0]:
+            raise AssertionError("drain column holds no Via1")
+    box(cell, "Metal2", drains[0] - half, drain_lo, drains[-1] + half, drain_hi)
     if ports:
-        label(cell, "Metal2", "D", drains[0] - half, column_lo, drains[0] + half, column_hi)
+        label(cell, "Metal2", "D", drains[0] - half, drain_lo, drains[0] + half, drain_hi)
 
     outer, extent = surround(cell, polarity, active_w, fw, (gates[0], gates[-1] + l),
                              (feed_x, strap_lo, active_w, source_hi),
@@ -162,7 +171,7 @@ def build(layout, name, params, ports=True):
         cell=cell,
         gate=feed,
         source=(sources[0] - half, source_lo, sources[-1] + half, source_hi),
-        drain=(drains[0] - half, column_lo, drains[-1] + half, column_hi),
+        drain=(drains[0] - half, drain_lo, drains[-1] + half, drain_hi),
         ring=outer,
         extent=extent,
     )
