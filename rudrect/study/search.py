@@ -252,6 +252,7 @@ def main(argv=None):
         print(f"wrote {args.report}")
         return 0
 
+    revision = crossings_module.commit()
     lines = []
 
     def log(text):
@@ -273,7 +274,7 @@ def main(argv=None):
     command = "python3 -m rudrect.study.search " + " ".join(
         sys.argv[1:] if argv is None else argv)
     pathlib.Path(args.out).write_text(json.dumps({
-        "command": command.strip(), "commit": crossings_module.commit(), "score": best_score,
+        "command": command.strip(), "commit": revision, "score": best_score,
         "runs": runs, "devices": best, "log": lines}, indent=2))
     log(f"best {best_score:+.3f} after {runs} bench runs, written to {args.out}")
     return 0
