@@ -280,9 +280,6 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ----------------------------------------------------------------------------
 # Report
@@ -313,11 +310,13 @@ def report(searches):
     ]
     for number, (title, text) in enumerate(searches, 1):
         found = json.loads(text)
-        sizes = ", ".join(f"{role} {size.get('w', size.get('ohms'))}"
-                          + (f" in {size['ng']}" if size.get("ng", 1) > 1 else "")
-                          + (f" L {size['l']}" if "l" in size else "")
-                          + (f" {size['model']}" if role.startswith("Rb") else "")
-                          for role, size in found["devices"].items() if role != "Cstore")
+        parts = []
+        for role, size in found["devices"].items():
+            if role.startswith("M"):
+                parts.append(f"{role} {size['w']:g}/{size['l']:g} um in {size['ng']}")
+            elif role.startswith("Rb"):
+                parts.append(f"{role} {size['model']} {size['ohms'] / 1e3:g} kOhm")
+        sizes = ", ".join(parts)
         heading = f"A.{number} {title}"
         lines += ["", "", heading, "-" * len(heading), "",
                   f"The search was run at commit {found.get('commit', 'not recorded')} by "
@@ -333,3 +332,7 @@ def report(searches):
             lines += [f"   * - {round_number}", f"     - {label}", f"     - {score:+.3f}",
                       f"     - {row}", f"     - {condition}"]
     return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
