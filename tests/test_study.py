@@ -291,3 +291,14 @@ def test_report_of_an_empty_log_fails():
     text = json.dumps({"score": 0, "runs": 0, "devices": sizing.load(), "log": ["start"]})
     with pytest.raises(ValueError):
         search.report([("Empty", text)])
+
+
+def test_failed_run_above_the_limit_is_not_needed():
+    grid = {13.56e6: 75.0, 27.12e6: 72.0, 54.24e6: 60.0, 108.48e6: None}
+    assert w1_study.frequency_limit(grid, lambda f: f < 40e6) < 54.24e6
+
+
+def test_failed_run_that_decides_the_limit_fails():
+    grid = {13.56e6: 75.0, 27.12e6: None, 54.24e6: 60.0, 108.48e6: 50.0}
+    with pytest.raises(w1_study.StudyError):
+        w1_study.frequency_limit(grid, lambda f: True)

@@ -45,10 +45,16 @@ def frequency_limit(grid_pce, passes):
     """Limit from the grid figures, then bisection; None where even the lowest
     grid frequency fails, and the top of the grid where every point passes."""
     freqs = sorted(grid_pce)
-    if grid_pce[freqs[0]] < LIMIT:
+
+    def below(freq):
+        if grid_pce[freq] is None:
+            raise StudyError(f"the run at {freq / 1e6:.2f} MHz failed and decides the limit")
+        return grid_pce[freq] < LIMIT
+
+    if below(freqs[0]):
         return None
     for low, high in zip(freqs, freqs[1:]):
-        if grid_pce[high] < LIMIT:
+        if below(high):
             return limit_between(low, high, passes)
     return freqs[-1]
 
@@ -67,11 +73,10 @@ def main(argv=None):
     folder = pathlib.Path(args.folder)
     jobs = [((width, freq), with_w1(base, width), tt, freq) for width in widths for freq in GRID]
     grid = point.run_many(jobs, folder / "grid", args.workers)
-    failed = {label: str(result) for label, result in grid.items()
-              if not isinstance(result, dict)}
-    if failed:
-        print(f"w1: grid runs failed: {failed}", file=sys.stderr)
-        return 1
+    for label, result in grid.items():
+        if not isinstance(result, dict):
+            print(f"w1: run at W1 {label[0]:g} um, {label[1] / 1e6:.2f} MHz failed, "
+                  f"used only if it decides the limit: {result}", flush=True)
 
     rows = []
     for width in widths:
@@ -83,18 +88,25 @@ def main(argv=None):
             found[freq] = result["pce"]
             return result["pce"] >= LIMIT
 
-        grid_pce = {freq: grid[(width, freq)]["pce"] for freq in GRID}
-        limit = frequency_limit(grid_pce, passes)
+        grid_pce = {freq: grid[(width, freq)]["pce"] if isinstance(grid[(width, freq)], dict)
+                    else None for freq in GRID}
+        try:
+            limit = frequency_limit(grid_pce, passes)
+        except (StudyError, point.PointError) as error:
+            print(f"w1: W1 {width:g} um: {error}", file=sys.stderr)
+            return 1
         rows.append((width, devices["M1"]["ng"], grid_pce, limit))
-        print(f"W1 {width:g} um: " + ", ".join(f"{freq / 1e6:.2f} MHz {pce:.2f} %"
-                                               for freq, pce in grid_pce.items())
+        print(f"W1 {width:g} um: " + ", ".join(
+            f"{freq / 1e6:.2f} MHz " + ("failed" if pce is None else f"{pce:.2f} %")
+            for freq, pce in grid_pce.items())
               + f", limit {'none' if limit is None else f'{limit / 1e6:.2f} MHz'}", flush=True)
 
     with open(args.out, "w") as table:
         table.write("w1_um,fingers," + ",".join(f"pce_{freq / 1e6:.2f}" for freq in GRID)
                     + ",limit_mhz\n")
         for width, fingers, grid_pce, limit in rows:
-            table.write(f"{width:g},{fingers}," + ",".join(f"{grid_pce[freq]:.3f}" for freq in GRID)
+            table.write(f"{width:g},{fingers}," + ",".join(
+                "failed" if grid_pce[freq] is None else f"{grid_pce[freq]:.3f}" for freq in GRID)
                         + f",{'' if limit is None else f'{limit / 1e6:.3f}'}\n")
     print(f"commit {crossings.commit()}, table in {args.out}")
     return 0
