@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. active_diode.rst    datasheet draft of the active diode, schematic
+.. active_diode.rst    datasheet of the active diode rectifier
 .. ===========================================================================
 
 =====================================
@@ -12,8 +12,11 @@ drawn on SG13G2 thick-oxide devices. M1 passes charge from IN to OUT. M2 sets
 G1 one threshold below OUT while M4 sinks its bias through Rb2, so M1 turns on
 close to the crossing of IN over OUT. M5 with Rb5 drives X, so that M3 clamps
 G1 to OUT in the reverse phase. The top cell ``rectifier`` adds a 100 pF
-cap_cmim store. This draft covers the schematic only. No layout of the block
-exists yet, and every figure below is a schematic figure.
+cap_cmim store. Both cells are signed off: ``signoff run
+signoff/rectifier.toml`` at commit 50b1ced ended in SIGNOFF PASS, with every
+binding row met on the extracted netlist at tt, ss_hot and ff_cold and under
+mismatch. The crossings of the operating range outside the locked corners are
+not all met (*rudrect-primitives: crossings study*).
 
 
 1. Ports
@@ -43,12 +46,10 @@ Both cells have the ports listed below.
 =========
 
 Every size lives once, in the committed record ``rudrect/sizing_record.json``,
-which the schematic writer, the study netlists and later the layout read. The
-record was written by ``python3 -m rudrect.sizing --record
-rudrect/sizing_record.json --set M1.w=24.025 --set M1.ng=5 --set M2.w=3.265
---set M3.w=1.075 --set M4.w=2.24 --set M5.w=2.44 --set Rb2.model=rppd --set
-Rb2.ohms=154e3 --set Rb5.ohms=527e3``, which applies the changes to the
-closed-form first guess of ``rudrect/sizing.py``. The sizes are listed below.
+which the schematic writer, the layout generator and the study netlists read.
+The record was written from the sizing search by ``python3 -m rudrect.sizing
+--from-search`` (*rudrect-primitives: sizing search*). The sizes are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +71,7 @@ closed-form first guess of ``rudrect/sizing.py``. The sizes are listed below.
      - sg13_hv_nmos, 2.24 um, L 0.45 um
      -
    * - M5
-     - sg13_hv_nmos, 2.44 um, L 0.45 um
+     - sg13_hv_nmos, 4.265 um, L 0.45 um
      -
    * - Rb2
      - rppd, 154 kOhm, 0.5 um wide, 14 bends
@@ -79,28 +80,73 @@ closed-form first guess of ``rudrect/sizing.py``. The sizes are listed below.
      - rhigh, 527 kOhm, 0.5 um wide, 7 bends
      - 0.60 to 1.45 of nominal over the operating range
    * - Cstore
-     - 12 cap_cmim units, 100 pF
+     - 12 cap_cmim units of 74.48 um square, 100 pF
      - each unit under the MIM.g area
 
-The closed-form budgets of the first guess do not close. Its turn-on edge
-allows at most 35 kOhm for Rb2 while its bias loss asks for at least
-587 kOhm, and the first sizing built from it (W1 of 60 um, Rb2 of 590 kOhm
-and Rb5 of 120 kOhm, both rhigh) missed VCE by 11.6 points. The sizes above
-come from the design closure of section 8.
+The closed-form budgets of the first guess in ``rudrect/sizing.py`` do not
+close. Its turn-on edge allows at most 35 kOhm for Rb2 while its bias loss
+asks for at least 587 kOhm, and the first sizing built from it (W1 of 60 um,
+Rb2 of 590 kOhm and Rb5 of 120 kOhm, both rhigh) missed VCE by 11.6 points.
+The sizes above come from the design closure of section 10 and the sizing
+search.
 
 
-3. Figures at the locked corners
-================================
+3. Layout
+=========
 
-The figures below were made at commit 9126cdc by ``signoff sim
-signoff/rectifier.toml rect --schematic``, which runs every corner at 13.56,
-27.12 and 54.24 MHz and the 16 mismatch samples. The input amplitude is
-2.0 V and the load is a 20 uA sink. Every binding row is met on the
-schematic.
+The active diode is drawn by ``rudrect/blocks/active_diode.py`` from the
+project's own switch, serpentine and ring generators. The PMOS row (M3, M2,
+M1) shares one OUT well, each device in its own N+ ring, with the gate feeds
+on one Metal2 line that is G1. The NMOS row (M5, M4) sits below, M4 mirrored
+so that its drain lies under M2's drain. Rb5 sits left of the transistors and
+Rb2 right of M4. No NMOS diffusion touches IN. The rectifier places the diode
+beside the twelve MIM units inside one substrate ring. The figures below come
+from the sign-off run at commit 50b1ced and from ``signoff extract
+signoff/rectifier.toml active_diode`` at commit e23f62d.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 24
+   :widths: 36 20 30
+
+   * - Figure
+     - Value
+     - Limit
+   * - active_diode bounding box
+     - 1016.8 um2
+     - area row, at most 30000 um2
+   * - rectifier bounding box
+     - 78146 um2
+     -
+   * - wiring capacitance of G1
+     - 6.83 fF
+     -
+   * - wiring capacitance of X
+     - 2.21 fF
+     -
+   * - wiring capacitance of S4
+     - 1.00 fF
+     -
+   * - store, extracted
+     - 100.11 pF
+     - hand figure 99.99 pF, within 3 % (tests/test_store.py)
+
+Both cells are extracted with wire resistance ("rc"). The hand figure of the
+store is twelve units of 1.5 fF/um2 over 74.48 um square plus 40 aF/um of
+fringe, from the kit's cmim_core card.
+
+
+4. Figures at the locked corners
+================================
+
+The schematic figures were made at commit e23f62d by ``signoff sim
+signoff/rectifier.toml rect --schematic``, and the extracted figures by the
+sign-off run at commit 50b1ced. The input amplitude is 2.0 V and the load a
+20 uA sink. Each cell gives the schematic figure, the extracted figure and
+their difference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
 
    * - Figure
      - tt
@@ -108,91 +154,108 @@ schematic.
      - ff_cold
      - Row
    * - PCE, 13.56 MHz
-     - 77.85 %
-     - 76.79 %
-     - 77.69 %
+     - 77.88 / 78.32 (+0.44) %
+     - 76.85 / 77.41 (+0.56) %
+     - 77.71 / 78.05 (+0.34) %
      - pce_13m56, at least 75 %
    * - VCE, 13.56 MHz
-     - 85.74 %
-     - 83.38 %
-     - 87.46 %
+     - 85.81 / 86.22 (+0.41) %
+     - 83.54 / 84.09 (+0.55) %
+     - 87.48 / 87.72 (+0.24) %
      - vce_13m56, at least 82 %
    * - PCE, 27.12 MHz
-     - 73.74 %
-     - 72.41 %
-     - 74.29 %
+     - 73.82 / 75.30 (+1.48) %
+     - 72.46 / 74.15 (+1.69) %
+     - 74.35 / 75.54 (+1.19) %
      - pce_27m12, at least 65 %
    * - reverse charge, 13.56 MHz
-     - 3.07 %
-     - 2.47 %
-     - 3.63 %
+     - 3.22 / 2.59 (-0.63) %
+     - 2.68 / 2.11 (-0.57) %
+     - 3.68 / 3.05 (-0.63) %
      - reverse_13m56, at most 5 %
    * - reverse charge, 27.12 MHz
-     - 5.88 %
-     - 5.26 %
-     - 6.27 %
-     - reverse_27m12 (stretch), at most 5 %, missed
+     - 6.08 / 4.79 (-1.29) %
+     - 5.50 / 4.32 (-1.18) %
+     - 6.33 / 5.09 (-1.24) %
+     - reverse_27m12 (stretch), at most 5 %
    * - PCE, 54.24 MHz
-     - 63.89 %
-     - 62.62 %
-     - 65.68 %
-     - pce_54m24 (stretch), at least 70 %, missed
+     - 64.42 / 68.18 (+3.76) %
+     - 63.05 / 66.92 (+3.87) %
+     - 66.04 / 69.23 (+3.19) %
+     - pce_54m24 (stretch), at least 70 %
    * - G1 turn-on delay, 13.56 MHz
-     - 0.89 ns
-     - 1.79 ns
-     - 0.26 ns
+     - 0.78 / 0.33 ns
+     - 1.55 / 0.91 ns
+     - 0.22 / -0.16 ns
      -
    * - G1 turn-off delay, 13.56 MHz
-     - 4.16 ns
-     - 4.01 ns
-     - 4.15 ns
+     - 4.25 / 4.00 ns
+     - 4.16 / 3.86 ns
+     - 4.18 / 3.95 ns
      -
+   * - loss balance, 13.56 MHz (extracted)
+     - 0.0016 %
+     - 0.0016 %
+     - 0.0015 %
+     - loss_balance_13m56, at most 2 %
    * - start-up, 82 kOhm load
-     - 21 cycles
-     - 26 cycles
-     - 17 cycles
+     - 21 / 21 cycles
+     - 26 / 25 cycles
+     - 17 / 17 cycles
      - startup_cycles, at most 500
 
-The start-up figures were made at the same commit by ``signoff sim
-signoff/rectifier.toml startup --schematic --samples 0``. The delays are
-signed and run from the crossing of IN over OUT to G1 passing the middle of
-its swing. The turn-off delay is longer than the turn-on delay at every
-corner, so the reverse charge is set by the turn-off edge, as the plan's
-timing budget expects.
+Every binding row is met on both netlists, and the extracted netlist does
+better than the schematic in every row. Both delays of G1 are shorter after
+extraction, and the reverse charge falls most. The extracted transistors
+carry their drawn junction areas (pre_layout=0) in place of the kit's
+pre-layout estimates, and the wires add resistance and capacitance. Which of
+the two gives the gain was not isolated. The delays are signed and run from
+the crossing of IN over OUT to G1 passing the middle of its swing, so the
+negative turn-on at ff_cold is a G1 that falls just before IN passes OUT.
 
 Reverse charge is the negative part of M1's channel current from IN to OUT,
 taken from the kit model's ``[ids]`` times ``[sdint]`` for each finger. The
-OUT-side terminal probes read 0.17 to 0.23 points less at 13.56 MHz (2.87,
-2.24 and 3.46 %), because about 3.5 fC of displacement current per cycle
-leaves M1's gate into OUT as G1 rises. The bench stops with an error when the
-forward charge of the two methods differs by more than 10 %.
+OUT-side terminal probes read 0.12 to 0.17 point less on the extracted
+netlist at 13.56 MHz (2.47, 1.94 and 2.92 %), because about 2.2 fC of
+displacement current per cycle leaves M1's gate into OUT as G1 rises. The
+bench stops with an error when the forward charge of the two methods differs
+by more than 10 %. On the extracted netlist the loss balance becomes a check,
+because the wiring capacitance is not probed. The wiring resistors are
+counted as a loss of their own (0.73 to 0.85 % of the loss).
 
 
-4. Mismatch
+5. Mismatch
 ===========
 
-The mismatch rows run 8 samples at tt and 8 at ff_cold, at 13.56 MHz, in the
-same run as section 3. Every sample meets both rows.
+The mismatch rows run 8 samples at tt and 8 at ff_cold, at 13.56 MHz. The
+figures below come from the same runs as section 4. Every sample meets both
+rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 22 22 24
+   :widths: 22 20 20 20 18
 
    * - Figure
-     - tt, 8 samples
-     - ff_cold, 8 samples
+     - tt, schematic
+     - tt, extracted
+     - ff_cold, extracted
      - Row
    * - PCE
-     - 77.71 to 77.96 %
-     - 77.51 to 77.84 %
+     - 77.73 to 78.00 %
+     - 78.27 to 78.37 %
+     - 77.98 to 78.11 %
      - pce_13m56_mc, at least 75 %
    * - reverse charge
-     - 2.66 to 3.44 %
-     - 3.12 to 4.07 %
+     - 2.85 to 3.58 %
+     - 2.35 to 2.78 %
+     - 2.74 to 3.34 %
      - reverse_13m56_mc, at most 5 %
 
+On the schematic at ff_cold the samples reach 77.52 % PCE and 4.11 % reverse
+charge.
 
-5. Loss split and the ideal drive
+
+6. Loss split and the ideal drive
 =================================
 
 The ideal bench cuts M1's gate from G1 and drives it from a comparator of IN
@@ -201,9 +264,9 @@ edge filter of 1 kOhm and 45 fF (0.1 ns from 10 to 90 %) and a unity buffer.
 Its levels are the settled high and low levels of G1 from a self-driven run
 of the same bench. M2 to M5 stay connected. The energy delivered into M1's
 gate is printed as the drive power and is not part of Pin. The split below
-was made at commit 9126cdc by the rect run of section 3 and by ``signoff sim
-signoff/rectifier.toml ideal --schematic --samples 0``, at tt. Each loss is a
-share of the total dissipation, which is Pin - Pout plus the drive power.
+was made on the extracted rectifier at tt by the sign-off run at commit
+50b1ced. Each loss is a share of the total dissipation, which is Pin - Pout
+plus the drive power.
 
 .. list-table::
    :header-rows: 1
@@ -215,112 +278,155 @@ share of the total dissipation, which is Pin - Pout plus the drive power.
      - self, 27.12 MHz
      - ideal, 27.12 MHz
    * - Pin
-     - 44.06 uW
-     - 43.71 uW
-     - 44.59 uW
-     - 43.90 uW
+     - 44.03 uW
+     - 43.67 uW
+     - 44.60 uW
+     - 44.02 uW
    * - Pout
-     - 34.30 uW
-     - 34.80 uW
-     - 32.88 uW
-     - 34.76 uW
+     - 34.49 uW
+     - 34.74 uW
+     - 33.59 uW
+     - 34.48 uW
    * - drive power
      -
-     - -0.05 uW
+     - 0.05 uW
      -
-     - 0.09 uW
+     - 0.01 uW
    * - PCE
-     - 77.85 %
-     - 79.63 %
-     - 73.74 %
-     - 79.16 %
+     - 78.32 %
+     - 79.56 %
+     - 75.30 %
+     - 78.33 %
    * - M1
-     - 58.37 %
-     - 54.85 %
-     - 63.21 %
-     - 52.95 %
+     - 56.18 %
+     - 53.50 %
+     - 59.47 %
+     - 53.38 %
    * - M2
-     - 6.42 %
-     - 8.33 %
-     - 4.44 %
-     - 7.90 %
-   * - M3
-     - 3.28 %
-     - 2.63 %
-     - 3.72 %
-     - 2.71 %
-   * - M4
-     - 7.74 %
+     - 6.94 %
      - 8.18 %
-     - 7.20 %
-     - 8.74 %
+     - 5.17 %
+     - 7.44 %
+   * - M3
+     - 3.02 %
+     - 2.61 %
+     - 3.32 %
+     - 2.67 %
+   * - M4
+     - 7.83 %
+     - 8.11 %
+     - 7.79 %
+     - 8.63 %
    * - M5
-     - 5.38 %
-     - 6.09 %
-     - 4.96 %
-     - 7.02 %
+     - 5.72 %
+     - 6.16 %
+     - 5.80 %
+     - 7.05 %
    * - Rb2
-     - 13.57 %
-     - 14.76 %
-     - 11.72 %
-     - 14.30 %
+     - 13.78 %
+     - 14.52 %
+     - 12.29 %
+     - 13.73 %
    * - Rb5
-     - 5.39 %
-     - 5.95 %
-     - 4.75 %
-     - 6.08 %
+     - 5.69 %
+     - 6.05 %
+     - 5.30 %
+     - 6.14 %
    * - Cstore
-     - -0.14 %
-     - -0.78 %
-     - -0.01 %
-     - 0.30 %
+     - 0.03 %
+     - 0.11 %
+     - 0.11 %
+     - 0.24 %
+   * - wiring
+     - 0.81 %
+     - 0.76 %
+     - 0.76 %
+     - 0.72 %
 
-The ideal PCE at tt is 79.63, 79.16 and 79.55 % at 13.56, 27.12 and
-54.24 MHz, against 77.85, 73.74 and 63.89 % self-driven. The ideal drive
-removes almost all of M1's reverse charge (under 0.01 %) and most of the
-extra M1 loss at 27.12 MHz, so the gap at the higher frequencies is the
-switching of G1. The storage cap's share is the change of its stored energy
-over the 20 measured cycles, which the 1 mV settling criterion leaves.
-
-Note that the loss balance is no check on the schematic. Every element other
-than the source and the load is probed there, so the losses add up to
-Pin - Pout within 2e-9 % by construction. It becomes a check on the
-extracted netlist, where the wiring capacitance is not probed.
+The ideal PCE at tt is 79.56, 78.33 and 77.20 % at 13.56, 27.12 and
+54.24 MHz, against 78.32, 75.30 and 68.18 % self-driven. M1 takes 56 % of the
+loss at 13.56 MHz and 59 % at 27.12 MHz self-driven, and 53 % at both with
+the ideal drive, so the extra loss at the higher frequency is the late
+switching of G1. *High Frequency Limitations of Active Rectifier Circuits for
+RFID Applications*, Table I, gives the same pattern for its optimised circuit
+in AMS 0.35 um CMOS: M1 at 50 % of the loss at 13.56 MHz and 62 % at
+27.12 MHz, with PCE of 82.9 and 77.0 %, and M1 at 47 % with a pulsed source
+on its gate. Rb2 takes 13.8 % of the loss here at 13.56 MHz, against 22 %
+for the paper's 700 kOhm Rb2. The storage
+cap's share is the change of its stored energy over the 20 measured cycles,
+which the 1 mV settling criterion leaves.
 
 M1's conduction loss (its channel current times the drop from IN to OUT while
-it conducts forward) is 5.60 uW at tt and 13.56 MHz. A switch of fixed
-on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.715 V) = 4.56 uW, 22.7 %
-less, because M1 conducts as a diode until G1 has fallen. The test that holds
-the split to this hand figure within 20 % is kept as a listed miss.
+it conducts forward) is 5.34 uW at tt and 13.56 MHz on the extracted netlist.
+A switch of fixed on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.724 V) =
+4.41 uW. The measured loss is 21 % above that, because M1 conducts as a
+diode until G1 has fallen. The
+test that holds the schematic split to this hand figure within 20 % is kept
+as a listed miss.
 
 
-6. Gate stress
+7. Gate stress
 ==============
 
 The largest gate-to-terminal voltage is M1's gate to source at the negative
-input peak, where G1 sits at OUT and IN at -2.0 V. It is 3.71 V at tt,
-3.67 V at ss_hot and 3.75 V at ff_cold, above the kit's 3.3 V rating for the
-thick oxide. This is a breach of the kit's rating. M1's drain-source voltage
-reaches the same value, below its 5.3 V breakdown. The gates of M4 and M5 see
-the same swing against their drains. A longer channel does not lower the
-voltage, and the stress follows from a ground-referenced input with OUT at
-1.64 V or more. Lowering the reverse-phase level of G1 below OUT is not tried
-yet, and 2.2 V input has not been run.
+input peak, where G1 sits at OUT and IN at -2.0 V. On the extracted netlist it
+is 3.72 V at tt, 3.68 V at ss_hot and 3.75 V at ff_cold, and the crossings at
+2.2 V input reach 4.15 V (ff, -40 C) and 4.07 V (ss, 125 C) on the schematic.
+Every figure is above the kit's 3.3 V rating for the thick oxide. This is a
+breach of the kit's rating. M1's drain-source voltage reaches the same value,
+below its 5.3 V breakdown, and the gates of M4 and M5 see the same swing
+against their drains. A longer channel does not lower the voltage, and the
+stress follows from a ground-referenced input with OUT at 1.64 V or more.
+Lowering the reverse-phase level of G1 below OUT has not been tried.
 
 
-7. Start-up
+8. Start-up
 ===========
 
 The startup bench starts with the store empty, loads OUT with 82 kOhm and
 counts the cycles until OUT stays within 2 % of its mean over the last 10 of
 600 cycles. It exits with an error when that mean moves by more than 1 mV
-against the 10 cycles before. The counts are in section 3.
+against the 10 cycles before. The counts are in section 4.
 
 
-8. Design closure
-=================
+9. Faults
+=========
 
-The closure ran the rect bench at the three locked corners and at 13.56 and
+The four faults below are planted by the sign-off run in a copy of the
+project, each from a patch in ``tests/faults/``. The run at commit 50b1ced
+caught all four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 36
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - undersized_m4
+     - the layout generator draws M4 at half its width
+     - lvs of active_diode, device size
+   * - undersized_m4_bias
+     - M4 weakened to 2.24/10 um in the record and the schematic, so its
+       sink no longer reaches the Rb2 current within the turn-on window
+     - row vce_13m56, VCE 72.79 % at ss_hot on the schematic
+   * - shorted_rb2
+     - Metal1 from Rb2's P head to its ground ring
+     - the project's connectivity test of the drawn block
+       (tests/test_block_nets.py), because signoff's lvs stops with an
+       error on a resistor whose ends share a net
+   * - opened_m1_strap
+     - the gate strap of a multi-finger switch stops one finger short
+     - lvs of active_diode
+
+
+10. Design closure
+==================
+
+The figures of this section belong to the sizes that closed the locked
+corners before the sizing search, with M5 of 2.44 um, and were made at
+commit 9126cdc. The search then moved M5 to 4.265 um (*rudrect-primitives:
+sizing search*). The closure ran the rect bench at the three locked corners and at 13.56 and
 27.12 MHz for each variant (``python3 -m rudrect.study.closure``). The margin
 of a variant is its least margin over the four binding rows (PCE and VCE at
 13.56 MHz, PCE at 27.12 MHz, reverse charge at 13.56 MHz) and the three
@@ -354,8 +460,8 @@ the settings given in the table applied to the record.
      - record with M2.w=3.025, Rb5 569 kOhm
      - +0.99
      - reverse 4.01 % at ff_cold
-   * - record
-     - section 2
+   * - record before the search
+     - section 2 with M5.w=2.44
      - +1.37
      - reverse 3.63 % at ff_cold
 
@@ -374,7 +480,7 @@ while the code of commit 9126cdc was written, and were not rerun. Lengths of
 at ss_hot in single trials on search1, made the same way, and were not
 kept.
 
-The Rb5 sweep below holds the rest of the record and was made at commit
+The Rb5 sweep below holds the rest of that record and was made at commit
 9126cdc by ``python3 -m rudrect.study.closure --sweep
 Rb5.ohms=250e3,350e3,450e3,527e3,650e3,800e3,1000e3``. A smaller Rb5
 shortens the turn-off edge and lowers reverse charge, and pays in bias loss
@@ -434,14 +540,16 @@ through M5. VCE hardly moves.
      - -0.08
 
 
-9. Open items
-=============
+11. Open items
+==============
 
-The following items are not done and are tracked in ``signoff/pending``.
+The following items are not met and are tracked in ``signoff/pending``.
 
-* The crossings of the operating range (slow and cold, 1.8 V input, skewed
-  transistor corners, split resistor corners) have not been run on this
-  record. The plan's review found its start point failing some of them.
-* The search does not yet include the crossings or the worst mismatch sample.
-* No layout exists, so no figure after extraction is known.
-* The gate stress breaches the kit's rating (section 6).
+* Five crossings of the operating range miss a binding row: VCE at ss and sf,
+  125 C, wcs and 1.8 V (81.34 and 81.80 %), reverse charge at fs, -40 C with
+  rhigh at wcs and rppd at bcs (5.60 %), and PCE at fs, 125 C, bcs and at ff,
+  125 C, bcs, 1.8 V (74.64 and 74.87 %). Three recorded attempts did not close
+  them (*rudrect-primitives: sizing search*, section 3).
+* The gate stress breaches the kit's rating (section 7).
+* The stretch rows pce_54m24 (66.92 % at ss_hot) and reverse_27m12 (5.09 % at
+  ff_cold) are missed after extraction.

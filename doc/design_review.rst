@@ -12,9 +12,9 @@ rectifier is the self-driven MOS diode of *High Frequency Limitations of Active
 Rectifier Circuits for RFID Applications*, section II.A, drawn on SG13G2
 thick-oxide devices. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. The primitive library
-with its sign-off and the active diode on the schematic with its rect, ideal
-and startup benches are built. Every cover that needs the block layout, the
-faults or the crossings study is marked not built yet.
+with its sign-off, the active diode and rectifier layouts with their
+sign-off, the rect, ideal and startup benches, the faults, the sizing search
+and the crossings study are built.
 
 Findings R1 to R8 and N1 to N3 come from *Design review of the first-release
 plan*. Their figures are from schematic-level ngspice trials of the reference
@@ -62,7 +62,8 @@ are listed below.
          the terminal probes differ by more than 10 %
        * loss_balance_13m56 and loss_balance_27m12 rows, which are no check on
          the schematic, where every element is probed (2e-9 %), and become
-         one after extraction (not built yet)
+         one after extraction, where it reads 0.0015 to 0.0028 % with the
+         wiring resistors counted and the wiring capacitance unprobed
    * - R2
      - The specification rows do not catch an undersized M4.
      - M4 cut from 3 to 0.3 um moved pce_27m12 from 68.24 to 67.79 % at tt,
@@ -76,8 +77,12 @@ are listed below.
        sink the bias current within the turn-on window, and names the row
        the patched run fails. The design is not weakened to catch either, and
        an uncaught form stays listed as a miss with its reason.
-     - faults check of ``signoff run``, entries undersized_m4 and
-       undersized_m4_bias (not built yet)
+     - faults check of ``signoff run``, entries undersized_m4 (caught by lvs)
+       and undersized_m4_bias (M4 weakened to 2.24/10 um, caught by row
+       vce_13m56 with VCE of 72.79 % at ss_hot on the schematic), run
+       ``signoff run signoff/rectifier.toml`` at commit 50b1ced. The design
+       is more sensitive to M4 than the plan's start point, because Rb2 is
+       smaller: M4 of 0.3/2 um already gives 78.40 %.
    * - R3
      - The thick oxide is overstressed on every cycle.
      - At the negative input peak G1 sits at OUT, and abs(V(G1) - V(IN)) is
@@ -97,7 +102,8 @@ are listed below.
          3.67 and 3.75 V at tt, ss_hot and ff_cold (M1 gate to source), run
          ``signoff sim signoff/rectifier.toml rect --schematic`` at commit
          9126cdc
-       * rect bench at 2.2 V input (not built yet)
+       * crossings study at 2.2 V input: 4.15 V at ff and -40 C, 4.07 V at
+         ss and 125 C, *rudrect-primitives: crossings study*
    * - R4
      - The loss budget was split wrongly.
      - At VCE of 82 % the current-weighted drop across M1 is
@@ -147,7 +153,10 @@ are listed below.
          row met, least margin 1.37 points (reverse charge 3.63 % at
          ff_cold), run ``signoff sim signoff/rectifier.toml rect
          --schematic`` at commit 9126cdc
-       * the same on the extracted netlist (not built yet)
+       * the same on the extracted netlist of the searched record: every
+         binding row met, VCE 84.09 % at ss_hot and reverse charge 3.05 % at
+         ff_cold, run ``signoff run signoff/rectifier.toml`` at commit
+         50b1ced
    * - R7
      - A fixed run length never settles above about 50 MHz.
      - OUT moved 1.4 mV between the last two 10-cycle windows at 54.24 MHz
@@ -216,16 +225,18 @@ the order given.
      - minor
      - M2 keeps M1's L and finger orientation and has its own width
        (Architecture, section 1.3).
-     - sizing code and LVS of active_diode on device size (not built yet)
+     - sizing record (M2 keeps M1's L of 0.45 um) and lvs of active_diode on
+       device size, run ``signoff run signoff/rectifier.toml`` at commit
+       50b1ced
    * - N3
      - The CI run count was underestimated.
      - About 40 rect-run equivalents, not 28.
      - minor
      - The CI time estimate is updated (Architecture, section 8.4). A step of
        T/300 to T/500 kept PCE within 0.01 point of T/1500 in the trials.
-     - ``.ci/run`` with the rectifier sign-off inside 60 minutes; on the
-       schematic the whole sign-off took 56 s on 8 cores, and the extracted
-       benches are not built yet
+     - ``.ci/run`` with the rectifier sign-off inside 60 minutes; the whole
+       rectifier sign-off on the extracted netlists, faults included, took
+       201 s on 8 cores at commit 50b1ced
 
 
 3. Second review of the plan
@@ -360,7 +371,9 @@ plan's start point, and the figures are that review's.
      - * sizing search objective, which subtracts 1 point from the least
          margin at the locked corners (rudrect/study/search.py, tests in
          tests/test_study.py)
-       * extracted rect bench at ss_hot (not built yet)
+       * extracted rect bench at ss_hot: VCE 84.09 % against 83.54 % on the
+         schematic, with 6.83 fF of wiring on G1, run ``signoff run
+         signoff/rectifier.toml`` at commit 50b1ced
    * - C2
      - Slow and hot at 1.8 V input was not a crossing.
      - ss, 125 C, wcs and 1.8 V gives VCE of 79.86 %.

@@ -1,6 +1,6 @@
 # rudrect-primitives
 
-Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store exist as generated schematics and as layouts drawn from the same primitives (`rudrect/blocks/`). Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes and every view reads. They are measured on the schematic by three benches that signoff runs: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the same circuit with an ideal comparator on M1's gate) and `startup` (`benches/startup.sp`). Their schematic figures are in `doc/active_diode.rst`.
+Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the same circuit with an ideal comparator on M1's gate) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst` and `doc/study_w1.rst`.
 
 ## Running
 
@@ -17,7 +17,14 @@ To run one bench point by hand, use signoff, which supplies the kit models, the 
 
     signoff sim signoff/rectifier.toml rect --schematic --corner tt --at freq=13.56e6 --samples 0
 
-The studies outside CI (`python3 -m rudrect.study.closure` for sizing variants at the locked corners, `python3 -m rudrect.study.search` for the coordinate search) write their own headers and `.spiceinit` into `build/study/`.
+The studies run outside CI and write their own kit headers and `.spiceinit` into `build/study/`:
+
+| Command | Does |
+|---|---|
+| `python3 -m rudrect.study.closure` | sizing variants at the locked corners |
+| `python3 -m rudrect.study.search --crossings --discrete` | the sizing search; `python3 -m rudrect.sizing --from-search FILE` writes its result as the record |
+| `python3 -m rudrect.study.crossings --rst doc/crossings.rst` | the crossings of the operating range, with the worst mismatch sample of the last sign-off run |
+| `python3 -m rudrect.study.w1` | the frequency limit against W1 |
 
 ## Tools
 
