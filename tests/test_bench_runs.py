@@ -52,7 +52,7 @@ def runs(tmp_path_factory):
 # Loss split against the hand formula (R4)
 # ----------------------------------------------------------------------------
 @pytest.mark.xfail(strict=True, reason=(
-    "measured at tt on the searched record: 5.60 uW against 4.56 uW by hand, 22.7 % "
+    "measured at tt on the searched record: 5.57 uW against 4.54 uW by hand, 22.7 % "
     "over, because M1 conducts as a diode until G1 has fallen and is no fixed resistance; "
     "the review start point came within 20 %"))
 def test_m1_conduction_loss_against_hand_formula(runs):
