@@ -118,9 +118,9 @@ are listed below.
        margin missing.
      - rect bench, M1 conduction loss against the hand formula at tt within
        20 % (tests/test_bench_runs.py). It is a listed miss on the searched
-       record, 5.57 uW against 4.54 uW by hand on the schematic (5.34 uW
-       against 4.41 uW extracted), 22.7 % over, because M1 conducts as a
-       diode until G1 has fallen. On the plan's start point it came within
+       record, 5.57 uW against 4.54 uW by hand on the schematic (22.7 %
+       over) and 5.34 uW against 4.41 uW extracted (21 % over), because M1
+       conducts as a diode until G1 has fallen. On the plan's start point it came within
        20 %.
    * - R5
      - The timing budget used the period and left out the turn-off edge. The
