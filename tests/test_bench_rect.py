@@ -247,3 +247,25 @@ def test_number_limits(text, good):
     else:
         with pytest.raises(BenchError, match="SIGNOFF_VDD"):
             rect.number("SIGNOFF_VDD", text)
+
+
+# ----------------------------------------------------------------------------
+# Settling extrapolation
+# ----------------------------------------------------------------------------
+def test_remaining_of_a_geometric_decay_by_hand():
+    # windows 1.0, 0.5, 0.25 halve each time, so 0.25 is still to come
+    assert rect.remaining([1.0, 0.5, 0.25]) == pytest.approx(-0.25)
+
+
+def test_remaining_of_a_rise_has_the_other_sign():
+    assert rect.remaining([0.0, 0.5, 0.75]) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("means", [[1.0, 0.9, 0.801], [1.0, 1.0, 0.9]])
+def test_remaining_unknown_for_slow_or_new_movement(means):
+    assert rect.remaining(means) is None
+
+
+@pytest.mark.parametrize("means", [[1.0, 1.001, 1.0], [1.0, 0.9, 0.9]])
+def test_remaining_nothing_for_alternating_or_still_windows(means):
+    assert rect.remaining(means) == 0.0

@@ -302,3 +302,10 @@ def test_failed_run_that_decides_the_limit_fails():
     grid = {13.56e6: 75.0, 27.12e6: None, 54.24e6: 60.0, 108.48e6: 50.0}
     with pytest.raises(w1_study.StudyError):
         w1_study.frequency_limit(grid, lambda f: True)
+
+
+def test_sizes_the_generators_refuse_are_a_failed_point(tmp_path):
+    # Rb5 of 2 MOhm in rppd is past the serpentine's 100 bends
+    devices = sizing.change(sizing.load(), ["Rb5.model=rppd", "Rb5.ohms=2e6"])
+    with pytest.raises(point.PointError, match="refuse"):
+        point.run(devices, point.LOCKED["tt"], 13.56e6, tmp_path / "run")

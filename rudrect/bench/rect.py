@@ -121,7 +121,7 @@ class Circuit:
         for nets, _ in self.wiring:
             for net in nets:
                 signal = f"v({net})"
-                if net.lower() not in netlist_ground() and signal.lower() not in known:
+                if net.lower() not in stress.GROUND and signal.lower() not in known:
                     signals.append(signal)
                     known.add(signal.lower())
         return signals
@@ -207,11 +207,14 @@ def remaining(means):
     """OUT still to come after three window means, for a geometric decay.
 
     Returns None where the windows do not decay geometrically (a ratio of 0.99
-    or more), so the caller runs on.
+    or more, or a first step of nothing before a second), so the caller runs
+    on. Windows that alternate or stop moving leave nothing to come.
     """
     first, second = means[1] - means[0], means[2] - means[1]
-    if first == 0 or second == 0:
+    if second == 0:
         return 0.0
+    if first == 0:
+        return None
     ratio = second / first
     if ratio <= 0:
         return 0.0
@@ -349,12 +352,8 @@ def figures(time, signals, circuit, vdd, freq):
     return result
 
 
-def netlist_ground():
-    return {"0", "gnd"}
-
-
 def net_voltage(signals, net, time):
-    if net.lower() in netlist_ground():
+    if net.lower() in stress.GROUND:
         return np.zeros_like(time)
     return signals[net.lower()]
 

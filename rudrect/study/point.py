@@ -10,7 +10,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from rudrect import schematic
 from rudrect.layout import capacitor, resistor
+from rudrect.schematic import um
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS   = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -27,33 +29,19 @@ class PointError(Exception):
 # ----------------------------------------------------------------------------
 # Netlist from the sizing record
 # ----------------------------------------------------------------------------
-ACTIVE_DIODE = {
-    "M1": ("OUT", "G1", "IN", "OUT"),
-    "M2": ("G1", "G1", "OUT", "OUT"),
-    "M3": ("G1", "X", "OUT", "OUT"),
-    "M4": ("G1", "IN", "S4", "GND"),
-    "M5": ("OUT", "IN", "X", "GND"),
-    "Rb2": ("S4", "GND", "GND"),
-    "Rb5": ("X", "GND", "GND"),
-}
-
-
-def um(value):
-    return f"{value:.6g}u"
-
-
 def device_lines(devices):
     """Device lines of active_diode, in the form xschem writes them."""
     lines = []
-    for role, nets in ACTIVE_DIODE.items():
+    for role, nets in schematic.ACTIVE_DIODE.items():
         size = devices[role]
-        if role.startswith("M"):
-            lines.append(f"X{role} {' '.join(nets)} {size['model']} w={um(size['w'])} "
-                         f"l={um(size['l'])} ng={size['ng']} m=1")
-        else:
-            shape = resistor.plan(resistor.ResistorParams(size["model"], size["ohms"], size["w"]))
-            lines.append(f"X{role} {' '.join(nets)} {shape.kind} w={um(shape.w)} "
-                         f"l={um(round(shape.model_l, 4))} m=1 b={shape.bends}")
+        terminals = " ".join(nets[pin] for pin in ("D", "G", "S", "B"))
+        lines.append(f"X{role} {terminals} {size['model']} w={um(size['w'])} "
+                     f"l={um(size['l'])} ng={size['ng']} m=1")
+    for role, (plus, minus) in schematic.RESISTOR_NETS.items():
+        size = devices[role]
+        shape = resistor.plan(resistor.ResistorParams(size["model"], size["ohms"], size["w"]))
+        lines.append(f"X{role} {plus} {minus} GND {shape.kind} w={um(shape.w)} "
+                     f"l={um(round(shape.model_l, 4))} m=1 b={shape.bends}")
     return lines
 
 
@@ -163,7 +151,11 @@ def run(devices, condition, freq, folder, bench="rect", timeout=1800):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "netlist.spice").write_text(netlist_text(devices))
+    try:
+        text = netlist_text(devices)
+    except ValueError as error:
+        raise PointError(f"{condition.name} {freq:g} Hz: sizes the generators refuse: {error}")
+    (folder / "netlist.spice").write_text(text)
     (folder / "header.spice").write_text(header_text(condition, freq))
     (folder / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ,
