@@ -171,7 +171,7 @@ def canned(table):
     """point.run_many stand-in: figures from table(label, devices, condition, freq)."""
     def run_many(jobs, folder, workers=4, bench="rect"):
         return {label: table(label, devices, condition, freq)
-                for label, devices, condition, freq in jobs}
+                for label, devices, condition, freq, *netlist in jobs}
     return run_many
 
 

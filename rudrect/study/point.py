@@ -145,16 +145,22 @@ def parse_output(text):
     return figures
 
 
-def run(devices, condition, freq, folder, bench="rect", timeout=1800):
-    """Figures of one bench run; a failed run raises PointError."""
+def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=None):
+    """Figures of one bench run; a failed run raises PointError. The bench
+    runs on netlist (text of a rectifier subcircuit, such as an extracted
+    one) where it is given, else on the netlist written from devices."""
     folder = pathlib.Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    try:
-        text = netlist_text(devices)
-    except ValueError as error:
-        raise PointError(f"{condition.name} {freq:g} Hz: sizes the generators refuse: {error}")
+    if netlist is not None:
+        text = netlist
+    else:
+        try:
+            text = netlist_text(devices)
+        except ValueError as error:
+            raise PointError(f"{condition.name} {freq:g} Hz: sizes the generators refuse: "
+                             f"{error}")
     (folder / "netlist.spice").write_text(text)
     (folder / "header.spice").write_text(header_text(condition, freq))
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -177,17 +183,19 @@ def run(devices, condition, freq, folder, bench="rect", timeout=1800):
 
 
 def run_many(jobs, folder, workers=4, bench="rect"):
-    """Runs (label, devices, condition, freq) jobs, one folder and one ngspice
-    thread per worker; returns {label: figures or the PointError}."""
+    """Runs (label, devices, condition, freq) jobs, or (label, devices,
+    condition, freq, netlist) jobs that run on a given netlist, one folder and
+    one ngspice thread per worker; returns {label: figures or the PointError}."""
     folder = pathlib.Path(folder)
     labels = [job[0] for job in jobs]
     if len(set(labels)) != len(labels):
         raise PointError("two jobs share a label")
 
     def one(index_job):
-        index, (label, devices, condition, freq) = index_job
+        index, (label, devices, condition, freq, *netlist) = index_job
         try:
-            return label, run(devices, condition, freq, folder / f"job_{index}", bench)
+            return label, run(devices, condition, freq, folder / f"job_{index}", bench,
+                              netlist=netlist[0] if netlist else None)
         except PointError as error:
             return label, error
 

@@ -122,16 +122,19 @@ class Objective:
                     table[(row, name)] = value - LOCKED_MARGIN
         return table
 
-    def evaluate(self, points, full=()):
-        """Scores of points; those labelled in full run every condition."""
+    def evaluate(self, points, full=(), netlists=None):
+        """Scores of points; those labelled in full run every condition. A
+        point with a netlist in netlists (label: text) runs on that netlist."""
         every = self.conditions()
+        netlists = netlists or {}
         jobs = []
         for label, devices in points.items():
             chosen = every if (label in full or self.active is None) else [
                 condition for condition in every if condition.name in self.active]
             for condition in chosen:
                 for freq in closure.FREQS:
-                    jobs.append(((label, condition.name, freq), devices, condition, freq))
+                    job = ((label, condition.name, freq), devices, condition, freq)
+                    jobs.append(job + ((netlists[label],) if label in netlists else ()))
         found = point.run_many(jobs, self.folder, self.workers)
         self.runs += len(jobs)
         results = {label: {} for label in points}
