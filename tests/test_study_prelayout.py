@@ -1,0 +1,91 @@
+# ============================================================================
+# test_study_prelayout.py    extracted netlist with pre-layout device caps
+# ============================================================================
+import pytest
+
+from rudrect import sizing
+from rudrect.study import point, prelayout
+
+EXTRACTED = """* rectifier, extracted by Magic
+* pre_layout=0 in a comment stays
+.subckt rectifier IN OUT GND
+X1 a g b OUT sg13_hv_pmos ad=1p pd=7u as=1p ps=7u w=3.265u l=0.45u pre_layout=0
+X8 c IN g GND sg13_hv_nmos ad=0.7p pd=5u as=0.7p ps=5u w=2.24u l=0.45u pre_layout=0
+X5 s GND GND rppd l=19.518u w=0.5u b=14 ps=0.18u postsim=1
+.ends
+"""
+
+
+def test_prelayout_set_on_every_transistor_and_nothing_else():
+    text, changed = prelayout.with_prelayout(EXTRACTED)
+    assert changed == 2
+    assert text.count("pre_layout=1") == 2
+    assert "* pre_layout=0 in a comment stays" in text
+    assert "postsim=1" in text and "w=3.265u l=0.45u pre_layout=1" in text
+
+
+@pytest.mark.parametrize("text", [
+    EXTRACTED.replace("pre_layout=0", "pre_layout=1"),
+    "* garbled\n",
+    "",
+])
+def test_netlist_without_a_post_layout_transistor_fails(text):
+    with pytest.raises(prelayout.PrelayoutError, match="no transistor"):
+        prelayout.with_prelayout(text)
+
+
+def test_schematic_marked_post_layout():
+    text = prelayout.without_prelayout(point.netlist_text(sizing.load()))
+    assert text.count("pre_layout=0") == 5       # M1 to M5
+    assert "rppd" in text and "rppd w=0.5u" in text and "b=14 pre_layout" not in text
+
+
+def test_places_cover_every_binding_row_and_sample():
+    found = prelayout.places()
+    assert len(found) == 4 * 3 + 2 * 2 * 8
+    assert ("reverse_13m56_mc", "ff_cold", 8, 13.56e6) in found
+    assert ("pce_27m12", "ss_hot", 0, 27.12e6) in found
+
+
+def test_jobs_share_a_run_between_rows_at_one_condition():
+    jobs = prelayout.jobs({"signed": "a", "pre": "b"})
+    # 3 corners x 2 freqs + 2 corners x 8 samples, for each variant
+    assert len(jobs) == 2 * (6 + 16)
+    sample = next(job for job in jobs if job[0] == ("pre", "ff_cold", 3, 13.56e6))
+    assert sample[2].sample == 3 and sample[2].process == "ff" and sample[4] == "b"
+
+
+@pytest.mark.parametrize("first, second", [(4.2, 3.1), (3.1, 4.2)])
+def test_least_takes_the_worse_sample_in_both_orders(first, second):
+    values = {("reverse_13m56_mc", "ff_cold", 1): first,
+              ("reverse_13m56_mc", "ff_cold", 2): second,
+              ("pce_13m56", "tt", 0): 80.0}
+    margin, place = prelayout.least(values)
+    assert margin == pytest.approx(0.8)
+    assert place == ("reverse_13m56_mc", "ff_cold", 1 if first > second else 2)
+
+
+def test_least_of_a_value_just_past_the_limit_is_negative():
+    assert prelayout.least({("vce_13m56", "ss_hot", 0): 81.99})[0] == pytest.approx(-0.01)
+
+
+def test_least_of_a_failed_run_is_the_worst():
+    margin, place = prelayout.least({("pce_13m56", "tt", 0): 80.0,
+                                     ("vce_13m56", "ss_hot", 0): None})
+    assert margin == float("-inf") and place == ("vce_13m56", "ss_hot", 0)
+
+
+def test_values_of_a_failed_run_are_missing():
+    found = {("pre", "tt", 0, 13.56e6): point.PointError("no settle")}
+    values = prelayout.values_of(found, "pre")
+    assert values[("pce_13m56", "tt", 0)] is None
+
+
+def test_superposition_against_a_hand_sum():
+    # 77.88 % schematic, 78.93 % with pre_layout=0, 78.32 % extracted
+    assert prelayout.superposition(77.88, 78.93, 78.32) == pytest.approx(77.27)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert prelayout.main(["--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
