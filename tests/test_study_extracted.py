@@ -20,58 +20,6 @@ def result(pce=78.0, vce=85.0, reverse=3.0):
     return {"pce": pce, "vce": vce, "reverse_pct": reverse}
 
 
-# ----------------------------------------------------------------------------
-# Candidates
-# ----------------------------------------------------------------------------
-def test_candidates_move_each_variable_both_ways():
-    found = extracted.candidates(sizing.load(), 0.075, ["w4", "rb2"])
-    assert list(found)[0] == "record" and len(found) == 5
-    record = sizing.load()
-    assert found["w4*1.075"]["M4"]["w"] > record["M4"]["w"] > found["w4*0.930"]["M4"]["w"]
-    assert found["rb2*0.930"]["Rb2"]["ohms"] < record["Rb2"]["ohms"]
-
-
-def test_candidate_that_lands_on_the_record_is_left_out():
-    # a step far under the grid moves no variable
-    assert list(extracted.candidates(sizing.load(), 1e-6, ["w3"])) == ["record"]
-
-
-def test_unknown_variable_fails():
-    with pytest.raises(extracted.StageError, match="no variable w9"):
-        extracted.candidates(sizing.load(), 0.1, ["w9"])
-
-
-# ----------------------------------------------------------------------------
-# Choice
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_choose_takes_the_greater_score_in_both_orders(order):
-    values = {"a": (0.31, ("x", "y")), "b": (0.42, ("x", "y"))}
-    assert extracted.choose({label: values[label] for label in order}) == "b"
-
-
-def test_choose_keeps_the_record_on_a_tie():
-    assert extracted.choose({"w1*1.075": (0.5, ()), "record": (0.5, ())}) == "record"
-
-
-def test_choose_takes_a_candidate_just_above_the_record():
-    assert extracted.choose({"record": (0.5, ()), "w1*1.075": (0.501, ())}) == "w1*1.075"
-
-
-def test_choose_never_takes_a_failed_candidate():
-    scores = {"record": (-3.0, ()), "w1*1.075": (float("-inf"), ("extract", "w1*1.075"))}
-    assert extracted.choose(scores) == "record"
-
-
-@pytest.mark.parametrize("scores, message", [
-    ({}, "no candidate"),
-    ({"record": (float("-inf"), ())}, "every candidate failed"),
-])
-def test_choose_without_a_scored_candidate_fails(scores, message):
-    with pytest.raises(extracted.StageError, match=message):
-        extracted.choose(scores)
-
-
 def test_locked_margin_is_the_specification_s_without_the_search_point():
     found = {(name, freq): result(vce=82.3 if name == "ss_hot" else 86.0)
              for name in point.LOCKED for freq in (13.56e6, 27.12e6)}
@@ -150,16 +98,18 @@ def test_missing_signoff_command_fails(workdir):
 
 
 # ----------------------------------------------------------------------------
-# Stage with a stand-in extraction and bench
+# Search on extracted netlists, with a stand-in extraction and bench
 # ----------------------------------------------------------------------------
-def stand_in(monkeypatch, failing=(), vce_of=None):
-    """Extraction that names the candidate in its netlist, and a bench whose
-    VCE at ss_hot follows vce_of(devices)."""
-    def extract(devices, folder, run=None):
-        label = folder.name
+def stand_in(monkeypatch, vce_of, failing=()):
+    """Extraction that names the layout in its netlist, and a bench whose VCE
+    at ss_hot follows vce_of(devices); returns the list of extracted sizes."""
+    extracted_sizes = []
+
+    def extract_one(devices, folder):
+        extracted_sizes.append(json.dumps(devices, sort_keys=True))
         if devices["M4"]["w"] in failing:
             raise extracted.StageError("signoff extract exit 1: lvs")
-        return f"* {label}\n{NETLIST}", 1016.8
+        return f"* {folder.name}\n{NETLIST}", 1016.8
 
     def run_many(jobs, folder, workers=4, bench="rect"):
         found = {}
@@ -168,66 +118,48 @@ def stand_in(monkeypatch, failing=(), vce_of=None):
             hot = condition.name == "ss_hot"
             found[label] = result(vce=vce_of(devices) if hot else 86.0)
         return found
-    monkeypatch.setattr(extracted, "extract", extract)
     monkeypatch.setattr(point, "run_many", run_many)
+    return extract_one, extracted_sizes
 
 
-def test_stage_keeps_the_best_candidate(monkeypatch, tmp_path):
-    stand_in(monkeypatch, vce_of=lambda devices: 83.0 + devices["M4"]["w"] / 10)
-    objective = search.Objective(tmp_path, 1)
-    chosen, table = extracted.stage(sizing.load(), 0.075, ["w4"], objective, tmp_path,
-                                    lambda text: None)
-    assert chosen == "w4*1.075"
-    assert table[chosen]["locked"] == pytest.approx(1.0 + table[chosen]["devices"]["M4"]["w"]
-                                                    / 10)
-    assert set(table[chosen]["figures"]) == {"tt 1.356e+07", "tt 2.712e+07",
-                                             "ss_hot 1.356e+07", "ss_hot 2.712e+07",
-                                             "ff_cold 1.356e+07", "ff_cold 2.712e+07"}
+def objective(tmp_path, extract_one):
+    return extracted.ExtractedObjective(tmp_path, 1, log=lambda text: None,
+                                        extract_one=extract_one)
 
 
-def test_stage_never_keeps_a_candidate_that_failed_extraction(monkeypatch, tmp_path):
-    wider = extracted.candidates(sizing.load(), 0.075, ["w4"])["w4*1.075"]["M4"]["w"]
-    stand_in(monkeypatch, failing=(wider,),
-             vce_of=lambda devices: 83.0 + devices["M4"]["w"] / 10)
-    chosen, table = extracted.stage(sizing.load(), 0.075, ["w4"],
-                                    search.Objective(tmp_path, 1), tmp_path, lambda text: None)
-    assert chosen == "record"
-    assert table["w4*1.075"]["score"] == float("-inf") and "lvs" in table["w4*1.075"]["error"]
+def test_search_on_extracted_layouts_keeps_the_better_candidate(monkeypatch, tmp_path):
+    # VCE grows with M4 up to 3 um and falls beyond it
+    extract_one, sizes = stand_in(monkeypatch,
+                                  lambda devices: 83.5 - abs(devices["M4"]["w"] - 3.0))
+    found = objective(tmp_path, extract_one)
+    best, score, runs = search.search(sizing.load(), found, rounds=2, step=0.2, limit=10000,
+                                      log=lambda text: None)
+    assert best["M4"]["w"] > sizing.load()["M4"]["w"]
+    # every size is extracted once, though the kept point runs in every round
+    assert len(sizes) == len(set(sizes)) == len(found.cache)
 
 
-def test_stage_fails_when_the_record_does_not_extract(monkeypatch, tmp_path):
-    stand_in(monkeypatch, failing=(sizing.load()["M4"]["w"],), vce_of=lambda devices: 85.0)
-    with pytest.raises(extracted.StageError, match="chosen point does not extract"):
-        extracted.stage(sizing.load(), 0.075, ["w4"], search.Objective(tmp_path, 1), tmp_path,
-                        lambda text: None)
+def test_candidate_that_fails_extraction_scores_worst_and_is_not_kept(monkeypatch, tmp_path):
+    wider = search.moved(sizing.load(), "w4", 1.2)["M4"]["w"]
+    extract_one, _ = stand_in(monkeypatch, lambda devices: 83.0 + devices["M4"]["w"],
+                              failing=(wider,))
+    found = objective(tmp_path, extract_one)
+    scores, _ = found.evaluate({"kept": sizing.load(),
+                                "w4*1.200": search.moved(sizing.load(), "w4", 1.2)})
+    assert scores["w4*1.200"] == (float("-inf"), extracted.FAILED)
+    assert scores["kept"][0] > 0
 
 
-# ----------------------------------------------------------------------------
-# Report
-# ----------------------------------------------------------------------------
-def stage_json(chosen="record"):
-    entry = {"devices": sizing.load(), "score": -0.5, "where": ["vce_13m56", "ss_hot_1v8"],
-             "area_um2": 1016.8, "locked": 1.9, "locked_where": ["reverse_13m56", "ff_cold"]}
-    failed = dict(entry, score=float("-inf"), area_um2=None, locked=float("-inf"),
-                  where=["extract", "w1*1.075"], locked_where=["extract", "w1*1.075"])
-    return json.dumps({"command": "python3 -m rudrect.study.extracted --crossings",
-                       "commit": "abc1234", "score": -0.5, "runs": 76, "chosen": chosen,
-                       "devices": sizing.load(),
-                       "candidates": {"record": entry, "w1*1.075": failed}})
+def test_kept_point_that_fails_extraction_stops_the_search(monkeypatch, tmp_path):
+    extract_one, _ = stand_in(monkeypatch, lambda devices: 85.0,
+                              failing=(sizing.load()["M4"]["w"],))
+    with pytest.raises(extracted.StageError, match="kept point does not extract"):
+        search.search(sizing.load(), objective(tmp_path, extract_one), rounds=1, step=0.2,
+                      limit=10000, log=lambda text: None)
 
 
-def test_report_lists_every_candidate():
-    text = extracted.report(stage_json())
-    assert "kept 'record' at a least margin of -0.500 points" in text
-    assert "   * - w1*1.075\n     - failed\n     - failed" in text
-    assert "commit abc1234" in text
-
-
-def test_report_without_the_kept_candidate_fails():
-    with pytest.raises(extracted.StageError, match="no kept candidate"):
-        extracted.report(stage_json(chosen="w5*1.075"))
-
-
-def test_report_of_garbled_json_fails():
-    with pytest.raises(json.JSONDecodeError):
-        extracted.report("{not json")
+def test_failed_candidate_is_listed_in_the_search_report():
+    log = ["round 1 kept         +0.500 at ('vce_13m56', 'ss_hot')",
+           f"round 1 w4*1.200     -inf at {extracted.FAILED}"]
+    rows = search.report_rows(log)
+    assert rows[1] == (1, "w4*1.200", float("-inf"), "extract", "failed")

@@ -25,6 +25,8 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | `python3 -m rudrect.study.search --crossings --discrete` | the sizing search; `python3 -m rudrect.sizing --from-search FILE` writes its result as the record |
 | `python3 -m rudrect.study.crossings --rst doc/crossings.rst` | the crossings of the operating range, with the worst mismatch sample of the last sign-off run |
 | `python3 -m rudrect.study.w1` | the frequency limit against W1 |
+| `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: candidate layouts around the record, extracted by `signoff extract` and scored on the extracted netlists; `--report JSON doc/sizing_extracted.rst` writes its appendix |
+| `python3 -m rudrect.study.prelayout --rst doc/prelayout.rst` | after `signoff extract signoff/rectifier.toml rectifier`: the binding rows on the extracted netlist with the kit's pre-layout device capacitance (pre_layout=1) beside the netlist as signed off |
 
 ## Tools
 
