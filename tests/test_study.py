@@ -309,3 +309,30 @@ def test_sizes_the_generators_refuse_are_a_failed_point(tmp_path):
     devices = sizing.change(sizing.load(), ["Rb5.model=rppd", "Rb5.ohms=2e6"])
     with pytest.raises(point.PointError, match="refuse"):
         point.run(devices, point.LOCKED["tt"], 13.56e6, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------------
+# Crossings on an extracted netlist
+# ----------------------------------------------------------------------------
+def test_crossing_jobs_carry_the_extracted_netlist():
+    found = crossings.jobs(sizing.load(), 3, "* extracted\n")
+    assert len(found) == len(crossings.CROSSINGS) * 2 * 2
+    assert all(job[4] == "* extracted\n" for job in found)
+    assert all(len(job) == 4 for job in crossings.jobs(sizing.load(), 3))
+
+
+def test_crossings_report_names_the_netlist():
+    header = ["crossing", "condition"]
+    extracted_text = crossings.rst([], header, 3, "cmd", "abc1234", extracted=True)
+    schematic_text = crossings.rst([], header, 3, "cmd", "abc1234")
+    assert "crossings study, extracted" in extracted_text
+    assert "signoff extract" in extracted_text and "schematic" not in extracted_text
+    assert "the schematic of the active diode" in schematic_text
+
+
+def test_crossings_with_a_missing_netlist_fail(tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\nreverse_13m56_mc,ff_cold freq=13560000.0 sample 3,3.3\n")
+    assert crossings.main(["--values", str(values), "--netlist",
+                           str(tmp_path / "none.spice")]) == 1
+    assert "no netlist" in capsys.readouterr().err
