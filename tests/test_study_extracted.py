@@ -163,3 +163,19 @@ def test_failed_candidate_is_listed_in_the_search_report():
            f"round 1 w4*1.200     -inf at {extracted.FAILED}"]
     rows = search.report_rows(log)
     assert rows[1] == (1, "w4*1.200", float("-inf"), "extract", "failed")
+
+
+def test_stage_writes_the_full_score_of_the_point_it_keeps(monkeypatch, tmp_path):
+    # VCE at ss_hot grows with M4 without bound, so the last round moves, and
+    # the written score must be that point's own full run
+    extract_one, _ = stand_in(monkeypatch, lambda devices: 80.0 + devices["M4"]["w"])
+    monkeypatch.setattr(extracted, "extract", extract_one)
+    out = tmp_path / "stage.json"
+    assert extracted.main(["--rounds", "1", "--step", "0.2", "--workers", "1",
+                           "--folder", str(tmp_path / "runs"), "--out", str(out)]) == 0
+    found = json.loads(out.read_text())
+    moved = search.moved(sizing.load(), "w4", 1.2)
+    assert found["devices"]["M4"]["w"] == moved["M4"]["w"]
+    expected = min(80.0 + moved["M4"]["w"] - 82.0, 2.0)      # VCE at ss_hot or reverse
+    assert found["score"] == pytest.approx(expected)
+    assert found["search_score"] < found["score"]

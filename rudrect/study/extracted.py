@@ -210,11 +210,13 @@ def main(argv=None):
         finally:
             if saved is not None:
                 EXTRACTED.write_bytes(saved)
-        # the kept point's figures at the locked corners, from its last full run
-        _, results = objective.evaluate({"kept": best}, full=("kept",))
+        # the kept point runs every condition once more: a point moved to in the
+        # last round was scored partly on the margins of the point before it
+        scores, results = objective.evaluate({"kept": best}, full=("kept",))
+        final, where = scores["kept"]
         least, place = locked_least(results["kept"])
-        log(f"kept point: least margin {least:+.3f} at {place} at the locked corners, "
-            f"active_diode {objective.areas['kept']:.1f} um2")
+        log(f"kept point: {final:+.3f} at {where}; at the locked corners {least:+.3f} at "
+            f"{place}; active_diode {objective.areas['kept']:.1f} um2")
     except (StageError, crossings_module.CrossingError, sizing.RecordError,
             point.PointError) as error:
         print(f"extracted: {error}", file=sys.stderr)
@@ -222,11 +224,12 @@ def main(argv=None):
     command = "python3 -m rudrect.study.extracted " + " ".join(
         sys.argv[1:] if argv is None else argv)
     pathlib.Path(args.out).write_text(json.dumps({
-        "command": command.strip(), "commit": revision, "score": best_score,
+        "command": command.strip(), "commit": revision, "score": final,
+        "search_score": best_score,
         "runs": objective.runs, "devices": best, "locked": least,
         "area_um2": objective.areas["kept"], "layouts": len(objective.cache),
         "log": lines}, indent=2))
-    log(f"best {best_score:+.3f} after {objective.runs} bench runs on "
+    log(f"best {final:+.3f} after {objective.runs} bench runs on "
         f"{len(objective.cache)} extracted layouts, written to {args.out}")
     return 0
 
