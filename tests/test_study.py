@@ -336,3 +336,28 @@ def test_crossings_with_a_missing_netlist_fail(tmp_path, capsys):
     assert crossings.main(["--values", str(values), "--netlist",
                            str(tmp_path / "none.spice")]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+def report_of(last_line, **extra):
+    log = ["round 0 kept         -0.218 at ('reverse_13m56', 'fs_cold_split_mc')",
+           "round 1 w2*1.075     -0.009 at ('pce_13m56', 'fs_hot')", last_line]
+    return search.report([("Stage", json.dumps({
+        "command": "c", "commit": "abc", "score": -0.218, "runs": 10,
+        "devices": sizing.load(), "log": log, **extra}))])
+
+
+def test_report_of_a_search_whose_last_round_moved_names_both_scores():
+    written = report_of("round 1 moves to w2*1.075 at -0.009", layouts=3)
+    assert "its last round moved to w2*1.075, scored -0.009 points on a partial rerun" in written
+    assert "The point it moved from scored -0.218 points." in written
+    assert "10 bench runs on 3 extracted layouts" in written
+
+
+def test_report_of_a_search_that_kept_its_point():
+    written = report_of("round 1 keeps the point, step now 0.037")
+    assert "ended at a least margin of -0.218 points with" in written
+
+
+def test_report_of_a_full_rerun_of_the_kept_point():
+    written = report_of("round 1 moves to w2*1.075 at -0.009", search_score=-0.218)
+    assert "from a full run of the kept point" in written and "partial rerun" not in written

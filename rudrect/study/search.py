@@ -287,6 +287,7 @@ def main(argv=None):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
+MOVE  = __import__("re").compile(r"^round (\d+) moves to (\S+) at ([-+]\d+\.\d+)$")
 ROUND = __import__("re").compile(r"^round (\d+) (\S+)\s+([-+]\d+\.\d+|-inf) at \('(\w+)', '(\w+)'\)$")
 
 
@@ -321,11 +322,23 @@ def report(searches):
                 parts.append(f"{role} {size['model']} {size['ohms'] / 1e3:g} kOhm")
         sizes = ", ".join(parts)
         heading = f"A.{number} {title}"
+        rounds = report_rows(found["log"])
+        moves = [MOVE.match(line) for line in found["log"] if MOVE.match(line)]
+        layouts = (f" on {found['layouts']} extracted layouts" if "layouts" in found else "")
+        if "search_score" in found:
+            ending = (f"ended at a least margin of {found['score']:+.3f} points, from a full "
+                      f"run of the kept point, with {sizes}.")
+        elif moves and int(moves[-1].group(1)) == max(row[0] for row in rounds):
+            ending = (f"its last round moved to {moves[-1].group(2)}, scored "
+                      f"{float(moves[-1].group(3)):+.3f} points on a partial rerun, and "
+                      f"ended with {sizes}. The point it moved from scored "
+                      f"{found['score']:+.3f} points.")
+        else:
+            ending = f"ended at a least margin of {found['score']:+.3f} points with {sizes}."
         lines += ["", "", heading, "-" * len(heading), "",
                   f"The search was run at commit {found.get('commit', 'not recorded')} by "
                   f"``{found.get('command', 'not recorded')}``. It took {found['runs']} bench "
-                  f"runs and ended at a least margin of {found['score']:+.3f} points with "
-                  f"{sizes}.", "",
+                  f"runs{layouts}, and {ending}", "",
                   "Every evaluated point is listed below with its least margin and where "
                   "that margin lies.", "",
                   ".. list-table::", "   :header-rows: 1", "",
