@@ -361,3 +361,45 @@ def test_report_of_a_search_that_kept_its_point():
 def test_report_of_a_full_rerun_of_the_kept_point():
     written = report_of("round 1 moves to w2*1.075 at -0.009", search_score=-0.218)
     assert "from a full run of the kept point" in written and "partial rerun" not in written
+
+
+class Scripted:
+    """Objective stand-in: a neighbour's partial score is optimistic for the
+    M4 move up, and the full run of that point is worse than the start."""
+    sample, worst_crossing, runs = None, None, 0
+
+    def __init__(self):
+        self.full_runs = []
+
+    def conditions(self):
+        return [point.LOCKED["tt"]]
+
+    def truth(self, devices):
+        return -abs(devices["M4"]["w"] - 2.24)
+
+    def evaluate(self, trials, full=()):
+        scores, results = {}, {}
+        for label, devices in trials.items():
+            if label in full:
+                self.full_runs.append(devices["M4"]["w"])
+                scores[label] = (self.truth(devices), ("vce_13m56", "ss_hot"))
+            else:
+                up = devices["M4"]["w"] > 2.24
+                scores[label] = (1.0 if up else self.truth(devices) - 1, ("vce_13m56", "x"))
+            results[label] = {}
+        return scores, results
+
+    def follow(self, result):
+        pass
+
+
+@pytest.mark.parametrize("rounds", [1, 3])
+def test_search_goes_back_when_the_moved_to_point_is_worse_in_full(rounds):
+    lines = []
+    objective = Scripted()
+    best, score, _ = search.search(sizing.load(), objective, rounds=rounds, step=0.2,
+                                   limit=10000, log=lines.append)
+    assert best["M4"]["w"] == 2.24 and score == 0
+    assert any("back to the point before" in line for line in lines)
+    # the moved-to point ran in full once, in the next round or in the last check
+    assert objective.full_runs.count(search.moved(sizing.load(), "w4", 1.2)["M4"]["w"]) >= 1

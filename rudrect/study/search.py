@@ -171,9 +171,36 @@ def search(devices, objective, rounds, step, limit, log, discrete=False):
     down by step (and every discrete choice), keeps the best neighbour if it
     improves, and halves the step otherwise. The count of bench runs is
     capped by limit.
+
+    The mismatch sample runs at the worst crossing of the kept point, so a
+    round whose kept point has its worst crossing elsewhere than the point
+    before runs again. A neighbour is scored partly on the kept point's
+    margins, so a move stands only once the next full run of the new point
+    beats the point it left; otherwise the search goes back and halves the
+    step. A move in the last round is checked the same way before returning.
     """
     best = devices
     best_score = None
+    left = None                     # (devices, score) of the point the last move left
+
+    def evaluate(trials):
+        before = objective.worst_crossing
+        scores, results = objective.evaluate(trials, full=("kept",))
+        objective.follow(results["kept"])
+        if objective.sample and objective.worst_crossing != before:
+            scores, results = objective.evaluate(trials, full=("kept",))
+            objective.follow(results["kept"])
+        return scores
+
+    def stands(number, score):
+        """False, and the search goes back, where a moved-to point scores
+        below the point it left."""
+        if left is None or score >= left[1]:
+            return True
+        log(f"round {number} the moved-to point scores {score:+.3f} in full, below "
+            f"{left[1]:+.3f}: back to the point before")
+        return False
+
     for number in range(rounds + 1):
         trials = {"kept": best}
         if number:
@@ -182,23 +209,34 @@ def search(devices, objective, rounds, step, limit, log, discrete=False):
         if objective.runs + len(trials) * per_point > limit:
             log(f"stopped: the next round could pass {limit} bench runs")
             break
-        scores, results = objective.evaluate(trials, full=("kept",))
-        objective.follow(results["kept"])
-        if objective.sample and objective.worst_crossing and number == 0:
-            scores, results = objective.evaluate(trials, full=("kept",))
-            objective.follow(results["kept"])
+        scores = evaluate(trials)
         best_score = scores["kept"][0]
         for label in sorted(scores, key=lambda key: scores[key][0], reverse=True):
             log(f"round {number} {label:12s} {scores[label][0]:+.3f} at {scores[label][1]}")
+        if not stands(number, best_score):
+            best, best_score = left
+            left = None
+            step /= 2
+            log(f"round {number} step now {step:.3f}")
+            continue
+        left = None
         if not number:
             continue
         label = max(scores, key=lambda key: scores[key][0])
         if label != "kept" and scores[label][0] > best_score:
+            left = (best, best_score)
             best = trials[label]
             log(f"round {number} moves to {label} at {scores[label][0]:+.3f}")
         else:
             step /= 2
             log(f"round {number} keeps the point, step now {step:.3f}")
+    if left is not None:
+        score = evaluate({"kept": best})["kept"][0]
+        log(f"check {score:+.3f} for the point of the last move")
+        if stands("check", score):
+            best_score = score
+        else:
+            best, best_score = left
     return best, best_score, objective.runs
 
 
