@@ -375,7 +375,7 @@ class Scripted:
         return [point.LOCKED["tt"]]
 
     def truth(self, devices):
-        return -abs(devices["M4"]["w"] - 2.24)
+        return -abs(devices["M4"]["w"] - sizing.load()["M4"]["w"])
 
     def evaluate(self, trials, full=()):
         scores, results = {}, {}
@@ -384,7 +384,7 @@ class Scripted:
                 self.full_runs.append(devices["M4"]["w"])
                 scores[label] = (self.truth(devices), ("vce_13m56", "ss_hot"))
             else:
-                up = devices["M4"]["w"] > 2.24
+                up = devices["M4"]["w"] > sizing.load()["M4"]["w"]
                 scores[label] = (1.0 if up else self.truth(devices) - 1, ("vce_13m56", "x"))
             results[label] = {}
         return scores, results
@@ -399,7 +399,7 @@ def test_search_goes_back_when_the_moved_to_point_is_worse_in_full(rounds):
     objective = Scripted()
     best, score, _ = search.search(sizing.load(), objective, rounds=rounds, step=0.2,
                                    limit=10000, log=lines.append)
-    assert best["M4"]["w"] == 2.24 and score == 0
+    assert best["M4"]["w"] == sizing.load()["M4"]["w"] and score == 0
     assert any("back to the point before" in line for line in lines)
     # the moved-to point ran in full once, in the next round or in the last check
     assert objective.full_runs.count(search.moved(sizing.load(), "w4", 1.2)["M4"]["w"]) >= 1
