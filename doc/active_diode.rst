@@ -13,10 +13,10 @@ G1 one threshold below OUT while M4 sinks its bias through Rb2, so M1 turns on
 close to the crossing of IN over OUT. M5 with Rb5 drives X, so that M3 clamps
 G1 to OUT in the reverse phase. The top cell ``rectifier`` adds a 100 pF
 cap_cmim store. Both cells are signed off: ``signoff run
-signoff/rectifier.toml`` at commit 50b1ced ended in SIGNOFF PASS, with every
+signoff/rectifier.toml`` at commit 1ef28f2 ended in SIGNOFF PASS, with every
 binding row met on the extracted netlist at tt, ss_hot and ff_cold and under
-mismatch. The crossings of the operating range outside the locked corners are
-not all met (*rudrect-primitives: crossings study*).
+mismatch. How the crossings of the operating range outside the locked
+corners fare is in section 11.
 
 
 1. Ports
@@ -47,9 +47,10 @@ Both cells have the ports listed below.
 
 Every size lives once, in the committed record ``rudrect/sizing_record.json``,
 which the schematic writer, the layout generator and the study netlists read.
-The record was written from the sizing search by ``python3 -m rudrect.sizing
---from-search`` (*rudrect-primitives: sizing search*). The sizes are listed
-below.
+The record was written from the last stage of the sizing search, which runs
+on the extracted layouts of its candidates, by ``python3 -m rudrect.sizing
+--from-search`` at commit b8bccb6 (*rudrect-primitives: sizing search*,
+section 4). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -62,13 +63,13 @@ below.
      - sg13_hv_pmos, 24.025 um in 5 fingers, L 0.45 um
      - pass device
    * - M2
-     - sg13_hv_pmos, 3.265 um, L 0.45 um
+     - sg13_hv_pmos, 3.51 um, L 0.45 um
      - same L as M1
    * - M3
      - sg13_hv_pmos, 1.075 um, L 0.45 um
      -
    * - M4
-     - sg13_hv_nmos, 2.24 um, L 0.45 um
+     - sg13_hv_nmos, 2.085 um, L 0.45 um
      -
    * - M5
      - sg13_hv_nmos, 4.265 um, L 0.45 um
@@ -101,8 +102,10 @@ on one Metal2 line that is G1. The NMOS row (M5, M4) sits below, M4 mirrored
 so that its drain lies under M2's drain. Rb5 sits left of the transistors and
 Rb2 right of M4. No NMOS diffusion touches IN. The rectifier places the diode
 beside the twelve MIM units inside one substrate ring. The figures below come
-from the sign-off run at commit 50b1ced and from ``signoff extract
-signoff/rectifier.toml active_diode`` at commit e23f62d.
+from the sign-off run at commit 1ef28f2 and from ``signoff extract
+signoff/rectifier.toml active_diode rectifier`` at the same commit; the
+wiring capacitance of a net is the sum of the extracted capacitors on its
+pieces.
 
 .. list-table::
    :header-rows: 1
@@ -112,19 +115,19 @@ signoff/rectifier.toml active_diode`` at commit e23f62d.
      - Value
      - Limit
    * - active_diode bounding box
-     - 1016.8 um2
+     - 1027.1 um2
      - area row, at most 30000 um2
    * - rectifier bounding box
      - 78146 um2
      -
    * - wiring capacitance of G1
-     - 6.83 fF
+     - 6.79 fF
      -
    * - wiring capacitance of X
      - 2.21 fF
      -
    * - wiring capacitance of S4
-     - 1.00 fF
+     - 0.95 fF
      -
    * - store, extracted
      - 100.11 pF
@@ -138,121 +141,53 @@ fringe, from the kit's cmim_core card.
 4. Figures at the locked corners
 ================================
 
-The schematic figures were made at commit e23f62d by ``signoff sim
-signoff/rectifier.toml rect --schematic``, and the extracted figures by the
-sign-off run at commit 50b1ced. The input amplitude is 2.0 V and the load a
-20 uA sink. Each cell gives the schematic figure, the extracted figure and
-their difference.
+The input amplitude is 2.0 V and the load a 20 uA sink. Each cell gives the
+schematic figure, the extracted figure and their difference.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 20 20 20 18
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - Row
-   * - PCE, 13.56 MHz
-     - 77.88 / 78.32 (+0.44) %
-     - 76.85 / 77.41 (+0.56) %
-     - 77.71 / 78.05 (+0.34) %
-     - pce_13m56, at least 75 %
-   * - VCE, 13.56 MHz
-     - 85.81 / 86.22 (+0.41) %
-     - 83.54 / 84.09 (+0.55) %
-     - 87.48 / 87.72 (+0.24) %
-     - vce_13m56, at least 82 %
-   * - PCE, 27.12 MHz
-     - 73.82 / 75.30 (+1.48) %
-     - 72.46 / 74.15 (+1.69) %
-     - 74.35 / 75.54 (+1.19) %
-     - pce_27m12, at least 65 %
-   * - reverse charge, 13.56 MHz
-     - 3.22 / 2.59 (-0.63) %
-     - 2.68 / 2.11 (-0.57) %
-     - 3.68 / 3.05 (-0.63) %
-     - reverse_13m56, at most 5 %
-   * - reverse charge, 27.12 MHz
-     - 6.08 / 4.79 (-1.29) %
-     - 5.50 / 4.32 (-1.18) %
-     - 6.33 / 5.09 (-1.24) %
-     - reverse_27m12 (stretch), at most 5 %
-   * - PCE, 54.24 MHz
-     - 64.42 / 68.18 (+3.76) %
-     - 63.05 / 66.92 (+3.87) %
-     - 66.04 / 69.23 (+3.19) %
-     - pce_54m24 (stretch), at least 70 %
-   * - G1 turn-on delay, 13.56 MHz
-     - 0.78 / 0.33 ns
-     - 1.55 / 0.91 ns
-     - 0.22 / -0.16 ns
-     -
-   * - G1 turn-off delay, 13.56 MHz
-     - 4.25 / 4.00 ns
-     - 4.16 / 3.86 ns
-     - 4.18 / 3.95 ns
-     -
-   * - loss balance, 13.56 MHz (extracted)
-     - 0.0016 %
-     - 0.0016 %
-     - 0.0015 %
-     - loss_balance_13m56, at most 2 %
-   * - start-up, 82 kOhm load
-     - 21 / 21 cycles
-     - 26 / 25 cycles
-     - 17 / 17 cycles
-     - startup_cycles, at most 500
+.. include:: active_diode_corners.rst
 
 Every binding row is met on both netlists, and the extracted netlist does
 better than the schematic in every row. Both delays of G1 are shorter after
-extraction, and the reverse charge falls most. The extracted transistors
-carry their drawn junction areas (pre_layout=0) in place of the kit's
-pre-layout estimates, and the wires add resistance and capacitance. Which of
-the two gives the gain was not isolated. The delays are signed and run from
-the crossing of IN over OUT to G1 passing the middle of its swing, so the
-negative turn-on at ff_cold is a G1 that falls just before IN passes OUT.
+extraction, and the reverse charge falls most. The delays are signed and run
+from the crossing of IN over OUT to G1 passing the middle of its swing, so
+the negative turn-on at ff_cold is a G1 that falls just before IN passes OUT.
+
+The gain comes from the kit's model, not from the layout. ``signoff
+extract`` writes every transistor with pre_layout=0, and in the kit's hv
+models that shortens the gate overlap length (PMOS 34.71 to 10.71 nm, NMOS
+63.87 to 53.87 nm), moves the PMOS charge-length offset and drops the NMOS
+fringe term. For M1 that is about 2.87 fF less overlap on each side (hand
+figure: 4.97 fF/um2 at the kit's 6.945 nm overlap oxide, times 24.025 um,
+times 24 nm), against 0.89 fF that Magic extracted between G1 and IN. Four
+runs of the record at tt and 13.56 MHz separate the two effects (appendix
+A): pre_layout=0 alone raises the schematic's PCE from 77.85 to 78.88 %, and
+the extracted wiring takes it down to 78.27 % again. With the kit's
+pre-layout device capacitance put back on the extracted netlist (pre_layout=1
+on its transistors), every binding row is still met at the locked corners and
+under mismatch, with a least margin of 0.70 point (VCE 82.70 % at ss_hot)
+against 1.97 points as signed off. Where Magic's wiring capacitance already
+holds part of the fringe, that run counts it twice, so it is the pessimistic
+side of the two; which of them is nearer silicon was not measured here.
 
 Reverse charge is the negative part of M1's channel current from IN to OUT,
 taken from the kit model's ``[ids]`` times ``[sdint]`` for each finger. The
-OUT-side terminal probes read 0.12 to 0.17 point less on the extracted
-netlist at 13.56 MHz (2.47, 1.94 and 2.92 %), because about 2.2 fC of
+OUT-side terminal probes read 0.13 to 0.16 point less on the extracted
+netlist at 13.56 MHz (2.25, 1.77 and 2.68 %), because about 2.3 fC of
 displacement current per cycle leaves M1's gate into OUT as G1 rises. The
 bench stops with an error when the forward charge of the two methods differs
 by more than 10 %. On the extracted netlist the loss balance becomes a check,
 because the wiring capacitance is not probed. The wiring resistors are
-counted as a loss of their own (0.73 to 0.85 % of the loss).
+counted as a loss of their own (0.65 to 0.84 % of the loss at the locked
+corners, 13.56 and 27.12 MHz).
 
 
 5. Mismatch
 ===========
 
-The mismatch rows run 8 samples at tt and 8 at ff_cold, at 13.56 MHz. The
-figures below come from the same runs as section 4. Every sample meets both
-rows.
+The mismatch rows run 8 samples at tt and 8 at ff_cold, at 13.56 MHz, from
+the same runs as section 4. Every sample meets both rows on both netlists.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 20 20 20 18
-
-   * - Figure
-     - tt, schematic
-     - tt, extracted
-     - ff_cold, extracted
-     - Row
-   * - PCE
-     - 77.73 to 78.00 %
-     - 78.27 to 78.37 %
-     - 77.98 to 78.11 %
-     - pce_13m56_mc, at least 75 %
-   * - reverse charge
-     - 2.85 to 3.58 %
-     - 2.35 to 2.78 %
-     - 2.74 to 3.34 %
-     - reverse_13m56_mc, at most 5 %
-
-On the schematic at ff_cold the samples reach 77.52 % PCE and 4.11 % reverse
-charge.
+.. include:: active_diode_mismatch.rst
 
 
 6. Loss split and the ideal drive
@@ -265,101 +200,28 @@ Its levels are the settled high and low levels of G1 from a self-driven run
 of the same bench. M2 to M5 stay connected. The energy delivered into M1's
 gate is printed as the drive power and is not part of Pin. The split below
 was made on the extracted rectifier at tt by the sign-off run at commit
-50b1ced. Each loss is a share of the total dissipation, which is Pin - Pout
+1ef28f2. Each loss is a share of the total dissipation, which is Pin - Pout
 plus the drive power.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16
+.. include:: active_diode_loss.rst
 
-   * - Figure
-     - self, 13.56 MHz
-     - ideal, 13.56 MHz
-     - self, 27.12 MHz
-     - ideal, 27.12 MHz
-   * - Pin
-     - 44.03 uW
-     - 43.67 uW
-     - 44.60 uW
-     - 44.02 uW
-   * - Pout
-     - 34.49 uW
-     - 34.74 uW
-     - 33.59 uW
-     - 34.48 uW
-   * - drive power
-     -
-     - 0.05 uW
-     -
-     - 0.01 uW
-   * - PCE
-     - 78.32 %
-     - 79.56 %
-     - 75.30 %
-     - 78.33 %
-   * - M1
-     - 56.18 %
-     - 53.50 %
-     - 59.47 %
-     - 53.38 %
-   * - M2
-     - 6.94 %
-     - 8.18 %
-     - 5.17 %
-     - 7.44 %
-   * - M3
-     - 3.02 %
-     - 2.61 %
-     - 3.32 %
-     - 2.67 %
-   * - M4
-     - 7.83 %
-     - 8.11 %
-     - 7.79 %
-     - 8.63 %
-   * - M5
-     - 5.72 %
-     - 6.16 %
-     - 5.80 %
-     - 7.05 %
-   * - Rb2
-     - 13.78 %
-     - 14.52 %
-     - 12.29 %
-     - 13.73 %
-   * - Rb5
-     - 5.69 %
-     - 6.05 %
-     - 5.30 %
-     - 6.14 %
-   * - Cstore
-     - 0.03 %
-     - 0.11 %
-     - 0.11 %
-     - 0.24 %
-   * - wiring
-     - 0.81 %
-     - 0.76 %
-     - 0.76 %
-     - 0.72 %
-
-The ideal PCE at tt is 79.56, 78.33 and 77.20 % at 13.56, 27.12 and
-54.24 MHz, against 78.32, 75.30 and 68.18 % self-driven. M1 takes 56 % of the
-loss at 13.56 MHz and 59 % at 27.12 MHz self-driven, and 53 % at both with
+The ideal PCE at tt is 79.48, 78.26 and 77.17 % at 13.56, 27.12 and
+54.24 MHz, against 78.27, 75.35 and 68.43 % self-driven. M1 takes 56 % of the
+loss at 13.56 MHz and 59 % at 27.12 MHz self-driven, and 54 % at both with
 the ideal drive, so the extra loss at the higher frequency is the late
 switching of G1. *High Frequency Limitations of Active Rectifier Circuits for
 RFID Applications*, Table I, gives the same pattern for its optimised circuit
 in AMS 0.35 um CMOS: M1 at 50 % of the loss at 13.56 MHz and 62 % at
 27.12 MHz, with PCE of 82.9 and 77.0 %, and M1 at 47 % with a pulsed source
-on its gate. Rb2 takes 13.8 % of the loss here at 13.56 MHz, against 22 %
+on its gate. Rb2 takes 13.7 % of the loss here at 13.56 MHz, against 22 %
 for the paper's 700 kOhm Rb2. The storage
 cap's share is the change of its stored energy over the 20 measured cycles,
 which the 1 mV settling criterion leaves.
 
 M1's conduction loss (its channel current times the drop from IN to OUT while
-it conducts forward) is 5.34 uW at tt and 13.56 MHz on the extracted netlist.
-A switch of fixed on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.724 V) =
-4.41 uW. The measured loss is 21 % above that, because M1 conducts as a
+it conducts forward) is 5.37 uW at tt and 13.56 MHz on the extracted netlist.
+A switch of fixed on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.722 V) =
+4.45 uW, with OUT at 1.722 V (Pout over the load). The measured loss is 21 % above that, because M1 conducts as a
 diode until G1 has fallen. The
 test that holds the schematic split to this hand figure within 20 % is kept
 as a listed miss.
@@ -370,8 +232,9 @@ as a listed miss.
 
 The largest gate-to-terminal voltage is M1's gate to source at the negative
 input peak, where G1 sits at OUT and IN at -2.0 V. On the extracted netlist it
-is 3.72 V at tt, 3.68 V at ss_hot and 3.75 V at ff_cold, and the crossings at
-2.2 V input reach 4.15 V (ff, -40 C) and 4.07 V (ss, 125 C) on the schematic.
+is 3.72 V at tt, 3.68 V at ss_hot and 3.75 V at ff_cold (section 4), and the
+crossings at 2.2 V input reach 4.15 V (ff, -40 C) and 4.07 V (ss, 125 C) on
+the schematic (crossings study at commit 1ef28f2).
 Every figure is above the kit's 3.3 V rating for the thick oxide. This is a
 breach of the kit's rating. M1's drain-source voltage reaches the same value,
 below its 5.3 V breakdown, and the gates of M4 and M5 see the same swing
@@ -393,7 +256,7 @@ against the 10 cycles before. The counts are in section 4.
 =========
 
 The four faults below are planted by the sign-off run in a copy of the
-project, each from a patch in ``tests/faults/``. The run at commit 50b1ced
+project, each from a patch in ``tests/faults/``. The run at commit 1ef28f2
 caught all four.
 
 .. list-table::
@@ -407,9 +270,10 @@ caught all four.
      - the layout generator draws M4 at half its width
      - lvs of active_diode, device size
    * - undersized_m4_bias
-     - M4 weakened to 2.24/10 um in the record and the schematic, so its
+     - M4 weakened to 2.085/10 um in the record and the schematic, so its
        sink no longer reaches the Rb2 current within the turn-on window
-     - row vce_13m56, VCE 72.79 % at ss_hot on the schematic
+     - row vce_13m56, VCE 75.14 % at ss_hot extracted (72.69 % on the
+       schematic)
    * - shorted_rb2
      - Metal1 from Rb2's P head to its ground ring
      - the project's connectivity test of the drawn block
@@ -424,15 +288,16 @@ caught all four.
 ==================
 
 The figures of this section belong to the sizes that closed the locked
-corners before the sizing search, with M5 of 2.44 um, and were made at
-commit 9126cdc. The search then moved M5 to 4.265 um (*rudrect-primitives:
-sizing search*). The closure ran the rect bench at the three locked corners and at 13.56 and
+corners before the sizing search, with M2 of 3.265, M4 of 2.24 and M5 of
+2.44 um, and were made at commit 9126cdc. The search then moved M5 to
+4.265 um, and its last stage on the extracted layouts moved M2 to 3.51 and M4
+to 2.085 um (*rudrect-primitives: sizing search*). The closure ran the rect bench at the three locked corners and at 13.56 and
 27.12 MHz for each variant (``python3 -m rudrect.study.closure``). The margin
 of a variant is its least margin over the four binding rows (PCE and VCE at
 13.56 MHz, PCE at 27.12 MHz, reverse charge at 13.56 MHz) and the three
 corners. The attempts are listed below. Each row was rerun at commit 9126cdc
 by ``python3 -m rudrect.study.closure --base --variant LABEL:SETTINGS``, with
-the settings given in the table applied to the record.
+the settings given in the table applied to the record of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -457,11 +322,11 @@ the settings given in the table applied to the record.
      - +0.86
      - VCE 82.86 % at ss_hot
    * - random18
-     - record with M2.w=3.025, Rb5 569 kOhm
+     - record before the search with M2.w=3.025, Rb5 569 kOhm
      - +0.99
      - reverse 4.01 % at ff_cold
    * - record before the search
-     - section 2 with M5.w=2.44
+     - section 2 with M2.w=3.265, M4.w=2.24, M5.w=2.44
      - +1.37
      - reverse 3.63 % at ff_cold
 
@@ -545,11 +410,16 @@ through M5. VCE hardly moves.
 
 The following items are not met and are tracked in ``signoff/pending``.
 
-* Five crossings of the operating range miss a binding row: VCE at ss and sf,
-  125 C, wcs and 1.8 V (81.34 and 81.80 %), reverse charge at fs, -40 C with
-  rhigh at wcs and rppd at bcs (5.60 %), and PCE at fs, 125 C, bcs and at ff,
-  125 C, bcs, 1.8 V (74.64 and 74.87 %). Three recorded attempts did not close
-  them (*rudrect-primitives: sizing search*, section 3).
+* The crossings of the operating range are met on the extracted netlist with
+  sample 3, by as little as 0.01 point (VCE 82.01 % at ss, 125 C, wcs and
+  1.8 V), but five miss on the schematic and eight with the kit's pre-layout
+  device capacitance on the extracted netlist, worst VCE 80.34 % at that
+  crossing and reverse charge 5.88 % at fs, -40 C with rhigh at wcs and rppd
+  at bcs (*rudrect-primitives: sizing search*, section 3).
 * The gate stress breaches the kit's rating (section 7).
-* The stretch rows pce_54m24 (66.92 % at ss_hot) and reverse_27m12 (5.09 % at
-  ff_cold) are missed after extraction.
+* The stretch row pce_54m24 (67.16 % at ss_hot) is missed after extraction.
+  reverse_27m12 is met after extraction (4.68 % at ff_cold) and missed on the
+  schematic (5.84 %).
+
+
+.. include:: prelayout.rst

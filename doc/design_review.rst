@@ -78,9 +78,10 @@ are listed below.
        the patched run fails. The design is not weakened to catch either, and
        an uncaught form stays listed as a miss with its reason.
      - faults check of ``signoff run``, entries undersized_m4 (caught by lvs)
-       and undersized_m4_bias (M4 weakened to 2.24/10 um, caught by row
-       vce_13m56 with VCE of 72.79 % at ss_hot on the schematic), run
-       ``signoff run signoff/rectifier.toml`` at commit 50b1ced. The design
+       and undersized_m4_bias (M4 weakened to 2.085/10 um, caught by row
+       vce_13m56 with VCE of 75.14 % at ss_hot extracted and 72.69 % on the
+       schematic), run ``signoff run signoff/rectifier.toml`` at commit
+       1ef28f2. The design
        is more sensitive to M4 than the plan's start point, because Rb2 is
        smaller: M4 of 0.3/2 um already gives 78.40 %.
    * - R3
@@ -155,9 +156,9 @@ are listed below.
          ff_cold), run ``signoff sim signoff/rectifier.toml rect
          --schematic`` at commit 9126cdc
        * the same on the extracted netlist of the searched record: every
-         binding row met, VCE 84.09 % at ss_hot and reverse charge 3.05 % at
+         binding row met, VCE 83.97 % at ss_hot and reverse charge 2.81 % at
          ff_cold, run ``signoff run signoff/rectifier.toml`` at commit
-         50b1ced
+         1ef28f2
    * - R7
      - A fixed run length never settles above about 50 MHz.
      - OUT moved 1.4 mV between the last two 10-cycle windows at 54.24 MHz
@@ -372,9 +373,13 @@ plan's start point, and the figures are that review's.
      - * sizing search objective, which subtracts 1 point from the least
          margin at the locked corners (rudrect/study/search.py, tests in
          tests/test_study.py)
-       * extracted rect bench at ss_hot: VCE 84.09 % against 83.54 % on the
-         schematic, with 6.83 fF of wiring on G1, run ``signoff run
-         signoff/rectifier.toml`` at commit 50b1ced
+       * the last sizing stage, which runs the search on the netlist that
+         ``signoff extract`` writes for each candidate layout
+         (rudrect/study/extracted.py, tests in tests/test_study_extracted.py;
+         *rudrect-primitives: sizing search*, section 4)
+       * extracted rect bench at ss_hot: VCE 83.97 % against 83.42 % on the
+         schematic, with 6.79 fF of wiring on G1, run ``signoff run
+         signoff/rectifier.toml`` at commit 1ef28f2
    * - C2
      - Slow and hot at 1.8 V input was not a crossing.
      - ss, 125 C, wcs and 1.8 V gives VCE of 79.86 %.

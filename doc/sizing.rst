@@ -13,9 +13,11 @@ its least margin over the four binding rows: PCE and VCE at 13.56 MHz, PCE at
 27.12 MHz and reverse charge at 13.56 MHz. The margin is taken at the locked
 corners less 1 point, at every crossing of the operating range (*rudrect-
 primitives: crossings study*), and at the worst crossing with the mismatch
-sample that held the least margin in a sign-off run. The search result is
-written as the committed record by ``python3 -m rudrect.sizing --from-search``,
-and the record names the command and commit that made it.
+sample that held the least margin in a sign-off run. Its last stage runs the
+same search on the netlists that ``signoff extract`` writes for the layout of
+each candidate (section 4). The result of that stage is written as the
+committed record by ``python3 -m rudrect.sizing --from-search``, and the record
+names the command and commit that made it.
 
 
 1. Method
@@ -43,13 +45,13 @@ build/signoff/fig_rect/spec/values.csv --step 0.15 --rounds 5 --limit 4000
 worst mismatch sample. It took 3418 bench runs and about 80 minutes on
 8 cores. Every evaluated point is listed in appendix A.1. The result moved only
 M5, from 2.44 to 4.265 um, and raised the score from -0.79 to -0.62 points.
-The record was written from it at commit 50b1ced.
+The record was written from it at commit 50b1ced, and replaced by the result
+of the last stage (section 4) at commit b8bccb6.
 
-The record keeps at least 1 point in every binding row at the locked corners
+That point kept at least 1 point in every binding row at the locked corners
 on the schematic (least margin 1.32 points, reverse charge 3.68 % at
-ff_cold) and after extraction (*rudrect-primitives: active MOS diode*,
-section 4). It misses five crossings, listed below from the crossings study
-at commit e23f62d.
+ff_cold) and after extraction. It missed five crossings on the schematic,
+listed below from the crossings study at commit e23f62d.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +83,8 @@ at commit e23f62d.
      - at least 75 %
 
 
-3. Why the crossings stay open
-==============================
+3. Why the crossings stay open on the schematic
+===============================================
 
 The two worst crossings pull the sizes apart. VCE at ss_hot_1v8 wants more
 gate overdrive on M1 (more bias through Rb2, a wider M1 or a smaller M2),
@@ -99,7 +101,8 @@ fs_hot), and the longer channels to -0.9 to -2.1 points. The hot PCE misses
 follow from Rb5 at about 0.6 times nominal (rhigh bcs at 125 C), where M5 and
 Rb5 draw the most bias.
 
-Three attempts were recorded. Their best figures are listed below.
+Three attempts on the schematic were recorded, and a fourth on the
+extracted layouts (section 4). Their best figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -120,10 +123,134 @@ Three attempts were recorded. Their best figures are listed below.
      - ``python3 -m rudrect.study.search --crossings --values
        build/study/final_spec/values.csv --sample 16 --seed 2 --spread 0.25``
        at commit e23f62d, 576 bench runs
+   * - the search on extracted layouts, scored on the extracted netlists
+     - +0.007
+     - section 4
 
-The crossings therefore stay open in ``signoff/pending`` with their best
-figures. Closing them needs a change of the reference circuit (for example a
-turn-off path for X that does not rest on the temperature coefficient of
-rhigh), which goes through the design review first.
+The record of section 4 was measured at every crossing, without mismatch and
+with sample 3 of the sign-off run at commit 1ef28f2, on three netlists: the
+schematic (*rudrect-primitives: crossings study*), the extracted netlist as
+signed off (*rudrect-primitives: crossings study, extracted*), and the same
+extracted netlist with the kit's pre-layout device capacitance (pre_layout=1
+on its transistors, ``python3 -m rudrect.study.crossings --netlist`` on that
+netlist at commit 1ef28f2, not committed as a report). Every crossing that
+misses a row on any of the three is listed below with its worse figure of the
+two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 16 16 16 12
+
+   * - Crossing
+     - Figure
+     - Schematic
+     - Extracted
+     - Pre-layout caps
+     - Row
+   * - ss_hot_1v8
+     - VCE, 13.56 MHz
+     - 81.22 %
+     - 82.01 %
+     - 80.34 %
+     - at least 82 %
+   * - sf_hot_1v8
+     - VCE, 13.56 MHz
+     - 81.67 %
+     - 82.43 %
+     - 81.03 %
+     - at least 82 %
+   * - fs_cold_split
+     - reverse, 13.56 MHz
+     - 5.12 %
+     - 4.81 %
+     - 5.88 %
+     - at most 5 %
+   * - fs_hot
+     - PCE, 13.56 MHz
+     - 74.63 %
+     - 75.03 %
+     - 74.06 %
+     - at least 75 %
+   * - fast_hot_1v8
+     - PCE, 13.56 MHz
+     - 74.83 %
+     - 75.28 %
+     - 74.27 %
+     - at least 75 %
+   * - sf_hot
+     - PCE, 13.56 MHz
+     - 75.05 %
+     - 75.43 %
+     - 74.53 %
+     - at least 75 %
+   * - ss_hot_bcs
+     - PCE, 13.56 MHz
+     - 75.23 %
+     - 75.69 %
+     - 74.60 %
+     - at least 75 %
+   * - ss_hot_split
+     - PCE, 13.56 MHz
+     - 75.51 %
+     - 76.05 %
+     - 74.83 %
+     - at least 75 %
+
+On the netlist that sign-off characterises every crossing is met, by as
+little as 0.01 point (VCE at ss_hot_1v8). Five miss on the schematic and
+eight with the pre-layout device capacitance, which the post-layout model
+drops and Magic's extraction does not put back in full (*rudrect-primitives:
+active MOS diode*, section 4). The margin therefore does not cover the
+model's pre_layout difference, and the crossings stay open in
+``signoff/pending`` with these figures. Closing them with room to spare needs
+a change of the reference circuit (for example a turn-off path for X that
+does not rest on the temperature coefficient of rhigh), which goes through
+the design review first.
+
+4. Last stage on extracted layouts
+==================================
+
+Once the layouts existed, the search of section 1 was run again with every
+point drawn by the block generators and extracted (``python3 -m
+rudrect.study.extracted``). For each new size it writes the rectifier's GDS
+and schematic netlist, runs ``signoff extract`` on a configuration that
+includes the rectifier's limits and names those two files (about 7 s a
+layout), and runs the rect bench on the netlist that it writes. A size is
+extracted once, and a layout that does not extract counts as the worst
+margin. The objective is that of section 1, with sample 3 of the sign-off run
+at commit 72f73bc as the worst mismatch sample (reverse charge 3.34 % at
+ff_cold). The record of section 2 scored -0.218 points after extraction
+(reverse charge at fs_cold_split with the sample), against -0.62 on the
+schematic.
+
+The stage ran twice, both listed in appendices A.2 and A.3. The first run
+(commit 40fbdde, 1626 bench runs on 40 extracted layouts, 50 minutes on
+8 cores) started at the record with the step at which the search of section 2
+ended, 7.5 %. Round 1 moved M2 up to 3.51 um (-0.009 points) and round 2 moved
+M4 down to 2.085 um (+0.007 points, VCE at ss_hot_1v8). Round 3 moved M2 back
+to 3.265 um on a score of +0.093 points that was taken partly from the
+margins of the point before: the mismatch sample ran at that point's worst
+crossing, ss_hot_1v8, while the new point's worst crossing is fs_cold_split.
+The second run (commit 058f23b, 626 bench runs on 15 layouts, 20 minutes)
+started at that point, scored it -0.175 points in full, and moved back to
+M2 of 3.51 um and M4 of 2.085 um, whose full run gives +0.007 points. That
+point is the record. The search now reruns a round whose worst crossing
+moved, and goes back when a moved-to point scores worse in its own full run
+(commit 68da4cd, with tests); the two runs above were made before that
+change, and the kept point is the best full run in their logs.
+
+The record differs from the point of section 2 only in M2 (3.265 to 3.51 um)
+and M4 (2.24 to 2.085 um). On the extracted netlist its least margin is
++0.007 points over the locked corners less 1 point, every crossing and the
+worst sample at its worst crossing, and +1.97 points at the locked corners
+as the specification states them (VCE at ss_hot). The active diode's
+bounding box grew from 1016.8 to 1027.1 um2.
+
+The extracted netlist gives every transistor the kit's post-layout device
+capacitance (pre_layout=0), which lies below the pre-layout figure that the
+schematic uses. The figures of this stage are therefore about one point
+kinder than the same layout with the kit's pre-layout device capacitance
+(*rudrect-primitives: active MOS diode*, section 4), and a margin of
+0.007 points does not cover that difference.
 
 .. include:: sizing_points.rst

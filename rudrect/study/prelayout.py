@@ -172,8 +172,8 @@ def rst(signed, pre, changed, check, command, revision):
         text = ["failed" if value is None else f"{value:.2f}",
                 "failed" if other is None else f"{other:.2f}",
                 "" if value is None or other is None else f"{other - value:+.2f}"]
-        lines += [f"   * - {row}", f"     - {name}", f"     - {sample or ''}",
-                  *[f"     - {cell}" for cell in text]]
+        cells = [name, str(sample) if sample else ""] + text
+        lines += [f"   * - {row}", *[f"     - {cell}" if cell else "     -" for cell in cells]]
     for title, values in (("signed off", signed), ("with pre-layout caps", pre)):
         margin, place = least(values)
         lines += ["", f"Least margin {title}: {margin:+.2f} points at {place[0]}, "
