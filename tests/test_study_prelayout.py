@@ -89,3 +89,12 @@ def test_superposition_against_a_hand_sum():
 def test_missing_netlist_fails(tmp_path, capsys):
     assert prelayout.main(["--netlist", str(tmp_path / "none.spice")]) == 1
     assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_report_heading_is_underlined_in_full():
+    values = {("pce_13m56", "tt", 0): 78.3}
+    check = {"schematic": 77.85, "schematic_post": 78.88, "extracted_post": 78.27,
+             "extracted_pre": 77.16}
+    lines = prelayout.rst(values, values, 9, check, "cmd", "abc1234").splitlines()
+    at = lines.index(prelayout.TITLE)
+    assert lines[at + 1] == "-" * len(prelayout.TITLE)
