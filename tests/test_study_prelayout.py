@@ -98,3 +98,28 @@ def test_report_heading_is_underlined_in_full():
     lines = prelayout.rst(values, values, 9, check, "cmd", "abc1234").splitlines()
     at = lines.index(prelayout.TITLE)
     assert lines[at + 1] == "-" * len(prelayout.TITLE)
+
+
+def test_mismatch_rows_take_their_locked_rows_bounds():
+    assert prelayout.bound_of("reverse_13m56_mc") == ("reverse_pct", 5.0, "max")
+    assert prelayout.bound_of("pce_13m56_mc") == ("pce", 75.0, "min")
+    assert prelayout.bound_of("vce_13m56") == ("vce", 82.0, "min")
+
+
+def test_a_failed_bench_run_fails_the_study(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "rectifier.spice"
+    netlist.write_text(EXTRACTED)
+
+    def run_many(jobs, folder, workers=4, bench="rect"):
+        found = {}
+        for label, devices, condition, freq, *rest in jobs:
+            bad = label == ("pre", "ss_hot", 0, 13.56e6)
+            found[label] = point.PointError("no settle") if bad else {
+                "pce": 78.0, "vce": 85.0, "reverse_pct": 3.0}
+        return found
+    monkeypatch.setattr(point, "run_many", run_many)
+    out = tmp_path / "prelayout.rst"
+    assert prelayout.main(["--netlist", str(netlist), "--rst", str(out),
+                           "--folder", str(tmp_path / "runs")]) == 1
+    assert "failed" in out.read_text()
+    assert "run ('pre', 'ss_hot', 0, 13560000.0) failed" in capsys.readouterr().err

@@ -37,7 +37,8 @@ CROSSINGS = [
     C("ff_cold_2v2",        "ff", -40, "bcs", "bcs", 2.2),
     C("ss_hot_2v2",         "ss", 125, "wcs", "wcs", 2.2),
 ]
-MC_ROWS = {"pce_13m56_mc": (75.0, "min"), "reverse_13m56_mc": (5.0, "max")}
+# mismatch rows: (bound, sense) of the locked row whose figure they hold
+MC_ROWS = {f"{row}_mc": closure.ROWS[row][2:] for row in ("pce_13m56", "reverse_13m56")}
 SAMPLE  = re.compile(r"^(\w+) freq=\S+ sample (\d+)$")
 
 

@@ -27,8 +27,8 @@ POST       = re.compile(r"\bpre_layout=0\b")
 MC_CORNERS = ("tt", "ff_cold")
 TITLE      = "A. Binding rows with the kit's pre-layout device capacitance"
 SAMPLES    = 8
-MC_ROWS    = {"pce_13m56_mc": ("pce", 75.0, "min"),
-              "reverse_13m56_mc": ("reverse_pct", 5.0, "max")}
+# each mismatch row holds its locked row's figure to the same bound
+MC_ROWS    = {"pce_13m56_mc": "pce_13m56", "reverse_13m56_mc": "reverse_13m56"}
 
 
 class PrelayoutError(Exception):
@@ -80,10 +80,7 @@ def places():
 
 
 def bound_of(row):
-    if row in closure.ROWS:
-        figure, _, bound, sense = closure.ROWS[row]
-    else:
-        figure, bound, sense = MC_ROWS[row]
+    figure, _, bound, sense = closure.ROWS[MC_ROWS.get(row, row)]
     return figure, bound, sense
 
 
@@ -214,7 +211,10 @@ def main(argv=None):
                command.strip(), commit())
     pathlib.Path(args.rst).write_text(text)
     print(text)
-    return 0
+    failed = [label for label, result in found.items() if not isinstance(result, dict)]
+    for label in failed:
+        print(f"prelayout: run {label} failed: {found[label]}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
