@@ -240,6 +240,30 @@ def change(devices, settings):
     return check_devices(result)
 
 
+def read_search(path):
+    """Result of a finished search; one without a finite score, its devices,
+    command or commit fails."""
+    path = pathlib.Path(path)
+    try:
+        result = json.loads(path.read_text(),
+                            parse_constant=lambda name: float(name))
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no search result")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: does not parse ({error})")
+    if not isinstance(result, dict):
+        raise RecordError(f"{path}: not a search result")
+    for name in ("devices", "command", "commit", "score", "runs"):
+        if name not in result:
+            raise RecordError(f"{path}: no {name}")
+    score = result["score"]
+    if isinstance(score, bool) or not isinstance(score, (int, float)) or \
+            not math.isfinite(score):
+        raise RecordError(f"{path}: score {score!r} is not a finite number, so no point "
+                          "was scored")
+    return result
+
+
 def record_text(devices, command):
     record = {
         "generated": "by rudrect/sizing.py; edit with its command, never by hand",
@@ -256,11 +280,9 @@ def main(argv=None):
     parser.add_argument("--set", dest="settings", action="append", default=[],
                         metavar="ROLE.KEY=VALUE")
     parser.add_argument("--first-guess", action="store_true", help="print the budget equations")
-    parser.add_argument("--search", action="store_true",
-                        help="search over the corners, crossings and worst mismatch sample, "
-                             "then write the result as --record (default the committed one)")
     parser.add_argument("--from-search", metavar="FILE",
-                        help="write the result of a finished search as --record")
+                        help="write the result of a finished search as --record "
+                             "(default the committed one)")
     args = parser.parse_args(argv)
 
     try:
@@ -271,12 +293,9 @@ def main(argv=None):
                   f"{guess.rb2_loss / 1e3:.1f} k (loss), Rb5 {guess.rb5 / 1e3:.0f} k "
                   f"(tau {guess.rb5_tau_ns:.2f} ns at the high extreme, "
                   f"{guess.rb5_loss_uw:.1f} uW at the low one)")
-        if args.search or args.from_search:
-            found = pathlib.Path(args.from_search or "build/study/search_full.json")
-            if args.search:
-                from rudrect.study import search
-                search.main(["--crossings", "--discrete", "--out", str(found)])
-            result = json.loads(found.read_text())
+        if args.from_search:
+            found = pathlib.Path(args.from_search)
+            result = read_search(found)
             devices = check_devices(result["devices"])
             command = (f"{result['command']} at commit {result['commit']}, then "
                        f"python3 -m rudrect.sizing --from-search {found}")

@@ -370,6 +370,7 @@ class Scripted:
 
     def __init__(self):
         self.full_runs = []
+        self.full_results = {}
 
     def conditions(self):
         return [point.LOCKED["tt"]]
@@ -403,3 +404,235 @@ def test_search_goes_back_when_the_moved_to_point_is_worse_in_full(rounds):
     assert any("back to the point before" in line for line in lines)
     # the moved-to point ran in full once, in the next round or in the last check
     assert objective.full_runs.count(search.moved(sizing.load(), "w4", 1.2)["M4"]["w"]) >= 1
+
+
+# ----------------------------------------------------------------------------
+# Non-finite and unparsed figures
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("text, message", [
+    ("pce = nan\nvce = 80", "figure pce is nan"),
+    ("pce = 78\nvce = inf", "figure vce is inf"),
+    ("pce = -inf", "figure pce is -inf"),
+    ("pce = 78\nvce = garbage", "figure vce = 'garbage' does not parse"),
+    ("pce 78", "does not parse"),
+    ("", "no figure"),
+])
+def test_bench_output_that_is_not_a_finite_figure_fails(text, message):
+    with pytest.raises(point.PointError, match=message) as caught:
+        point.parse_output(text, "job_3/output.txt")
+    assert "job_3/output.txt" in str(caught.value)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("first", [True, False])
+def test_non_finite_figure_stops_the_margins_in_either_place(value, first):
+    place = ("tt", 13.56e6) if first else ("ss_hot", 13.56e6)
+    found = results(replace={place: result(pce=value)})
+    with pytest.raises(closure.PlanError, match="pce = .* not a finite number"):
+        closure.margins(found, CONDITIONS)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_non_finite_margin_is_never_skipped_by_the_worst_pick(value):
+    for table in ({("a", "tt"): value, ("b", "tt"): 1.0}, {("b", "tt"): 1.0, ("a", "tt"): value}):
+        with pytest.raises(closure.PlanError, match="not a finite number"):
+            closure.worst(table)
+
+
+def test_objective_stops_on_a_nan_figure(monkeypatch, tmp_path):
+    def table(label, devices, condition, freq):
+        nan = condition.name == "ss_hot" and freq == 13.56e6
+        return result(pce=math.nan if nan else 80.0)
+    monkeypatch.setattr(point, "run_many", canned(table))
+    objective = search.Objective(tmp_path, 1, crossings=True)
+    with pytest.raises(closure.PlanError, match="ss_hot"):
+        objective.evaluate({"a": sizing.load()})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_frequency_limit_refuses_a_non_finite_grid_figure(value):
+    grid = {13.56e6: 80, 27.12e6: value, 54.24e6: 60, 108.48e6: 50}
+    with pytest.raises(w1_study.StudyError, match="27.12 MHz"):
+        w1_study.frequency_limit(grid, lambda freq: True)
+
+
+def test_frequency_limit_refuses_a_non_finite_figure_above_the_limit():
+    grid = {13.56e6: 80, 27.12e6: 60, 54.24e6: math.nan, 108.48e6: 50}
+    with pytest.raises(w1_study.StudyError, match="54.24 MHz"):
+        w1_study.frequency_limit(grid, lambda freq: True)
+
+
+def test_five_bisections_resolve_an_octave_to_2_2_percent():
+    low = w1_study.limit_between(13.56e6, 27.12e6, lambda freq: False)
+    high = w1_study.limit_between(13.56e6, 27.12e6, lambda freq: True)
+    assert low == 13.56e6
+    assert high / 13.56e6 == pytest.approx(2 ** (31 / 32))
+    assert 2 ** (1 / 2 ** w1_study.STEPS) == pytest.approx(1.022, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# A search that scores nothing fails
+# ----------------------------------------------------------------------------
+def failing_bench(label, devices, condition, freq):
+    return point.PointError("ngspice failed")
+
+
+def test_search_whose_every_run_fails_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(point, "run_many", canned(failing_bench))
+    with pytest.raises(search.SearchError, match="no scored point"):
+        search.search(sizing.load(), search.Objective(tmp_path, 1), rounds=1, step=0.2,
+                      limit=10000, log=lambda text: None)
+
+
+def test_search_command_whose_every_run_fails_exits_1(monkeypatch, tmp_path):
+    monkeypatch.setattr(point, "run_many", canned(failing_bench))
+    out = tmp_path / "search.json"
+    assert search.main(["--rounds", "1", "--folder", str(tmp_path / "runs"),
+                        "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_limit_too_small_for_round_0_fails_with_a_message(monkeypatch, tmp_path):
+    monkeypatch.setattr(point, "run_many", canned(lambda *job: result()))
+    objective = search.Objective(tmp_path, 1)
+    per_point = len(objective.conditions()) * len(closure.FREQS)
+    with pytest.raises(search.SearchError, match="no room for round 0"):
+        search.search(sizing.load(), objective, rounds=1, step=0.2, limit=3 * per_point - 1,
+                      log=lambda text: None)
+    best, score, runs = search.search(sizing.load(), search.Objective(tmp_path, 1), rounds=0,
+                                      step=0.2, limit=3 * per_point, log=lambda text: None)
+    assert runs == per_point
+
+
+@pytest.mark.parametrize("extra", [0, 1, 16, 17, 18, 40])
+def test_search_never_passes_its_limit(monkeypatch, tmp_path, extra):
+    # margin grows with W1 without bound, so every round moves and the last
+    # move is checked in full
+    def table(label, devices, condition, freq):
+        return result(pce=80.0, vce=80.0 + devices["M1"]["w"] / 10, reverse=1.0)
+    monkeypatch.setattr(point, "run_many", canned(table))
+    objective = search.Objective(tmp_path, 1)
+    per_point = len(objective.conditions()) * len(closure.FREQS)
+    limit = (3 + extra) * per_point
+    lines = []
+    best, score, runs = search.search(sizing.load(), objective, rounds=8, step=0.1,
+                                      limit=limit, log=lines.append)
+    assert runs <= limit
+    assert math.isfinite(score)
+    moves = [line for line in lines if " moves to " in line]
+    assert bool(moves) == any(line.startswith("check ") for line in lines)
+
+
+def search_json(tmp_path, score):
+    path = tmp_path / "search.json"
+    path.write_text(json.dumps({"command": "c", "commit": "abc", "score": score, "runs": 10,
+                                "devices": sizing.load(), "log": []}))
+    return path
+
+
+@pytest.mark.parametrize("score", [float("-inf"), float("nan"), "high", None])
+def test_record_is_not_written_from_a_search_without_a_finite_score(tmp_path, score):
+    path = search_json(tmp_path, score)
+    record = tmp_path / "record.json"
+    assert sizing.main(["--from-search", str(path), "--record", str(record)]) == 1
+    assert not record.exists()
+
+
+def test_record_is_written_from_a_finished_search(tmp_path):
+    record = tmp_path / "record.json"
+    assert sizing.main(["--from-search", str(search_json(tmp_path, 0.25)),
+                        "--record", str(record)]) == 0
+    assert json.loads(record.read_text())["devices"] == sizing.load()
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"score": 1}'])
+def test_garbled_or_missing_search_result_fails(tmp_path, text):
+    path = tmp_path / "search.json"
+    path.write_text(text)
+    with pytest.raises(sizing.RecordError):
+        sizing.read_search(path)
+    with pytest.raises(sizing.RecordError, match="no search result"):
+        sizing.read_search(tmp_path / "none.json")
+
+
+def test_sizing_depends_on_no_study():
+    import ast
+    import pathlib
+    tree = ast.parse(pathlib.Path(sizing.__file__).read_text())
+    names = [node.module or "" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)]
+    names += [alias.name for node in ast.walk(tree) if isinstance(node, ast.Import)
+              for alias in node.names]
+    assert not [name for name in names if "study" in name]
+
+
+# ----------------------------------------------------------------------------
+# Neighbours scored on the margins of their own kept point
+# ----------------------------------------------------------------------------
+def test_neighbours_are_scored_on_the_margins_of_the_point_they_surround(monkeypatch,
+                                                                          tmp_path):
+    # VCE at the crossings follows W2 and at ss_hot follows W3, so the kept
+    # point's margins and active set change with every move
+    def table(label, devices, condition, freq):
+        w2, w3 = devices["M2"]["w"], devices["M3"]["w"]
+        vce = 84.0 - abs(w2 - 2.0) if condition.name not in point.LOCKED else \
+            85.5 + w3 / 10 if condition.name == "ss_hot" else 88.0
+        return result(pce=80.0, vce=vce, reverse=1.0)
+    calls = []
+    bench = canned(table)
+
+    def run_many(jobs, folder, workers=4, bench_name="rect"):
+        labels = {job[0][0] for job in jobs}
+        # a W3 neighbour holds its centre's W2
+        centre = {job[1]["M2"]["w"] for job in jobs if job[0][0].startswith("w3*")}
+        calls.append((labels, centre, dict(objective.kept_margins)))
+        return bench(jobs, folder, workers)
+    monkeypatch.setattr(point, "run_many", run_many)
+    objective = search.Objective(tmp_path, 1, crossings=True)
+    start = sizing.change(sizing.load(), ["M2.w=3.5"])
+    best, score, runs = search.search(start, objective, rounds=3, step=0.2, limit=100000,
+                                      log=lambda text: None)
+    assert best["M2"]["w"] < 3.5
+    scored = [call for call in calls if call[0] != {"kept"}]
+    assert len(scored) == 3
+    for labels, centre, margins in scored:
+        assert "kept" not in labels and len(centre) == 1
+        # margins in use are those of the centre's own full run
+        devices = sizing.change(start, [f"M2.w={centre.pop()}"])
+        expected = objective.margins(
+            {(condition.name, freq): table("kept", devices, condition, freq)
+             for condition in objective.conditions() for freq in closure.FREQS},
+            objective.conditions())
+        assert margins == pytest.approx(expected)
+
+
+def peaked(role, best_value, slope=1.0):
+    def table(label, devices, condition, freq):
+        return result(pce=80.0, vce=86.0 - slope * abs(devices[role]["w"] - best_value),
+                      reverse=1.0)
+    return table
+
+
+@pytest.mark.parametrize("target, direction", [(5.0, 1), (2.0, -1)])
+def test_search_moves_to_the_better_neighbour_above_or_below(monkeypatch, tmp_path, target,
+                                                               direction):
+    start = sizing.load()
+    monkeypatch.setattr(point, "run_many", canned(peaked("M2", target)))
+    best, score, runs = search.search(start, search.Objective(tmp_path, 1), rounds=1,
+                                      step=0.2, limit=100000, log=lambda text: None)
+    assert (best["M2"]["w"] - start["M2"]["w"]) * direction > 0
+
+
+@pytest.mark.parametrize("stronger", ["M2", "M3"])
+def test_search_picks_the_greater_of_two_unequal_improvements(monkeypatch, tmp_path, stronger):
+    start = sizing.load()
+    weaker = "M3" if stronger == "M2" else "M2"
+
+    def table(label, devices, condition, freq):
+        gain = (3.0 * (devices[stronger]["w"] / start[stronger]["w"] - 1)
+                + 1.0 * (devices[weaker]["w"] / start[weaker]["w"] - 1))
+        return result(pce=80.0, vce=84.0 + min(gain, 3.0), reverse=1.0)
+    monkeypatch.setattr(point, "run_many", canned(table))
+    best, score, runs = search.search(start, search.Objective(tmp_path, 1), rounds=1,
+                                      step=0.2, limit=100000, log=lambda text: None)
+    assert best[stronger]["w"] > start[stronger]["w"]
+    assert best[weaker]["w"] == start[weaker]["w"]

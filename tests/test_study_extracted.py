@@ -178,4 +178,3 @@ def test_stage_writes_the_full_score_of_the_point_it_keeps(monkeypatch, tmp_path
     assert found["devices"]["M4"]["w"] == moved["M4"]["w"]
     expected = min(80.0 + moved["M4"]["w"] - 82.0, 2.0)      # VCE at ss_hot or reverse
     assert found["score"] == pytest.approx(expected)
-    assert found["search_score"] == pytest.approx(found["score"])

@@ -2,13 +2,16 @@
 # closure.py    binding rows of sizing variants at the locked corners
 # ============================================================================
 import argparse
+import math
 import pathlib
 import sys
+import tomllib
 
 from rudrect import sizing
 from rudrect.study import point
 
-FREQS = (13.56e6, 27.12e6)
+FREQS  = (13.56e6, 27.12e6)
+LIMITS = "signoff/rectifier.limits.toml"
 
 # binding rows: (figure, frequency, bound, sense)
 ROWS = {
@@ -17,6 +20,56 @@ ROWS = {
     "pce_27m12":     ("pce", 27.12e6, 65.0, "min"),
     "reverse_13m56": ("reverse_pct", 13.56e6, 5.0, "max"),
 }
+
+
+class PlanError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Mismatch plan of the specification
+# ----------------------------------------------------------------------------
+def mismatch_plan(path=LIMITS):
+    """{row: (samples, corners, locked row)} of every mismatch row of the
+    limits file. Each mismatch row must hold the figure, frequency and bound
+    of one binding row, so that the studies can judge it by that row."""
+    path = pathlib.Path(path)
+    try:
+        spec = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise PlanError(f"{path}: no limits file")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PlanError(f"{path}: does not parse ({error})")
+    plan = {}
+    for entry in spec.get("spec", []):
+        if "samples" not in entry:
+            continue
+        name = entry.get("name", "?")
+        samples, corners = entry["samples"], entry.get("corners")
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
+            raise PlanError(f"{path}: {name} samples {samples!r} is no positive count")
+        if not corners or any(corner not in point.LOCKED for corner in corners):
+            raise PlanError(f"{path}: {name} corners {corners!r} are not locked corners")
+        figure = entry.get("figure", "").removeprefix("rect.")
+        freq = entry.get("at", {}).get("freq")
+        sense = "min" if "min" in entry else "max" if "max" in entry else None
+        matches = [row for row, (row_figure, row_freq, bound, row_sense) in ROWS.items()
+                   if (row_figure, row_freq, row_sense) == (figure, freq, sense)
+                   and bound == entry.get(sense)]
+        if len(matches) != 1:
+            raise PlanError(f"{path}: {name} holds no binding row's figure and bound")
+        plan[name] = (samples, tuple(corners), matches[0])
+    if not plan:
+        raise PlanError(f"{path}: no mismatch row")
+    return plan
+
+
+def samples_of(plan):
+    """The one sample count of a plan; rows that differ fail."""
+    counts = {samples for samples, _, _ in plan.values()}
+    if len(counts) != 1:
+        raise PlanError(f"mismatch rows ask for different sample counts {sorted(counts)}")
+    return counts.pop()
 
 
 def margin(value, bound, sense):
@@ -30,6 +83,9 @@ def margins(results, conditions):
         for condition in conditions:
             found = results.get((condition.name, freq))
             if isinstance(found, dict) and figure in found:
+                if not math.isfinite(found[figure]):
+                    raise PlanError(f"{figure} = {found[figure]} at {condition.name}, "
+                                    f"{freq / 1e6:g} MHz is not a finite number")
                 table[(row, condition.name)] = margin(found[figure], bound, sense)
             else:
                 table[(row, condition.name)] = None
@@ -37,10 +93,16 @@ def margins(results, conditions):
 
 
 def worst(table):
-    """Least margin and where; a missing figure counts as the worst."""
+    """Least margin and where; a missing figure counts as the worst, and a
+    margin that is not a finite number fails."""
+    if not table:
+        raise PlanError("no margin to take the least of")
     missing = [place for place, value in table.items() if value is None]
     if missing:
         return float("-inf"), missing[0]
+    for place, value in table.items():
+        if not math.isfinite(value):
+            raise PlanError(f"margin {value} at {place} is not a finite number")
     place = min(table, key=table.get)
     return table[place], place
 

@@ -1,13 +1,9 @@
 # ============================================================================
 # extracted.py    last stage of the sizing search, on extracted layouts
 # ============================================================================
-# The coordinate search of rudrect.study.search, started at the record, where
-# every point is drawn with the project's generators, extracted by
-# `signoff extract` and scored on the extracted netlist. Each round tries the
-# neighbours of the kept point and keeps the candidate with the best least
-# margin after extraction.
 import argparse
 import json
+import math
 import pathlib
 import shutil
 import subprocess
@@ -126,10 +122,9 @@ class ExtractedObjective(search.Objective):
         self.log = log
         self.extract_one = extract_one or extract
         self.cache = {}             # sizes as json: (label, netlist, area) or (label, error)
-        self.areas = {}
 
     def netlist(self, label, devices):
-        key = json.dumps(devices, sort_keys=True)
+        key = search.key(devices)
         if key not in self.cache:
             index = len(self.cache)
             try:
@@ -147,7 +142,6 @@ class ExtractedObjective(search.Objective):
             found = self.netlist(label, devices)
             if len(found) == 3:
                 ran[label], netlists[label] = devices, found[1]
-                self.areas[label] = found[2]
             else:
                 failed.append(label)
         scores, results = super().evaluate(ran, full, netlists) if ran else ({}, {})
@@ -210,25 +204,22 @@ def main(argv=None):
         finally:
             if saved is not None:
                 EXTRACTED.write_bytes(saved)
-        # the kept point runs every condition once more: a point moved to in the
-        # last round was scored partly on the margins of the point before it
-        scores, results = objective.evaluate({"kept": best}, full=("kept",))
-        final, where = scores["kept"]
-        least, place = locked_least(results["kept"])
-        log(f"kept point: {final:+.3f} at {where}; at the locked corners {least:+.3f} at "
-            f"{place}; active_diode {objective.areas['kept']:.1f} um2")
-    except (StageError, crossings_module.CrossingError, sizing.RecordError,
-            point.PointError) as error:
+        final = best_score
+        least, place = locked_least(objective.full_results[search.key(best)])
+        area = objective.cache[search.key(best)][2]
+        log(f"kept point: {final:+.3f}; at the locked corners {least:+.3f} at {place}; "
+            f"active_diode {area:.1f} um2")
+    except (StageError, search.SearchError, closure.PlanError, crossings_module.CrossingError,
+            sizing.RecordError, point.PointError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     command = "python3 -m rudrect.study.extracted " + " ".join(
         sys.argv[1:] if argv is None else argv)
     pathlib.Path(args.out).write_text(json.dumps({
         "command": command.strip(), "commit": revision, "score": final,
-        "search_score": best_score,
         "runs": objective.runs, "devices": best, "locked": least,
-        "area_um2": objective.areas["kept"], "layouts": len(objective.cache),
-        "log": lines}, indent=2))
+        "area_um2": area, "layouts": len(objective.cache),
+        "log": lines}, indent=2, allow_nan=False))
     log(f"best {final:+.3f} after {objective.runs} bench runs on "
         f"{len(objective.cache)} extracted layouts, written to {args.out}")
     return 0

@@ -2,6 +2,7 @@
 # point.py    one rectifier bench run at a chosen condition
 # ============================================================================
 import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -130,18 +131,23 @@ set numdgt=10
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
-def parse_output(text):
+def parse_output(text, source="bench output"):
+    """Figures of a bench's printout; a line that does not parse or a value
+    that is not a finite number fails, naming the figure and source."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
-            raise PointError(f"bench printed a line that does not parse: {line!r}")
+            raise PointError(f"{source}: a line that does not parse: {line!r}")
+        name, value = match.groups()
         try:
-            figures[match.group(1)] = float(match.group(2))
+            figures[name] = float(value)
         except ValueError:
-            raise PointError(f"bench printed a value that does not parse: {line!r}")
+            raise PointError(f"{source}: figure {name} = {value!r} does not parse")
+        if not math.isfinite(figures[name]):
+            raise PointError(f"{source}: figure {name} is {value}, not a finite number")
     if not figures:
-        raise PointError("bench printed no figure")
+        raise PointError(f"{source}: no figure")
     return figures
 
 
@@ -179,7 +185,9 @@ def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=No
     if result.returncode != 0:
         raise PointError(f"{bench} at {condition.name} {freq:g} Hz: "
                          f"{result.stderr.strip() or 'exit ' + str(result.returncode)}")
-    return parse_output(result.stdout)
+    output = folder / "output.txt"
+    output.write_text(result.stdout)
+    return parse_output(result.stdout, output)
 
 
 def run_many(jobs, folder, workers=4, bench="rect"):

@@ -4,8 +4,10 @@
 import argparse
 import dataclasses
 import json
+import math
 import pathlib
 import random
+import re
 import sys
 
 from rudrect import sizing, tech
@@ -23,6 +25,10 @@ VARIABLES = {
     "rb5": ("Rb5", "ohms", 50e3, 2e6),
 }
 FINGER = 5.0            # um, M1 finger width aimed at
+
+
+def key(devices):
+    return json.dumps(devices, sort_keys=True)
 
 
 def snap(value, step):
@@ -90,10 +96,11 @@ class Objective:
     over the crossings, and over the worst mismatch sample at the worst
     crossing. Without crossings it is the least margin at the locked corners.
 
-    The kept point runs every condition. A neighbour runs only the conditions
-    where the kept point's margin lies within ACTIVE of its least margin, and
-    keeps the kept point's margins elsewhere; the kept point of the next round
-    runs everything again, so a condition wrongly left out shows there."""
+    The kept point runs every condition and is followed before its
+    neighbours run. A neighbour runs only the conditions where the kept
+    point's margin lies within ACTIVE of its least margin, and keeps the kept
+    point's margins elsewhere; the kept point of the next round runs
+    everything again, so a condition wrongly left out shows there."""
 
     def __init__(self, folder, workers, crossings=False, sample=None):
         self.folder = folder
@@ -104,6 +111,7 @@ class Objective:
         self.worst_crossing = None
         self.active = None
         self.kept_margins = {}
+        self.full_results = {}      # sizes as json: result of their last full run
         self.runs = 0
 
     def conditions(self):
@@ -164,33 +172,43 @@ class Objective:
             self.active.add(name + "_mc")
 
 
+class SearchError(Exception):
+    pass
+
+
 def search(devices, objective, rounds, step, limit, log, discrete=False):
     """Coordinate search on the objective.
 
-    Each round runs the kept point in full and tries every variable up and
-    down by step (and every discrete choice), keeps the best neighbour if it
-    improves, and halves the step otherwise. The count of bench runs is
-    capped by limit.
+    Each round runs the kept point in full, then tries every variable up and
+    down by step (and every discrete choice) on the kept point's margins,
+    keeps the best neighbour if it improves, and halves the step otherwise.
+    A round starts only while the count of bench runs, with the check of a
+    last move, stays within limit.
 
-    The mismatch sample runs at the worst crossing of the kept point, so a
-    round whose kept point has its worst crossing elsewhere than the point
-    before runs again. A neighbour is scored partly on the kept point's
-    margins, so a move stands only once the next full run of the new point
-    beats the point it left; otherwise the search goes back and halves the
-    step. A move in the last round is checked the same way before returning.
+    The mismatch sample runs at the worst crossing of the kept point, so the
+    kept point runs again where its worst crossing moved. A neighbour is
+    scored partly on the kept point's margins, so a move stands only once the
+    next full run of the new point beats the point it left; otherwise the
+    search goes back and halves the step. A move in the last round is checked
+    the same way before returning.
     """
     best = devices
     best_score = None
     left = None                     # (devices, score) of the point the last move left
+    per_point = len(objective.conditions()) * len(closure.FREQS)
+    if per_point * 3 > limit:
+        raise SearchError(f"a limit of {limit} bench runs leaves no room for round 0 "
+                          f"({3 * per_point} runs with its reruns and check)")
 
-    def evaluate(trials):
+    def run_kept(point_devices):
         before = objective.worst_crossing
-        scores, results = objective.evaluate(trials, full=("kept",))
+        scores, results = objective.evaluate({"kept": point_devices}, full=("kept",))
         objective.follow(results["kept"])
         if objective.sample and objective.worst_crossing != before:
-            scores, results = objective.evaluate(trials, full=("kept",))
+            scores, results = objective.evaluate({"kept": point_devices}, full=("kept",))
             objective.follow(results["kept"])
-        return scores
+        objective.full_results[key(point_devices)] = results["kept"]
+        return scores["kept"]
 
     def stands(number, score):
         """False, and the search goes back, where a moved-to point scores
@@ -202,15 +220,16 @@ def search(devices, objective, rounds, step, limit, log, discrete=False):
         return False
 
     for number in range(rounds + 1):
-        trials = {"kept": best}
-        if number:
-            trials.update(neighbours(best, step, discrete))
+        trials = neighbours(best, step, discrete) if number else {}
         per_point = len(objective.conditions()) * len(closure.FREQS)
-        if objective.runs + len(trials) * per_point > limit:
+        if objective.runs + (len(trials) + 3) * per_point > limit:
             log(f"stopped: the next round could pass {limit} bench runs")
             break
-        scores = evaluate(trials)
-        best_score = scores["kept"][0]
+        kept = run_kept(best)
+        scores = {"kept": kept}
+        if trials:
+            scores.update(objective.evaluate(trials)[0])
+        best_score = kept[0]
         for label in sorted(scores, key=lambda key: scores[key][0], reverse=True):
             log(f"round {number} {label:12s} {scores[label][0]:+.3f} at {scores[label][1]}")
         if not stands(number, best_score):
@@ -231,12 +250,14 @@ def search(devices, objective, rounds, step, limit, log, discrete=False):
             step /= 2
             log(f"round {number} keeps the point, step now {step:.3f}")
     if left is not None:
-        score = evaluate({"kept": best})["kept"][0]
+        score = run_kept(best)[0]
         log(f"check {score:+.3f} for the point of the last move")
         if stands("check", score):
             best_score = score
         else:
             best, best_score = left
+    if best_score is None or not math.isfinite(best_score):
+        raise SearchError(f"the search kept no scored point (score {best_score})")
     return best, best_score, objective.runs
 
 
@@ -300,33 +321,40 @@ def main(argv=None):
         print(text, flush=True)
         lines.append(text)
 
-    mc_sample = None
-    if args.crossings:
-        corner, mc_sample, row, margin = crossings_module.worst_sample(args.values)
-        log(f"worst mismatch sample {mc_sample} ({corner}, {row}, margin {margin:+.2f})")
-    objective = Objective(pathlib.Path(args.folder), args.workers, args.crossings, mc_sample)
-    start = sizing.change(sizing.load(), args.settings)
-    if args.sample:
-        best, best_score, runs = sample(start, objective, args.sample, args.seed, args.spread,
-                                        log)
-    else:
-        best, best_score, runs = search(start, objective, args.rounds, args.step, args.limit,
-                                        log, args.discrete)
+    try:
+        mc_sample = None
+        if args.crossings:
+            corner, mc_sample, row, margin = crossings_module.worst_sample(args.values)
+            log(f"worst mismatch sample {mc_sample} ({corner}, {row}, margin {margin:+.2f})")
+        objective = Objective(pathlib.Path(args.folder), args.workers, args.crossings,
+                              mc_sample)
+        start = sizing.change(sizing.load(), args.settings)
+        if args.sample:
+            best, best_score, runs = sample(start, objective, args.sample, args.seed,
+                                            args.spread, log)
+        else:
+            best, best_score, runs = search(start, objective, args.rounds, args.step,
+                                            args.limit, log, args.discrete)
+        if not math.isfinite(best_score):
+            raise SearchError(f"the best point scored {best_score}: no point was scored")
+    except (SearchError, closure.PlanError, crossings_module.CrossingError,
+            sizing.RecordError, point.PointError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
     command = "python3 -m rudrect.study.search " + " ".join(
         sys.argv[1:] if argv is None else argv)
     pathlib.Path(args.out).write_text(json.dumps({
         "command": command.strip(), "commit": revision, "score": best_score,
-        "runs": runs, "devices": best, "log": lines}, indent=2))
+        "runs": runs, "devices": best, "log": lines}, indent=2, allow_nan=False))
     log(f"best {best_score:+.3f} after {runs} bench runs, written to {args.out}")
     return 0
-
 
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-MOVE  = __import__("re").compile(r"^round (\d+) moves to (\S+) at ([-+]\d+\.\d+)$")
-ROUND = __import__("re").compile(r"^round (\d+) (\S+)\s+([-+]\d+\.\d+|-inf) at \('(\w+)', '(\w+)'\)$")
+MOVE  = re.compile(r"^round (\d+) moves to (\S+) at ([-+]\d+\.\d+)$")
+ROUND = re.compile(r"^round (\d+) (\S+)\s+([-+]\d+\.\d+|-inf) at \('(\w+)', '(\w+)'\)$")
 
 
 def report_rows(log):
@@ -363,7 +391,8 @@ def report(searches):
         rounds = report_rows(found["log"])
         moves = [MOVE.match(line) for line in found["log"] if MOVE.match(line)]
         layouts = (f" on {found['layouts']} extracted layouts" if "layouts" in found else "")
-        if "search_score" in found:
+        checked = any(line.startswith("check ") for line in found["log"])
+        if "search_score" in found or checked:
             ending = (f"ended at a least margin of {found['score']:+.3f} points, from a full "
                       f"run of the kept point, with {sizes}.")
         elif moves and int(moves[-1].group(1)) == max(row[0] for row in rounds):

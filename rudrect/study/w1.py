@@ -12,7 +12,7 @@ from rudrect.study import crossings, point
 WIDTHS   = (30.0, 45.0, 60.0, 75.0, 90.0)
 GRID     = (13.56e6, 27.12e6, 54.24e6, 108.48e6)
 LIMIT    = 70.0        # % PCE that sets the frequency limit
-STEPS    = 5           # bisections between grid points, about 1.4 % in frequency
+STEPS    = 5           # bisections of an octave, 2^(1/32) or 2.2 % in frequency
 FINGER   = 5.0         # um per M1 finger
 
 
@@ -45,6 +45,9 @@ def frequency_limit(grid_pce, passes):
     """Limit from the grid figures, then bisection; None where even the lowest
     grid frequency fails, and the top of the grid where every point passes."""
     freqs = sorted(grid_pce)
+    for freq, pce in grid_pce.items():
+        if pce is not None and not math.isfinite(pce):
+            raise StudyError(f"pce at {freq / 1e6:.2f} MHz is {pce}, not a finite number")
 
     def below(freq):
         if grid_pce[freq] is None:
