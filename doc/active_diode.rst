@@ -205,26 +205,25 @@ plus the drive power.
 
 .. include:: active_diode_loss.rst
 
-The ideal PCE at tt is 79.48, 78.26 and 77.17 % at 13.56, 27.12 and
-54.24 MHz, against 78.27, 75.35 and 68.43 % self-driven. M1 takes 56 % of the
-loss at 13.56 MHz and 59 % at 27.12 MHz self-driven, and 54 % at both with
-the ideal drive, so the extra loss at the higher frequency is the late
-switching of G1. *High Frequency Limitations of Active Rectifier Circuits for
-RFID Applications*, Table I, gives the same pattern for its optimised circuit
-in AMS 0.35 um CMOS: M1 at 50 % of the loss at 13.56 MHz and 62 % at
-27.12 MHz, with PCE of 82.9 and 77.0 %, and M1 at 47 % with a pulsed source
-on its gate. Rb2 takes 13.7 % of the loss here at 13.56 MHz, against 22 %
-for the paper's 700 kOhm Rb2. The storage
-cap's share is the change of its stored energy over the 20 measured cycles,
-which the 1 mV settling criterion leaves.
+The ideal PCE at tt is 79.48, 78.26 and 77.17 % at 13.56, 27.12 and 54.24 MHz,
+against 78.27, 75.35 and 68.43 % self-driven. M1 takes 56 % of the loss at
+13.56 MHz and 59 % at 27.12 MHz self-driven, and 54 % at both with the ideal
+drive, so the extra loss at the higher frequency is the late switching of G1.
+*High Frequency Limitations of Active Rectifier Circuits for RFID
+Applications*, Table I, gives the same pattern for its optimised circuit in
+AMS 0.35 um CMOS: M1 at 50 % of the loss at 13.56 MHz and 62 % at 27.12 MHz,
+with PCE of 82.9 and 77.0 %, and M1 at 47 % with a pulsed source on its gate.
+Rb2 takes 13.7 % of the loss here at 13.56 MHz, against 22 % for the paper's
+700 kOhm Rb2. The storage cap's share is the change of its stored energy over
+the 20 measured cycles, which the 1 mV settling criterion leaves.
 
 M1's conduction loss (its channel current times the drop from IN to OUT while
 it conducts forward) is 5.37 uW at tt and 13.56 MHz on the extracted netlist.
 A switch of fixed on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.722 V) =
-4.45 uW, with OUT at 1.722 V (Pout over the load). The measured loss is 21 % above that, because M1 conducts as a
-diode until G1 has fallen. The
-test that holds the schematic split to this hand figure within 20 % is kept
-as a listed miss.
+4.45 uW, with OUT at 1.722 V (Pout over the load). The measured loss is 21 %
+above that, because M1 conducts as a diode until G1 has fallen. The test that
+holds the schematic split to this hand figure within 20 % is kept as a listed
+miss.
 
 
 7. Gate stress
@@ -287,17 +286,18 @@ caught all four.
 10. Design closure
 ==================
 
-The figures of this section belong to the sizes that closed the locked
-corners before the sizing search, with M2 of 3.265, M4 of 2.24 and M5 of
-2.44 um, and were made at commit 9126cdc. The search then moved M5 to
-4.265 um, and its last stage on the extracted layouts moved M2 to 3.51 and M4
-to 2.085 um (*rudrect-primitives: sizing search*). The closure ran the rect bench at the three locked corners and at 13.56 and
-27.12 MHz for each variant (``python3 -m rudrect.study.closure``). The margin
-of a variant is its least margin over the four binding rows (PCE and VCE at
-13.56 MHz, PCE at 27.12 MHz, reverse charge at 13.56 MHz) and the three
-corners. The attempts are listed below. Each row was rerun at commit 9126cdc
-by ``python3 -m rudrect.study.closure --base --variant LABEL:SETTINGS``, with
-the settings given in the table applied to the record of that commit.
+The figures of this section belong to the sizes that closed the locked corners
+before the sizing search, with M2 of 3.265, M4 of 2.24 and M5 of 2.44 um, and
+were made at commit 9126cdc. The search then moved M5 to 4.265 um, and its
+last stage on the extracted layouts moved M2 to 3.51 and M4 to 2.085 um
+(*rudrect-primitives: sizing search*). The closure ran the rect bench at the
+three locked corners and at 13.56 and 27.12 MHz for each variant (``python3 -m
+rudrect.study.closure``). The margin of a variant is its least margin over the
+four binding rows (PCE and VCE at 13.56 MHz, PCE at 27.12 MHz, reverse charge
+at 13.56 MHz) and the three corners. The attempts are listed below. Each row
+was rerun at commit 9126cdc by ``python3 -m rudrect.study.closure --base
+--variant LABEL:SETTINGS``, with the settings given in the table applied to
+the record of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -330,20 +330,20 @@ the settings given in the table applied to the record of that commit.
      - +1.37
      - reverse 3.63 % at ff_cold
 
-The review point is the start point of the plan. It reproduces the plan's
-PCE and VCE within 0.05 point, and its reverse charge reads up to 0.15 point
-higher, because the plan took it from the OUT-side probe. search1 is a coordinate search from the review
-point (``python3 -m rudrect.study.search``, 846 bench runs), which stalled
-between VCE at ss_hot, reverse charge at ff_cold and PCE at ss_hot.
-random18 is the best of 40 points drawn around search1 (``python3 -m
-rudrect.study.search --sample 40 --seed 1`` with search1's sizes as
-``--set``), and a rerun of that command at commit 5b5385e drew the same point
-with the same margin. The record is a coordinate search from random18 with a step of
-8 % (426 bench runs). The two coordinate searches ran from the work tree
-while the code of commit 9126cdc was written, and were not rerun. Lengths of
-0.5 um on M1 and M2, or 0.6 um on M4 and M5, cost 1.2 and 0.5 points of VCE
-at ss_hot in single trials on search1, made the same way, and were not
-kept.
+The review point is the start point of the plan. It reproduces the plan's PCE
+and VCE within 0.05 point, and its reverse charge reads up to 0.15 point
+higher, because the plan took it from the OUT-side probe. search1 is a
+coordinate search from the review point (``python3 -m rudrect.study.search``,
+846 bench runs), which stalled between VCE at ss_hot, reverse charge at
+ff_cold and PCE at ss_hot. random18 is the best of 40 points drawn around
+search1 (``python3 -m rudrect.study.search --sample 40 --seed 1`` with
+search1's sizes as ``--set``), and a rerun of that command at commit 5b5385e
+drew the same point with the same margin. The record is a coordinate search
+from random18 with a step of 8 % (426 bench runs). The two coordinate searches
+ran from the work tree while the code of commit 9126cdc was written, and were
+not rerun. Lengths of 0.5 um on M1 and M2, or 0.6 um on M4 and M5, cost 1.2
+and 0.5 points of VCE at ss_hot in single trials on search1, made the same
+way, and were not kept.
 
 The Rb5 sweep below holds the rest of that record and was made at commit
 9126cdc by ``python3 -m rudrect.study.closure --sweep

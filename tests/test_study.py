@@ -314,96 +314,88 @@ def test_sizes_the_generators_refuse_are_a_failed_point(tmp_path):
 # ----------------------------------------------------------------------------
 # Crossings on an extracted netlist
 # ----------------------------------------------------------------------------
-def test_crossing_jobs_carry_the_extracted_netlist():
-    found = crossings.jobs(sizing.load(), 3, "* extracted\n")
-    assert len(found) == len(crossings.CROSSINGS) * 2 * 2
+def test_crossing_jobs_carry_the_extracted_netlist_and_every_sample():
+    found = crossings.jobs(sizing.load(), 8, "* extracted\n")
+    assert len(found) == len(crossings.CROSSINGS) * 2 * 9
     assert all(job[4] == "* extracted\n" for job in found)
+    assert {job[2].sample for job in found} == set(range(9))
     assert all(len(job) == 4 for job in crossings.jobs(sizing.load(), 3))
 
 
 def test_crossings_report_names_the_netlist():
-    header = ["crossing", "condition"]
-    extracted_text = crossings.rst([], header, 3, "cmd", "abc1234", extracted=True)
-    schematic_text = crossings.rst([], header, 3, "cmd", "abc1234")
-    assert "crossings study, extracted" in extracted_text
-    assert "signoff extract" in extracted_text and "schematic" not in extracted_text
-    assert "the schematic of the active diode" in schematic_text
+    least = {column[0]: (0.5, "slow_cold", 2) for column in crossings.COLUMNS if column[3]}
+    texts = {kind: crossings.rst([], least, 8, "cmd", "abc1234", kind)
+             for kind in crossings.NETLISTS}
+    assert "crossings study, extracted" in texts["extracted"]
+    assert "sign-off run wrote" in texts["extracted"] and "schematic" not in texts["extracted"]
+    assert "pre_layout=1" in texts["prelayout"]
+    assert "the schematic of the active diode" in texts["schematic"]
+    assert "each of the 8 mismatch samples" in texts["schematic"]
 
 
-def test_crossings_with_a_missing_netlist_fail(tmp_path, capsys):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value\nreverse_13m56_mc,ff_cold freq=13560000.0 sample 3,3.3\n")
-    assert crossings.main(["--values", str(values), "--netlist",
-                           str(tmp_path / "none.spice")]) == 1
-    assert "no netlist" in capsys.readouterr().err
+VCE = crossings.COLUMNS[1]
+REVERSE_27 = crossings.COLUMNS[4]
 
 
-def report_of(last_line, **extra):
-    log = ["round 0 kept         -0.218 at ('reverse_13m56', 'fs_cold_split_mc')",
-           "round 1 w2*1.075     -0.009 at ('pce_13m56', 'fs_hot')", last_line]
-    return search.report([("Stage", json.dumps({
-        "command": "c", "commit": "abc", "score": -0.218, "runs": 10,
-        "devices": sizing.load(), "log": log, **extra}))])
+def crossing_results(values, column=VCE, name="ss_hot_1v8"):
+    header, freq, figure, *_ = column
+    return {(name, sample, freq): {figure: value} for sample, value in values.items()}
 
 
-def test_report_of_a_search_whose_last_round_moved_names_both_scores():
-    written = report_of("round 1 moves to w2*1.075 at -0.009", layouts=3)
-    assert "its last round moved to w2*1.075, scored -0.009 points on a partial rerun" in written
-    assert "The point it moved from scored -0.218 points." in written
-    assert "10 bench runs on 3 extracted layouts" in written
+@pytest.mark.parametrize("values, expected", [
+    ({1: 82.1, 2: 81.81, 3: 81.97}, (81.81, 2)),
+    ({1: 81.81, 2: 82.1, 3: 81.97}, (81.81, 1)),
+    ({1: 82.1, 2: 81.97, 3: 81.81}, (81.81, 3)),
+])
+def test_worst_sample_of_a_crossing_in_any_order(values, expected):
+    found = crossings.worst_over_samples(crossing_results(values), "ss_hot_1v8", 3, VCE)
+    assert found == (pytest.approx(expected[0]), expected[1])
 
 
-def test_report_of_a_search_that_kept_its_point():
-    written = report_of("round 1 keeps the point, step now 0.037")
-    assert "ended at a least margin of -0.218 points with" in written
+@pytest.mark.parametrize("values, expected", [({1: 4.1, 2: 4.7}, (4.7, 2)),
+                                              ({1: 4.7, 2: 4.1}, (4.7, 1))])
+def test_worst_sample_of_a_stretch_column_is_the_greatest(values, expected):
+    found = crossings.worst_over_samples(crossing_results(values, REVERSE_27),
+                                         "ss_hot_1v8", 2, REVERSE_27)
+    assert found == (pytest.approx(expected[0]), expected[1])
 
 
-def test_report_of_a_full_rerun_of_the_kept_point():
-    written = report_of("round 1 moves to w2*1.075 at -0.009", search_score=-0.218)
-    assert "from a full run of the kept point" in written and "partial rerun" not in written
+def test_failed_sample_is_the_worst_of_a_crossing():
+    results = crossing_results({1: 82.5, 3: 82.4})
+    results[("ss_hot_1v8", 2, 13.56e6)] = point.PointError("no settle")
+    assert crossings.worst_over_samples(results, "ss_hot_1v8", 3, VCE) == (None, 2)
+    assert crossings.cell(None, VCE, 2) == "failed (sample 2)"
 
 
-class Scripted:
-    """Objective stand-in: a neighbour's partial score is optimistic for the
-    M4 move up, and the full run of that point is worse than the start."""
-    sample, worst_crossing, runs = None, None, 0
-
-    def __init__(self):
-        self.full_runs = []
-        self.full_results = {}
-
-    def conditions(self):
-        return [point.LOCKED["tt"]]
-
-    def truth(self, devices):
-        return -abs(devices["M4"]["w"] - sizing.load()["M4"]["w"])
-
-    def evaluate(self, trials, full=()):
-        scores, results = {}, {}
-        for label, devices in trials.items():
-            if label in full:
-                self.full_runs.append(devices["M4"]["w"])
-                scores[label] = (self.truth(devices), ("vce_13m56", "ss_hot"))
-            else:
-                up = devices["M4"]["w"] > sizing.load()["M4"]["w"]
-                scores[label] = (1.0 if up else self.truth(devices) - 1, ("vce_13m56", "x"))
-            results[label] = {}
-        return scores, results
-
-    def follow(self, result):
-        pass
+def test_cell_marks_a_figure_just_past_its_limit():
+    assert crossings.cell(81.99, VCE, 6) == "81.99 (s6) missed"
+    assert crossings.cell(82.01, VCE) == "82.01"
+    assert crossings.cell(9.0, REVERSE_27) == "9.00"
 
 
-@pytest.mark.parametrize("rounds", [1, 3])
-def test_search_goes_back_when_the_moved_to_point_is_worse_in_full(rounds):
-    lines = []
-    objective = Scripted()
-    best, score, _ = search.search(sizing.load(), objective, rounds=rounds, step=0.2,
-                                   limit=10000, log=lines.append)
-    assert best["M4"]["w"] == sizing.load()["M4"]["w"] and score == 0
-    assert any("back to the point before" in line for line in lines)
-    # the moved-to point ran in full once, in the next round or in the last check
-    assert objective.full_runs.count(search.moved(sizing.load(), "w4", 1.2)["M4"]["w"]) >= 1
+def test_least_margins_take_every_crossing_and_sample():
+    results = {}
+    for condition in crossings.CROSSINGS:
+        for sample in range(3):
+            for freq in closure.FREQS:
+                results[(condition.name, sample, freq)] = result(pce=80.0, vce=85.0,
+                                                                 reverse=1.0)
+    results[("sf_hot_1v8", 2, 13.56e6)] = result(pce=80.0, vce=81.94, reverse=1.0)
+    results[("fs_cold_split", 0, 13.56e6)] = result(pce=80.0, vce=85.0, reverse=4.9)
+    least = crossings.least_margins(results, 2)
+    assert least["vce 13.56"] == (pytest.approx(-0.06), "sf_hot_1v8", 2)
+    assert least["reverse 13.56"] == (pytest.approx(0.1), "fs_cold_split", 0)
+    assert "reverse 27.12" not in least
+
+
+def test_least_margin_of_a_failed_run_is_the_worst():
+    least = crossings.least_margins({}, 1)
+    assert least["pce 13.56"][0] == float("-inf")
+
+
+def test_crossings_prelayout_needs_a_netlist(capsys):
+    assert crossings.main(["--prelayout"]) == 1
+    assert "needs an extracted --netlist" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------

@@ -95,7 +95,8 @@ def test_report_heading_is_underlined_in_full():
     values = {("pce_13m56", "tt", 0): 78.3}
     check = {"schematic": 77.85, "schematic_post": 78.88, "extracted_post": 78.27,
              "extracted_pre": 77.16}
-    lines = prelayout.rst(values, values, 9, check, "cmd", "abc1234").splitlines()
+    lines = prelayout.rst(values, values, values, 9, check, "cmd",
+                          "abc1234").splitlines()
     at = lines.index(prelayout.TITLE)
     assert lines[at + 1] == "-" * len(prelayout.TITLE)
 
@@ -120,6 +121,106 @@ def test_a_failed_bench_run_fails_the_study(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(point, "run_many", run_many)
     out = tmp_path / "prelayout.rst"
     assert prelayout.main(["--netlist", str(netlist), "--rst", str(out),
+                           "--values", str(values_table(tmp_path)),
                            "--folder", str(tmp_path / "runs")]) == 1
     assert "failed" in out.read_text()
     assert "run ('pre', 'ss_hot', 0, 13560000.0) failed" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Sign-off figures, agreement and misses
+# ----------------------------------------------------------------------------
+def values_table(folder, lines=None):
+    path = folder / "values.csv"
+    body = lines if lines is not None else [
+        "pce_13m56,tt freq=13560000.0,78.0,%,layout",
+        "reverse_13m56_mc,ff_cold freq=13560000.0 sample 3,3.04526,%,layout",
+        "area,,1027.1,um2,layout",
+    ]
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(body) + "\n")
+    return path
+
+
+def test_signoff_values_keyed_by_row_corner_and_sample(tmp_path):
+    found = prelayout.signoff_values(values_table(tmp_path))
+    assert found == {("pce_13m56", "tt", 0): 78.0, ("reverse_13m56_mc", "ff_cold", 3): 3.04526}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["pce_13m56,tt freq=13560000.0,nan,%,layout"], "not finite"),
+    (["pce_13m56,tt freq=13560000.0,high,%,layout"], "does not parse"),
+    (["area,,1027.1,um2,layout"], "no figure at a corner"),
+])
+def test_garbled_signoff_values_fail(tmp_path, lines, message):
+    with pytest.raises(prelayout.PrelayoutError, match=message):
+        prelayout.signoff_values(values_table(tmp_path, lines))
+
+
+def test_missing_signoff_values_fail(tmp_path, capsys):
+    with pytest.raises(prelayout.PrelayoutError, match="no values table"):
+        prelayout.signoff_values(tmp_path / "none.csv")
+    netlist = tmp_path / "rectifier.spice"
+    netlist.write_text(EXTRACTED)
+    assert prelayout.main(["--netlist", str(netlist), "--values",
+                           str(tmp_path / "none.csv")]) == 1
+
+
+@pytest.mark.parametrize("offset, flagged", [(0.0, False), (prelayout.AGREE * 0.9, False),
+                                             (prelayout.AGREE * 1.1, True),
+                                             (-prelayout.AGREE * 1.1, True)])
+def test_disagreement_just_past_the_tolerance_in_either_sense(offset, flagged):
+    place = ("pce_13m56", "tt", 0)
+    found = prelayout.disagreements({place: 78.0 + offset}, {place: 78.0})
+    assert bool(found) == flagged
+
+
+def test_a_place_missing_on_either_side_disagrees():
+    place = ("pce_13m56", "tt", 0)
+    assert prelayout.disagreements({place: None}, {place: 78.0})
+    assert prelayout.disagreements({place: 78.0}, {})
+
+
+@pytest.mark.parametrize("place, value, missed", [
+    (("pce_13m56", "ss_hot", 0), 74.99, True),
+    (("pce_13m56", "ss_hot", 0), 75.01, False),
+    (("reverse_13m56_mc", "ff_cold", 5), 5.01, True),
+    (("reverse_13m56_mc", "ff_cold", 5), 4.99, False),
+    (("vce_13m56", "tt", 0), None, True),
+])
+def test_misses_just_past_each_sense(place, value, missed):
+    assert bool(prelayout.misses({place: value})) == missed
+
+
+def test_places_follow_the_plan_of_the_limits_file():
+    plan = {"pce_13m56_mc": (3, ("tt",), "pce_13m56")}
+    found = prelayout.places(plan)
+    assert len(found) == 4 * 3 + 3
+    assert ("pce_13m56_mc", "tt", 3, 13.56e6) in found
+    assert not [place for place in found if place[0] == "reverse_13m56_mc"]
+
+
+def test_a_miss_with_pre_layout_caps_fails_the_study(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "rectifier.spice"
+    netlist.write_text(EXTRACTED)
+    signoff = tmp_path / "values.csv"
+
+    def run_many(jobs, folder, workers=4, bench="rect"):
+        found = {}
+        for label, devices, condition, freq, *rest in jobs:
+            low = label[0] == "pre" and label[1] == "ss_hot"
+            found[label] = {"pce": 78.0, "vce": 81.9 if low else 85.0, "reverse_pct": 3.0}
+        return found
+    monkeypatch.setattr(point, "run_many", run_many)
+    lines = []
+    for row, name, sample, freq in prelayout.places():
+        figure, _, _ = prelayout.bound_of(row)
+        value = {"pce": 78.0, "vce": 85.0, "reverse_pct": 3.0}[figure]
+        where = f"{name} freq={freq}" + (f" sample {sample}" if sample else "")
+        lines.append(f"{row},{where},{value},%,layout")
+    values_table(tmp_path, lines)
+    assert prelayout.main(["--netlist", str(netlist), "--values", str(signoff),
+                           "--rst", str(tmp_path / "out.rst"),
+                           "--folder", str(tmp_path / "runs")]) == 1
+    err = capsys.readouterr().err
+    assert "vce_13m56 missed with pre-layout caps at ss_hot" in err
+    assert "as signed off" not in err and "sign-off run" not in err

@@ -3,13 +3,13 @@
 # ============================================================================
 import argparse
 import csv
+import dataclasses
 import pathlib
 import re
-import subprocess
 import sys
 
 from rudrect import sizing
-from rudrect.study import closure, point
+from rudrect.study import closure, point, prelayout
 
 RHIGH = {"wcs": 1700, "bcs": 1020}      # ohm per square, cornerRES.lib
 RPPD  = {"wcs": 286, "bcs": 234}
@@ -80,62 +80,122 @@ def worst_sample(path):
 
 
 # ----------------------------------------------------------------------------
-# Runs and report
+# Runs
 # ----------------------------------------------------------------------------
-def jobs(devices, sample, netlist=None):
-    """Every crossing at both frequencies, without mismatch and with the
-    sample; on netlist (an extracted one) where it is given."""
+NETLISTS = {
+    "schematic": ("crossings.rst", "",
+                  "the schematic of the active diode written from the sizing record"),
+    "extracted": ("crossings_extracted.rst", ", extracted",
+                  "the extracted netlist of the rectifier that the sign-off run wrote"),
+    "prelayout": ("crossings_prelayout.rst", ", extracted with pre-layout caps",
+                  "the extracted netlist of the rectifier that the sign-off run wrote, "
+                  "with pre_layout=1 on every transistor"),
+}
+# columns: (header, frequency, figure, bound, sense); a column without bound is stretch
+COLUMNS = [
+    ("pce 13.56",     13.56e6, "pce",         75.0, "min"),
+    ("vce 13.56",     13.56e6, "vce",         82.0, "min"),
+    ("reverse 13.56", 13.56e6, "reverse_pct", 5.0,  "max"),
+    ("pce 27.12",     27.12e6, "pce",         65.0, "min"),
+    ("reverse 27.12", 27.12e6, "reverse_pct", None, None),
+    ("vgate_max",     13.56e6, "vgate_max",   None, None),
+]
+SETTLE = 0.06       # points of VCE at 1.8 V that the bench's 1 mV settling of OUT leaves
+
+
+def jobs(devices, samples, netlist=None):
+    """Every crossing at both frequencies, without mismatch and with each
+    sample from 1 to samples; on netlist (an extracted one) where it is given."""
     tail = () if netlist is None else (netlist,)
     found = []
     for condition in CROSSINGS:
         for freq in closure.FREQS:
-            found.append(((condition.name, 0, freq), devices, condition, freq) + tail)
-            mismatched = point.Condition(**{**condition.__dict__, "sample": sample})
-            found.append(((condition.name, sample, freq), devices, mismatched, freq) + tail)
+            for sample in range(samples + 1):
+                run = dataclasses.replace(condition, sample=sample)
+                found.append(((condition.name, sample, freq), devices, run, freq) + tail)
     return found
 
 
-def cell(result, figure, bound=None, sense=None):
-    if not isinstance(result, dict):
-        return "failed"
-    value = result[figure]
-    text = f"{value:.2f}"
+def value_of(results, name, sample, freq, figure):
+    """A figure of one run; a failed run or a missing figure is None."""
+    found = results.get((name, sample, freq))
+    if not isinstance(found, dict) or figure not in found:
+        return None
+    return found[figure]
+
+
+def worst_over_samples(results, name, samples, column):
+    """(value, sample) of the least margin over samples 1 to samples, or of the
+    greatest value for a stretch column; a failed run is the worst."""
+    header, freq, figure, bound, sense = column
+    worst = None
+    for sample in range(1, samples + 1):
+        value = value_of(results, name, sample, freq, figure)
+        if value is None:
+            return None, sample
+        rank = value if bound is None else -closure.margin(value, bound, sense)
+        if worst is None or rank > worst[0]:
+            worst = (rank, value, sample)
+    return worst[1], worst[2]
+
+
+def cell(value, column, sample=None):
+    if value is None:
+        return "failed" + (f" (sample {sample})" if sample else "")
+    header, freq, figure, bound, sense = column
+    text = f"{value:.2f}" + (f" (s{sample})" if sample else "")
     if bound is not None and closure.margin(value, bound, sense) < 0:
-        text += " (missed)"
+        text += " missed"
     return text
 
 
-def report_rows(results, sample):
-    """One row per crossing and sample: figures at both frequencies."""
+def describe(condition):
+    return (f"{condition.process}, {condition.temp:g} C, {condition.res}"
+            + ("" if not condition.params else " (" + ", ".join(
+                f"{name} {value}" for name, value in condition.params) + ")")
+            + f", {condition.vdd:g} V")
+
+
+def report_rows(results, samples):
+    """Two rows per crossing: without mismatch, and the worst sample of each
+    column."""
     rows = []
     for condition in CROSSINGS:
-        for number in (0, sample):
-            slow = results[(condition.name, number, 13.56e6)]
-            fast = results[(condition.name, number, 27.12e6)]
-            rows.append([
-                condition.name + (f", sample {number}" if number else ""),
-                f"{condition.process}, {condition.temp:g} C, {condition.res}"
-                + ("" if not condition.params else " (" + ", ".join(
-                    f"{name} {value}" for name, value in condition.params) + ")")
-                + f", {condition.vdd:g} V",
-                cell(slow, "pce", 75, "min"), cell(slow, "vce", 82, "min"),
-                cell(slow, "reverse_pct", 5, "max"), cell(fast, "pce", 65, "min"),
-                cell(fast, "reverse_pct"), cell(slow, "vgate_max"),
-            ])
+        rows.append([condition.name, describe(condition)] + [
+            cell(value_of(results, condition.name, 0, column[1], column[2]), column)
+            for column in COLUMNS])
+        worst = [worst_over_samples(results, condition.name, samples, column)
+                 for column in COLUMNS]
+        rows.append([f"{condition.name}, worst of {samples} samples", ""] + [
+            cell(value, column, sample) for (value, sample), column in zip(worst, COLUMNS)])
     return rows
 
 
-LIMITS = [("pce 13.56", "at least 75 %"), ("vce 13.56", "at least 82 %"),
-          ("reverse 13.56", "at most 5 %"), ("pce 27.12", "at least 65 %"),
-          ("reverse 27.12", "at most 5 %, stretch"), ("vgate_max", "at most 3.3 V, stretch")]
+def least_margins(results, samples):
+    """{column header: (margin, crossing, sample)} of every bound column, least
+    over the crossings, without mismatch (sample 0) and with each sample."""
+    least = {}
+    for column in COLUMNS:
+        header, freq, figure, bound, sense = column
+        if bound is None:
+            continue
+        for condition in CROSSINGS:
+            for sample in range(samples + 1):
+                value = value_of(results, condition.name, sample, freq, figure)
+                margin = float("-inf") if value is None else closure.margin(value, bound,
+                                                                           sense)
+                if header not in least or margin < least[header][0]:
+                    least[header] = (margin, condition.name, sample)
+    return least
 
 
-def rst(rows, header, sample, command, revision, extracted=False):
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def rst(rows, least, samples, command, revision, netlist="schematic"):
     """The crossings report, generated from one run."""
-    title = "rudrect-primitives: crossings study" + (", extracted" if extracted else "")
-    name = "crossings_extracted.rst" if extracted else "crossings.rst"
-    netlist = ("the extracted netlist of the rectifier that ``signoff extract`` wrote"
-               if extracted else "the schematic of the active diode")
+    name, suffix, what = NETLISTS[netlist]
+    title = "rudrect-primitives: crossings study" + suffix
     lines = [
         ".. " + "=" * 75,
         f".. {name}    rect bench at the crossings of the operating range",
@@ -146,87 +206,102 @@ def rst(rows, header, sample, command, revision, extracted=False):
         title,
         "=" * len(title),
         "",
-        f"The rect bench runs {netlist} at the crossings of",
-        "the operating range that the locked corners leave out, at 13.56 and",
-        "27.12 MHz, each once without mismatch and once with the mismatch sample",
-        f"that held the least margin in the sign-off run (sample {sample}). The",
-        "split-resistor crossings set the rhigh and rppd sheet resistances apart.",
-        f"The table was made at commit {revision} by ``{command}``.",
+        f"The rect bench runs {what} at the crossings of the operating range that",
+        "the locked corners leave out, at 13.56 and 27.12 MHz, once without",
+        f"mismatch and once with each of the {samples} mismatch samples that the",
+        "specification configures. The split-resistor crossings set the rhigh and",
+        f"rppd sheet resistances apart. The table was made at commit {revision} by",
+        f"``{command}``.",
         "",
         "",
-        "1. Limits",
-        "=========",
+        "1. Least margins",
+        "================",
         "",
-        "The columns are held to the limits listed below.",
+        "The least margin of each bound column over every crossing is listed",
+        f"below. The rect bench settles OUT to 1 mV, about {SETTLE} point of VCE at",
+        "1.8 V, so a margin smaller than that is not resolved by the bench.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Column",
         "     - Limit",
+        "     - Least margin",
+        "     - Crossing",
+        "     - Sample",
     ]
-    for name, limit in LIMITS:
-        lines += [f"   * - {name}", f"     - {limit}"]
+    for header, freq, figure, bound, sense in COLUMNS:
+        if bound is None:
+            continue
+        margin, crossing, sample = least[header]
+        limit = f"at {'least' if sense == 'min' else 'most'} {bound:g} %"
+        lines += [f"   * - {header}", f"     - {limit}", f"     - {margin:+.2f}",
+                  f"     - {crossing}", f"     - {sample if sample else 'none'}"]
     lines += ["", "", "2. Figures", "==========", "",
-              "A figure past its limit is marked missed. Stretch rows are not marked.",
+              "Each crossing has a row without mismatch and a row that gives, for each",
+              "column, the worst of the samples with its number. A figure past its limit",
+              "is marked missed. The reverse charge at 27.12 MHz and the gate stress",
+              "are stretch rows and are not marked.",
               "", ".. list-table::", "   :header-rows: 1", ""]
-    for index, name in enumerate(header):
-        lines.append(("   * - " if index == 0 else "     - ") + name)
-    for row in rows:
+    header = ["crossing", "condition"] + [column[0] for column in COLUMNS]
+    for row in [header] + rows:
         for index, value in enumerate(row):
-            lines.append(("   * - " if index == 0 else "     - ") + value)
+            prefix = "   * -" if index == 0 else "     -"
+            lines.append(prefix + (f" {value}" if value else ""))
     return "\n".join(lines) + "\n"
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+commit = point.commit
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rudrect.study.crossings")
-    parser.add_argument("--values", default="build/signoff/rectifier/spec/values.csv",
-                        help="values.csv of the sign-off run that names the worst sample")
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--folder", default="build/study/crossings")
     parser.add_argument("--out", default="build/study/crossings.csv")
     parser.add_argument("--rst", help="also write the report here")
     parser.add_argument("--netlist", help="run this extracted netlist in place of the "
                         "schematic written from the record")
+    parser.add_argument("--prelayout", action="store_true",
+                        help="with pre_layout=1 on every transistor of the netlist")
     args = parser.parse_args(argv)
 
     try:
-        corner, sample, row, margin = worst_sample(args.values)
-    except CrossingError as error:
+        samples = closure.samples_of(closure.mismatch_plan())
+        netlist, kind = None, "schematic"
+        if args.netlist:
+            path = pathlib.Path(args.netlist)
+            if not path.is_file():
+                raise CrossingError(f"{path}: no netlist")
+            netlist, kind = path.read_text(), "extracted"
+            if args.prelayout:
+                netlist, kind = prelayout.with_prelayout(netlist)[0], "prelayout"
+        elif args.prelayout:
+            raise CrossingError("--prelayout needs an extracted --netlist")
+    except (CrossingError, closure.PlanError, prelayout.PrelayoutError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    print(f"worst mismatch sample: {corner} sample {sample} ({row}, margin {margin:+.2f})")
-    netlist = None
-    if args.netlist:
-        path = pathlib.Path(args.netlist)
-        if not path.is_file():
-            print(f"crossings: {path}: no netlist", file=sys.stderr)
-            return 1
-        netlist = path.read_text()
-    results = point.run_many(jobs(sizing.load(), sample, netlist), pathlib.Path(args.folder),
+    results = point.run_many(jobs(sizing.load(), samples, netlist), pathlib.Path(args.folder),
                              args.workers)
-    rows = report_rows(results, sample)
-    header = ["crossing", "condition", "pce 13.56", "vce 13.56", "reverse 13.56",
-              "pce 27.12", "reverse 27.12", "vgate_max"]
+    rows = report_rows(results, samples)
+    least = least_margins(results, samples)
     with open(args.out, "w", newline="") as table:
         writer = csv.writer(table)
-        writer.writerow(header)
-        writer.writerows(rows)
+        writer.writerow(["crossing", "sample", "freq"] + sorted(
+            {figure for _, _, figure, _, _ in COLUMNS}))
+        for (name, sample, freq), found in sorted(results.items()):
+            writer.writerow([name, sample, freq] + [
+                found.get(figure, "") if isinstance(found, dict) else "failed"
+                for figure in sorted({figure for _, _, figure, _, _ in COLUMNS})])
     for row in rows:
         print(" | ".join(row))
+    for header, (margin, crossing, sample) in least.items():
+        print(f"least margin {header}: {margin:+.2f} at {crossing}, sample {sample}")
     if args.rst:
         command = "python3 -m rudrect.study.crossings " + " ".join(
             sys.argv[1:] if argv is None else argv)
-        pathlib.Path(args.rst).write_text(rst(rows, header, sample, command.strip(), commit(),
-                                              extracted=netlist is not None))
+        pathlib.Path(args.rst).write_text(rst(rows, least, samples, command.strip(), commit(),
+                                              kind))
     failed = [label for label, result in results.items() if not isinstance(result, dict)]
     for label in failed:
         print(f"failed: {label}: {results[label]}")

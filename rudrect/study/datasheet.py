@@ -1,47 +1,83 @@
 # ============================================================================
 # datasheet.py    figure tables of the active diode datasheet
 # ============================================================================
-# Reads the bench outputs that a sign-off run (extracted netlist) and a
-# `signoff sim --schematic` run leave in their spec folders, and writes the
-# tables of doc/active_diode.rst sections 4 to 6 as files that the datasheet
-# includes. Every figure printed comes from one bench output file; a missing
-# file or figure stops the generator.
 import argparse
+import json
+import math
 import pathlib
 import re
 import sys
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
-SAMPLES = 8
-FIGURE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+from rudrect.study import closure
+
+CORNERS  = ("tt", "ss_hot", "ff_cold")
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+REPORT   = "build/signoff/rectifier/report.json"
 F13, F27, F54 = "13560000.0", "27120000.0", "54240000.0"
+
+# ngspice prints a measure over a window as "name = value from= t1 to= t2"
+ASSIGNED = re.compile(r"^\s*(\w+)\s*=(.*)$")
+VALUE    = re.compile(r"^\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
 
 
 class DatasheetError(Exception):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
 def case(corner, freq, sample=0):
     return f"{corner}_freq_{freq}" + (f"_sample_{sample}" if sample else "")
 
 
+def number(text):
+    match = VALUE.match(text)
+    if not match:
+        return None
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
 def read_figures(path):
-    """name = value lines of a bench output; other lines are skipped, and a
-    file with none fails."""
+    """name = value lines of a bench output. Other lines are skipped; a value
+    that is no finite number, or a file without a figure, fails."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no bench output")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
+        match = ASSIGNED.match(line)
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2).strip()
+        value = number(text)
+        if value is None:
+            raise DatasheetError(f"{path}: figure {name} reads {text!r}, "
+                                 "which is no finite number")
+        found[name] = value
     if not found:
         raise DatasheetError(f"{path}: no figure in the bench output")
     return found
+
+
+def read_verdict(path):
+    path = pathlib.Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no sign-off report")
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: sign-off report does not parse ({error})")
+    verdict = report.get("verdict") if isinstance(report, dict) else None
+    if verdict is None:
+        raise DatasheetError(f"{path}: no verdict in the sign-off report")
+    if verdict not in VERDICTS:
+        raise DatasheetError(f"{path}: unknown verdict {verdict!r}")
+    return verdict
 
 
 class Spec:
@@ -66,10 +102,10 @@ class Spec:
             raise DatasheetError(f"{bench} {case(corner, freq, sample)}: no figure {name}")
         return figures[name]
 
-    def span(self, bench, corner, freq, name):
+    def span(self, bench, corner, freq, name, samples):
         """Least and greatest over the mismatch samples."""
         values = [self.get(bench, corner, freq, name, sample)
-                  for sample in range(1, SAMPLES + 1)]
+                  for sample in range(1, samples + 1)]
         return min(values), max(values)
 
 
@@ -127,19 +163,33 @@ def corners_table(schematic, extracted):
     return table(["Figure", "tt", "ss_hot", "ff_cold", "Row"], rows, "22 20 20 20 18")
 
 
-def mismatch_table(schematic, extracted):
+MISMATCH_LABELS = {"pce": "PCE", "reverse_pct": "reverse charge"}
+
+
+def mismatch_table(schematic, extracted, plan):
+    """Spans of every mismatch row of the plan at the plan's corners; a row
+    leaves blank a corner that it does not run at."""
+    samples = closure.samples_of(plan)
+    corners = list(dict.fromkeys(corner for _, row_corners, _ in plan.values()
+                                 for corner in row_corners))
     rows = []
-    for label, name, row in (("PCE", "pce", "pce_13m56_mc, at least 75 %"),
-                             ("reverse charge", "reverse_pct",
-                              "reverse_13m56_mc, at most 5 %")):
+    for name, (_, row_corners, locked) in plan.items():
+        figure, freq, bound, sense = closure.ROWS[locked]
         cells = []
-        for spec, corner in ((schematic, "tt"), (schematic, "ff_cold"),
-                             (extracted, "tt"), (extracted, "ff_cold")):
-            least, most = spec.span("rect", corner, F13, name)
-            cells.append(f"{least:.2f} to {most:.2f} %")
-        rows.append([label] + cells + [row])
-    return table(["Figure", "tt, schematic", "ff_cold, schematic", "tt, extracted",
-                  "ff_cold, extracted", "Row"], rows, "14 17 17 17 17 18")
+        for spec in (schematic, extracted):
+            for corner in corners:
+                if corner not in row_corners:
+                    cells.append("")
+                    continue
+                least, most = spec.span("rect", corner, str(freq), figure, samples)
+                cells.append(f"{least:.2f} to {most:.2f} %")
+        words = "at least" if sense == "min" else "at most"
+        rows.append([f"{MISMATCH_LABELS.get(figure, figure)}, {freq / 1e6:.2f} MHz"]
+                    + cells + [f"{name}, {words} {bound:g} %"])
+    columns = [f"{corner}, {netlist}" for netlist in ("schematic", "extracted")
+               for corner in corners]
+    widths = ["14"] + [str(68 // len(columns))] * len(columns) + ["18"]
+    return table(["Figure"] + columns + ["Row"], rows, " ".join(widths))
 
 
 LOSSES = [("M1", "loss_m1_pct"), ("M2", "loss_m2_pct"), ("M3", "loss_m3_pct"),
@@ -168,10 +218,24 @@ def loss_table(extracted):
                   "ideal, 27.12 MHz"], rows, "20 16 16 16 16")
 
 
-def header(name, what, runs):
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+def listed(commands):
+    quoted = [f"``{command}``" for command in commands]
+    return quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
+
+
+def runs(commit, schematic_commands, extracted_command, verdict):
+    return (f"The schematic figures were made at commit {commit} by "
+            f"{listed(schematic_commands)}, and the extracted figures by "
+            f"``{extracted_command}`` at the same commit, which ended in SIGNOFF {verdict}.")
+
+
+def header(name, what, sentence):
     return [".. " + "=" * 75, f".. {name}    {what}", ".. " + "=" * 75,
             ".. generated by python3 -m rudrect.study.datasheet; rerun it, never edit", "",
-            runs, ""]
+            sentence, ""]
 
 
 def main(argv=None):
@@ -182,27 +246,37 @@ def main(argv=None):
     parser.add_argument("--extracted", action="append",
                         help="spec folder of the sign-off run "
                         "(default build/signoff/rectifier/spec)")
-    parser.add_argument("--runs", required=True,
-                        help="sentence naming the commit and commands of both runs")
+    parser.add_argument("--report", default=REPORT,
+                        help=f"report.json of the sign-off run (default {REPORT})")
+    parser.add_argument("--limits", default=closure.LIMITS,
+                        help=f"limits file with the mismatch rows (default {closure.LIMITS})")
+    parser.add_argument("--commit", required=True, help="commit of both runs")
+    parser.add_argument("--schematic-command", required=True, action="append",
+                        help="command of a schematic run (repeat for each run)")
+    parser.add_argument("--extracted-command", default="signoff run signoff/rectifier.toml",
+                        help="command of the sign-off run (default %(default)s)")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     try:
+        sentence = runs(args.commit, args.schematic_command, args.extracted_command,
+                        read_verdict(args.report))
+        plan = closure.mismatch_plan(args.limits)
         schematic = Spec(args.schematic)
         extracted = Spec(args.extracted or ["build/signoff/rectifier/spec"])
         files = {
             "active_diode_corners.rst": ("schematic against extracted figures",
                                          corners_table(schematic, extracted)),
             "active_diode_mismatch.rst": ("mismatch spans",
-                                          mismatch_table(schematic, extracted)),
+                                          mismatch_table(schematic, extracted, plan)),
             "active_diode_loss.rst": ("loss split with and without the ideal drive",
                                       loss_table(extracted)),
         }
-    except DatasheetError as error:
+    except (DatasheetError, closure.PlanError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     for name, (what, lines) in files.items():
         path = pathlib.Path(args.out) / name
-        path.write_text("\n".join(header(name, what, args.runs) + lines) + "\n")
+        path.write_text("\n".join(header(name, what, sentence) + lines) + "\n")
         print(f"wrote {path}")
     return 0
 

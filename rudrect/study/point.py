@@ -209,3 +209,12 @@ def run_many(jobs, folder, workers=4, bench="rect"):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(one, enumerate(jobs)))
+
+
+def commit():
+    """Short hash of HEAD, marked where tracked files differ from it."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")

@@ -1,34 +1,27 @@
 # ============================================================================
 # prelayout.py    extracted netlist with the kit's pre-layout device capacitance
 # ============================================================================
-# The netlist that `signoff extract` writes gives every transistor
-# pre_layout=0. In the parameters of the kit's hv models as installed, that
-# takes the gate overlap length lov down (PMOS 34.71 to 10.71 nm, NMOS 63.87
-# to 53.87 nm), moves the PMOS charge-length offset dlq from 35.37 to
-# -64.63 nm, and sets the NMOS fringe term cfrw from 1.2e-16/ng to zero.
-# On the record's extracted rectifier (commit 72f73bc), Magic put 0.89 fF in
-# all between G1 and IN, where pre_layout=0 takes about 2.87 fF of overlap off
-# each side of M1 (hand figure: 4.97 fF/um2 at 6.945 nm oxide, times
-# 24.025 um, times 24 nm).
-# This study runs the binding rows on the same extracted netlist with
-# pre_layout=1, the kit's pre-layout device capacitance on top of the
-# extracted wiring, beside the netlist as signed off.
+# signoff extract writes pre_layout=0 on every transistor, which takes the
+# hv gate overlap out of the models (PMOS lov 34.71 to 10.71 nm) while the
+# kit's Magic rules extract no gate-to-diffusion capacitance, so that part is
+# counted nowhere in the signed-off netlist.
 import argparse
+import csv
+import math
 import pathlib
 import re
 import sys
 
 from rudrect import sizing
 from rudrect.study import closure, point
-from rudrect.study.crossings import commit
 
-MOS_LINE   = re.compile(r"^X\S*\s.*\bsg13_(hv|lv)_(nmos|pmos)\b", re.IGNORECASE)
-POST       = re.compile(r"\bpre_layout=0\b")
-MC_CORNERS = ("tt", "ff_cold")
-TITLE      = "A. Binding rows with the kit's pre-layout device capacitance"
-SAMPLES    = 8
-# each mismatch row holds its locked row's figure to the same bound
-MC_ROWS    = {"pce_13m56_mc": "pce_13m56", "reverse_13m56_mc": "reverse_13m56"}
+MOS_LINE = re.compile(r"^X\S*\s.*\bsg13_(hv|lv)_(nmos|pmos)\b", re.IGNORECASE)
+POST     = re.compile(r"\bpre_layout=0\b")
+WHERE    = re.compile(r"^(\w+) freq=(\S+)(?: sample (\d+))?$")
+TITLE    = "A. Binding rows with the kit's pre-layout device capacitance"
+NETLIST  = "build/signoff/rectifier/netlists/rectifier.spice"
+VALUES   = "build/signoff/rectifier/spec/values.csv"
+AGREE    = 0.01         # points between this study's sample N and the sign-off's
 
 
 class PrelayoutError(Exception):
@@ -65,22 +58,26 @@ def without_prelayout(text):
 # ----------------------------------------------------------------------------
 # Conditions and rows
 # ----------------------------------------------------------------------------
-def places():
+def places(plan=None):
     """(row, corner name, sample, freq) of every binding row that signoff
-    judges on the rect bench."""
+    judges on the rect bench, the mismatch rows after the plan of the limits
+    file."""
+    plan = plan or closure.mismatch_plan()
     found = []
     for row, (figure, freq, bound, sense) in closure.ROWS.items():
         for name in point.LOCKED:
             found.append((row, name, 0, freq))
-    for row in MC_ROWS:
-        for name in MC_CORNERS:
-            for sample in range(1, SAMPLES + 1):
-                found.append((row, name, sample, 13.56e6))
+    for row, (samples, corners, locked) in plan.items():
+        for name in corners:
+            for sample in range(1, samples + 1):
+                found.append((row, name, sample, closure.ROWS[locked][1]))
     return found
 
 
-def bound_of(row):
-    figure, _, bound, sense = closure.ROWS[MC_ROWS.get(row, row)]
+def bound_of(row, plan=None):
+    plan = plan or closure.mismatch_plan()
+    locked = plan[row][2] if row in plan else row
+    figure, _, bound, sense = closure.ROWS[locked]
     return figure, bound, sense
 
 
@@ -94,11 +91,11 @@ def least(values):
     return closure.worst(margins)
 
 
-def jobs(netlists):
+def jobs(netlists, plan=None):
     """Bench jobs for every variant's netlist at every place."""
     found = []
     conditions = {}
-    for row, name, sample, freq in places():
+    for row, name, sample, freq in places(plan):
         condition = point.LOCKED[name]
         if sample:
             condition = point.Condition(**{**condition.__dict__, "sample": sample})
@@ -109,15 +106,68 @@ def jobs(netlists):
     return found
 
 
-def values_of(found, variant):
+def values_of(found, variant, plan=None):
     """{(row, corner, sample): figure or None} of one variant's runs."""
     values = {}
-    for row, name, sample, freq in places():
+    for row, name, sample, freq in places(plan):
         figure, _, _ = bound_of(row)
         result = found.get((variant, name, sample, freq))
         values[(row, name, sample)] = (result.get(figure) if isinstance(result, dict)
                                        else None)
     return values
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the sign-off run
+# ----------------------------------------------------------------------------
+def signoff_values(path):
+    """{(row, corner, sample): value} of a signoff values.csv; a missing table,
+    an unparsed place or a value that is not a finite number fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PrelayoutError(f"{path}: no values table of a sign-off run")
+    found = {}
+    with open(path, newline="") as table:
+        reader = csv.DictReader(table)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise PrelayoutError(f"{path}: no row, where and value columns")
+        for line in reader:
+            match = WHERE.match(line["where"] or "")
+            if not match:
+                continue
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise PrelayoutError(f"{path}: {line['row']} value {line['value']!r} "
+                                     "does not parse")
+            if not math.isfinite(value):
+                raise PrelayoutError(f"{path}: {line['row']} value {value} is not finite")
+            found[(line["row"], match.group(1), int(match.group(3) or 0))] = value
+    if not found:
+        raise PrelayoutError(f"{path}: no figure at a corner")
+    return found
+
+
+def disagreements(signed, signoff):
+    """Places where this study's run of the signed-off netlist and the
+    sign-off's own figure differ by more than AGREE, or where either is
+    missing."""
+    found = []
+    for place, value in signed.items():
+        other = signoff.get(place)
+        if value is None or other is None or abs(value - other) > AGREE:
+            found.append((place, value, other))
+    return found
+
+
+def misses(values, plan=None):
+    """Places where a binding row is missed or its run failed."""
+    found = []
+    for place, value in values.items():
+        figure, bound, sense = bound_of(place[0], plan)
+        if value is None or closure.margin(value, bound, sense) < 0:
+            found.append((place, value))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -147,7 +197,7 @@ def cross_check(devices, extracted, folder, workers):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-def rst(signed, pre, changed, check, command, revision):
+def rst(signed, pre, signoff, changed, check, command, revision):
     estimate = superposition(check["schematic"], check["schematic_post"],
                              check["extracted_post"])
     lines = [
@@ -157,20 +207,31 @@ def rst(signed, pre, changed, check, command, revision):
         ".. generated by python3 -m rudrect.study.prelayout --rst; rerun it, never edit",
         "", "",
         TITLE, "-" * len(TITLE), "",
-        f"Made at commit {revision} by ``{command}``. The extracted netlist of the "
-        f"rectifier was run as signed off (pre_layout=0) and with pre_layout=1 on its "
-        f"{changed} transistors. Each cell gives the two figures and their difference.", "",
+        f"Made at commit {revision} by ``{command}``, after ``signoff run "
+        f"signoff/rectifier.toml`` at the same commit. The extracted netlist of the "
+        f"rectifier that the sign-off run wrote was run as signed off (pre_layout=0) and "
+        f"with pre_layout=1 on its {changed} transistors. The sign-off column is the "
+        f"sign-off run's own figure at the same corner and sample, which this study's run "
+        f"of the same netlist must repeat within {AGREE} point.", "",
         ".. list-table::", "   :header-rows: 1", "",
-        "   * - Row", "     - Corner", "     - Sample", "     - Signed off",
-        "     - Pre-layout caps", "     - Difference",
+        "   * - Row", "     - Corner", "     - Sample", "     - Sign-off",
+        "     - Signed off", "     - Pre-layout caps", "     - Difference",
     ]
+
+    def text(value):
+        return "failed" if value is None else f"{value:.2f}"
+
     for (row, name, sample), value in signed.items():
         other = pre[(row, name, sample)]
-        text = ["failed" if value is None else f"{value:.2f}",
-                "failed" if other is None else f"{other:.2f}",
-                "" if value is None or other is None else f"{other - value:+.2f}"]
-        cells = [name, str(sample) if sample else ""] + text
+        cells = [name, str(sample) if sample else "",
+                 "missing" if signoff.get((row, name, sample)) is None
+                 else f"{signoff[(row, name, sample)]:.2f}", text(value), text(other),
+                 "" if value is None or other is None else f"{other - value:+.2f}"]
         lines += [f"   * - {row}", *[f"     - {cell}" if cell else "     -" for cell in cells]]
+    spread = [abs(value - signoff[place]) for place, value in signed.items()
+              if value is not None and signoff.get(place) is not None]
+    lines += ["", f"The study's runs of the signed-off netlist differ from the sign-off's "
+              f"figures by at most {max(spread, default=float('nan')):.4f} point."]
     for title, values in (("signed off", signed), ("with pre-layout caps", pre)):
         margin, place = least(values)
         lines += ["", f"Least margin {title}: {margin:+.2f} points at {place[0]}, "
@@ -186,35 +247,51 @@ def rst(signed, pre, changed, check, command, revision):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rudrect.study.prelayout")
-    parser.add_argument("--netlist", default="build/extracted/rectifier.spice",
-                        help="netlist written by signoff extract")
+    parser.add_argument("--netlist", default=NETLIST,
+                        help="extracted netlist of the sign-off run")
+    parser.add_argument("--values", default=VALUES, help="values.csv of the same run")
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--folder", default="build/study/prelayout")
-    parser.add_argument("--rst", default="doc/prelayout.rst")
+    parser.add_argument("--rst", default="build/study/prelayout.rst")
     args = parser.parse_args(argv)
     try:
+        plan = closure.mismatch_plan()
         path = pathlib.Path(args.netlist)
         if not path.is_file():
-            raise PrelayoutError(f"{path}: no extracted netlist; run signoff extract first")
+            raise PrelayoutError(f"{path}: no extracted netlist; run the sign-off first")
         extracted = path.read_text()
+        signoff = signoff_values(args.values)
         pre, changed = with_prelayout(extracted)
-        found = point.run_many(jobs({"signed": extracted, "pre": pre}),
+        found = point.run_many(jobs({"signed": extracted, "pre": pre}, plan),
                                pathlib.Path(args.folder) / "rows", args.workers)
         check = cross_check(sizing.load(), extracted, pathlib.Path(args.folder) / "check",
                             args.workers)
-    except (PrelayoutError, point.PointError) as error:
+    except (PrelayoutError, closure.PlanError, point.PointError) as error:
         print(f"prelayout: {error}", file=sys.stderr)
         return 1
     command = "python3 -m rudrect.study.prelayout " + " ".join(
         sys.argv[1:] if argv is None else argv)
-    text = rst(values_of(found, "signed"), values_of(found, "pre"), changed, check,
-               command.strip(), commit())
+    signed, prelaid = values_of(found, "signed", plan), values_of(found, "pre", plan)
+    text = rst(signed, prelaid, signoff, changed, check, command.strip(), point.commit())
+    pathlib.Path(args.rst).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(args.rst).write_text(text)
     print(text)
-    failed = [label for label, result in found.items() if not isinstance(result, dict)]
-    for label in failed:
-        print(f"prelayout: run {label} failed: {found[label]}", file=sys.stderr)
-    return 1 if failed else 0
+    status = 0
+    for label, result in found.items():
+        if not isinstance(result, dict):
+            print(f"prelayout: run {label} failed: {result}", file=sys.stderr)
+            status = 1
+    for place, value, other in disagreements(signed, signoff):
+        print(f"prelayout: {place} gives {value} here against {other} in the sign-off run",
+              file=sys.stderr)
+        status = 1
+    for title, values in (("as signed off", signed), ("with pre-layout caps", prelaid)):
+        for place, value in misses(values, plan):
+            print(f"prelayout: {place[0]} missed {title} at {place[1]}"
+                  + (f", sample {place[2]}" if place[2] else "") + f": {value}",
+                  file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

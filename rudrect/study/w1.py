@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 from rudrect import sizing, tech
-from rudrect.study import crossings, point
+from rudrect.study import point
 
 WIDTHS   = (30.0, 45.0, 60.0, 75.0, 90.0)
 GRID     = (13.56e6, 27.12e6, 54.24e6, 108.48e6)
@@ -111,7 +111,7 @@ def main(argv=None):
             table.write(f"{width:g},{fingers}," + ",".join(
                 "failed" if grid_pce[freq] is None else f"{grid_pce[freq]:.3f}" for freq in GRID)
                         + f",{'' if limit is None else f'{limit / 1e6:.3f}'}\n")
-    print(f"commit {crossings.commit()}, table in {args.out}")
+    print(f"commit {point.commit()}, table in {args.out}")
     return 0
 
 
