@@ -178,3 +178,22 @@ def test_stage_writes_the_full_score_of_the_point_it_keeps(monkeypatch, tmp_path
     assert found["devices"]["M4"]["w"] == moved["M4"]["w"]
     expected = min(80.0 + moved["M4"]["w"] - 82.0, 2.0)      # VCE at ss_hot or reverse
     assert found["score"] == pytest.approx(expected)
+
+
+def test_stage_whose_every_run_fails_exits_1_and_writes_nothing(monkeypatch, tmp_path):
+    extract_one, _ = stand_in(monkeypatch, lambda devices: 85.0)
+    monkeypatch.setattr(extracted, "extract", extract_one)
+    monkeypatch.setattr(point, "run_many", lambda jobs, folder, workers=4, bench="rect": {
+        job[0]: point.PointError("ngspice failed") for job in jobs})
+    out = tmp_path / "stage.json"
+    assert extracted.main(["--rounds", "1", "--workers", "1", "--folder",
+                           str(tmp_path / "runs"), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_stage_with_a_limit_too_small_for_round_0_exits_1(monkeypatch, tmp_path, capsys):
+    extract_one, _ = stand_in(monkeypatch, lambda devices: 85.0)
+    monkeypatch.setattr(extracted, "extract", extract_one)
+    assert extracted.main(["--limit", "5", "--workers", "1", "--folder",
+                           str(tmp_path / "runs"), "--out", str(tmp_path / "x.json")]) == 1
+    assert "no room for round 0" in capsys.readouterr().err

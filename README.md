@@ -23,11 +23,11 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 |---|---|
 | `python3 -m rudrect.study.closure` | sizing variants at the locked corners |
 | `python3 -m rudrect.study.search --crossings --discrete` | the sizing search; `python3 -m rudrect.sizing --from-search FILE` writes its result as the record |
-| `python3 -m rudrect.study.crossings --rst doc/crossings.rst` | the crossings of the operating range, with the worst mismatch sample of the last sign-off run; with `--netlist FILE` on an extracted netlist (`doc/crossings_extracted.rst`) |
-| `python3 -m rudrect.study.w1` | the frequency limit against W1 |
+| `python3 -m rudrect.study.crossings --rst FILE` | the crossings of the operating range, without mismatch and with every mismatch sample that the specification configures, on the schematic; with `--netlist build/signoff/rectifier/netlists/rectifier.spice` on the netlist of the last sign-off run, and with `--prelayout` also on that netlist with the kit's pre-layout device capacitance |
+| `python3 -m rudrect.study.w1 --rst FILE` | the frequency limit against W1 |
 | `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: the search run on candidate layouts, each extracted by `signoff extract` and scored on its extracted netlist; `python3 -m rudrect.study.search --report doc/sizing_points.rst TITLE=JSON ...` writes the appendix of every search |
-| `python3 -m rudrect.study.datasheet --schematic DIR ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs |
-| `python3 -m rudrect.study.prelayout --rst doc/prelayout.rst` | after `signoff extract signoff/rectifier.toml rectifier`: the binding rows on the extracted netlist with the kit's pre-layout device capacitance (pre_layout=1) beside the netlist as signed off |
+| `python3 -m rudrect.study.datasheet --schematic DIR ... --commit HASH --schematic-command CMD ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs, with the verdict read from the sign-off's `report.json` |
+| `python3 -m rudrect.study.prelayout --rst FILE` | after `signoff run signoff/rectifier.toml`: the binding rows on the netlist that the sign-off extracted, as signed off and with the kit's pre-layout device capacitance (pre_layout=1); it fails where its run of the signed-off netlist differs from the sign-off's figure, or where a binding row misses on either netlist |
 
 ## Tools
 
