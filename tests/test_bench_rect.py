@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -200,6 +201,7 @@ def test_good_inputs_pass_the_checks(signoff, monkeypatch):
     circuit = rect.Circuit(rect.read_netlist(env["netlist"]))
 
     assert env["vdd"] == 2.0 and env["freq"] == 13.56e6
+    assert env["settled"] == rect.SETTLED
     assert circuit.roles.nets["G1"] == "x1_G1"
 
 
@@ -214,8 +216,11 @@ def test_good_inputs_pass_the_checks(signoff, monkeypatch):
     ("SIGNOFF_VDD",     "-2",                                 "SIGNOFF_VDD is -2"),
     ("SIGNOFF_DIR",     None,                                 "not set: SIGNOFF_DIR"),
     ("SIGNOFF_DIR",     "{tmp}/absent",                       "is not a folder"),
+    ("RECT_SETTLED",    "tight",                              "RECT_SETTLED is 'tight'"),
+    ("RECT_SETTLED",    "0",                                  "RECT_SETTLED is 0"),
 ], ids=["netlist missing", "netlist empty", "garbled text", "binary netlist",
-        "freq abc", "freq 0", "vdd two", "vdd -2", "dir unset", "dir absent"])
+        "freq abc", "freq 0", "vdd two", "vdd -2", "dir unset", "dir absent",
+        "settled tight", "settled 0"])
 def test_bad_input_fails_in_one_line(signoff, tmp_path, name, value, message):
     environment = {key: text for key, text in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
@@ -269,3 +274,50 @@ def test_remaining_unknown_for_slow_or_new_movement(means):
 @pytest.mark.parametrize("means", [[1.0, 1.001, 1.0], [1.0, 0.9, 0.9]])
 def test_remaining_nothing_for_alternating_or_still_windows(means):
     assert rect.remaining(means) == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Settling with a stand-in simulator
+# ----------------------------------------------------------------------------
+def chunk_simulator(monkeypatch, shape):
+    """rect.simulate stand-in: OUT over a chunk is shape(out_start, time)."""
+    starts = []
+
+    def simulate(folder, name, text, signals):
+        start = float(re.search(r"\.ic v\(OUT\)=(\S+)", text).group(1))
+        starts.append(start)
+        period = 1 / 13.56e6
+        time = np.linspace(0, rect.CHUNK * period, rect.CHUNK * 40)
+        return time, {"out": shape(start, time / period)}
+    monkeypatch.setattr(rect, "simulate", simulate)
+    return starts
+
+
+def test_restart_that_repeats_ends_the_settling(monkeypatch, tmp_path):
+    # every chunk jumps above its start and is still decaying by 0.3 mV at
+    # its end, as the restart does at 108 MHz, so the extrapolated rest never
+    # falls below 0.1 mV while the start stops moving
+    def shape(start, cycles):
+        return 1.5 + 1e-3 * np.exp(-cycles / 40)
+    starts = chunk_simulator(monkeypatch, shape)
+    cycles, out_start = rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 13.56e6,
+                                    settled=1e-4)
+    assert cycles <= 3 * rect.CHUNK
+    assert abs(starts[-1] - out_start) < 1e-4
+
+
+def test_start_that_keeps_moving_never_settles(monkeypatch, tmp_path):
+    # the start creeps by about 40 uV a chunk, more than a tenth of 0.1 mV
+    def shape(start, cycles):
+        return start + 5e-5 + 1e-3 * np.exp(-cycles / 40)
+    chunk_simulator(monkeypatch, shape)
+    with pytest.raises(rect.BenchError, match="did not settle"):
+        rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 13.56e6, settled=1e-4, most=600)
+
+
+def test_settled_decay_ends_without_a_repeat(monkeypatch, tmp_path):
+    def shape(start, cycles):
+        return 1.5 + 1e-3 * np.exp(-cycles / 5)
+    starts = chunk_simulator(monkeypatch, shape)
+    cycles, _ = rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 13.56e6, settled=1e-4)
+    assert cycles == rect.CHUNK and len(starts) == 1

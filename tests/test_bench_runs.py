@@ -82,6 +82,8 @@ def test_108m48_point_agrees_with_a_1000_cycle_run(runs, tmp_path):
     time, values = rect.simulate(tmp_path, "long", text, ["v(OUT)"])
     period = 1 / freq
     last = (time >= 980 * period) & (time <= 1000 * period)
+    # each run restarts from OUT alone, which leaves about 0.24 mV at this
+    # frequency (1.358502 against 1.358262 V at tt), so the point is held to 1 mV
     assert abs(float(values["out"][last].mean()) - bench_out) < 1e-3
 
 
@@ -182,3 +184,18 @@ def test_study_point_equals_signoff_sim(runs, tmp_path):
     assert float(match.group(1)) == pytest.approx(study["pce"], abs=0.01)
     assert float(match.group(2)) == pytest.approx(study["vce"], abs=0.01)
     assert float(match.group(3)) == pytest.approx(study["reverse_pct"], abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Settling tolerance
+# ----------------------------------------------------------------------------
+def test_a_run_settled_to_1_mv_agrees_with_one_settled_to_0_1_mv(tmp_path):
+    # ss, 125 C, wcs at 1.8 V holds the least VCE margin of the crossings
+    condition = point.Condition("ss_hot_1v8", "ss", 125, "wcs", "wcs", 1.8)
+    found = {settled: point.run(sizing.load(), condition, 13.56e6, tmp_path / f"{settled:g}",
+                                settled=settled) for settled in (1e-3, rect.SETTLED)}
+    old, new = found[1e-3], found[rect.SETTLED]
+    assert rect.SETTLED <= 1e-4
+    assert new["cycles_settled"] > old["cycles_settled"]
+    out_old, out_new = (result["vce"] / 100 * condition.vdd for result in (old, new))
+    assert abs(out_old - out_new) < rect.SETTLED

@@ -43,7 +43,8 @@ def main():
 
     # self-driven run for the G1 levels and the figures to beat
     own = rect.Circuit(text)
-    _, out_start = rect.settle(folder, header, own.body, [], vdd, freq)
+    _, out_start = rect.settle(folder, header, own.body, [], vdd, freq,
+                               settled=env["settled"])
     time, values = rect.measure(folder, header, own.body, [], vdd, freq, out_start,
                                 own.measured_signals())
     mask = time >= rect.LEAD * period - 1e-15
@@ -53,7 +54,8 @@ def main():
     # ideal drive from the self-driven OUT
     ideal = rect.Circuit(text, gate_net=GATE)
     drive = drive_lines(high, low)
-    cycles, out_start = rect.settle(folder, header, ideal.body, drive, vdd, freq, out_start)
+    cycles, out_start = rect.settle(folder, header, ideal.body, drive, vdd, freq, out_start,
+                                    settled=env["settled"])
     time, values = rect.measure(folder, header, ideal.body, drive, vdd, freq, out_start,
                                 ideal.measured_signals())
     result = rect.figures(time, values, ideal, vdd, freq)

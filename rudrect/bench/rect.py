@@ -15,7 +15,7 @@ LOAD        = 20e-6      # A, DC sink on OUT
 START       = 0.8        # OUT starts at this share of vdd
 CHUNK       = 50         # cycles per settling run
 WINDOW      = 10         # cycles per settling window
-SETTLED     = 1e-3       # V between the last two windows
+SETTLED     = 1e-4       # V between the last two windows, RECT_SETTLED overrides
 MEASURE     = 20         # cycles measured once settled
 LEAD        = 5          # cycles run ahead of the measured ones
 MOST        = 2000       # cycles before the bench gives up
@@ -59,6 +59,7 @@ def environment():
         "folder": folder,
         "vdd": number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"]),
         "freq": number("SIGNOFF_FREQ", os.environ["SIGNOFF_FREQ"]),
+        "settled": number("RECT_SETTLED", os.environ.get("RECT_SETTLED", str(SETTLED))),
     }
 
 
@@ -223,18 +224,23 @@ def remaining(means):
     return second * ratio / (1 - ratio)
 
 
-def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, most=MOST):
-    """Runs chunks, which keep only OUT, until OUT moves less than SETTLED
-    between the last two windows and less than SETTLED is still to come;
+def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, most=MOST,
+           settled=SETTLED):
+    """Runs chunks, which keep only OUT, until OUT moves less than settled
+    between the last two windows and less than settled is still to come;
     returns the cycle count and the OUT to start from.
 
     A chunk restarts from OUT alone, and OUT relaxes over about 75 cycles at
     108 MHz, so each chunk starts from the level that its windows extrapolate
-    to rather than where it ended.
+    to rather than where it ended. The restart itself disturbs OUT by about
+    0.14 mV at 108 MHz, which no tolerance below that outlasts, so a chunk
+    that starts where the one before started, within a tenth of settled,
+    also ends the settling.
     """
     period = 1 / freq
     cycles = 0
     out_start = START * vdd if out_start is None else out_start
+    before = None
     while True:
         if cycles >= most:
             raise BenchError(f"OUT did not settle within {most} cycles")
@@ -247,8 +253,11 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
                              chunk - (2 - index) * WINDOW) for index in range(3)]
         still = remaining(means)
         out_start = float(values["out"][-1]) + (still or 0.0)
-        if abs(means[2] - means[1]) < SETTLED and still is not None and abs(still) < SETTLED:
+        repeated = before is not None and abs(out_start - before) < settled / 10
+        if abs(means[2] - means[1]) < settled and (
+                (still is not None and abs(still) < settled) or repeated):
             return cycles, out_start
+        before = out_start
 
 
 def measure(folder, header, body, drive, vdd, freq, out_start, signals):
@@ -437,7 +446,8 @@ def main():
     folder, header, vdd, freq = env["folder"], env["header"], env["vdd"], env["freq"]
     period = 1 / freq
 
-    cycles, out_start = settle(folder, header, circuit.body, [], vdd, freq)
+    cycles, out_start = settle(folder, header, circuit.body, [], vdd, freq,
+                               settled=env["settled"])
     signals = circuit.measured_signals()
     time, values = measure(folder, header, circuit.body, [], vdd, freq, out_start, signals)
     result = figures(time, values, circuit, vdd, freq)
