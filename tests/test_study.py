@@ -12,6 +12,11 @@ from rudrect.study import closure, crossings, point, search
 CONDITIONS = [point.LOCKED["tt"], point.LOCKED["ss_hot"]]
 
 
+def rated():
+    """The record at the kit's rated lengths, where every search starts."""
+    return search.with_rated_lengths(sizing.load())
+
+
 def result(pce=78.0, vce=85.0, reverse=3.0):
     return {"pce": pce, "vce": vce, "reverse_pct": reverse}
 
@@ -113,58 +118,6 @@ def test_split_crossings_set_the_two_sheets_apart():
 
 
 # ----------------------------------------------------------------------------
-# Worst mismatch sample of a sign-off run
-# ----------------------------------------------------------------------------
-HEADER = "row,where,value,unit,netlist\n"
-
-
-def values(tmp_path, lines):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + "".join(line + "\n" for line in lines))
-    return path
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_worst_sample_in_both_orders(tmp_path, order):
-    lines = ["reverse_13m56_mc,ff_cold freq=13560000.0 sample 6,4.07,%,schematic",
-             "reverse_13m56_mc,tt freq=13560000.0 sample 2,3.40,%,schematic",
-             "pce_13m56_mc,ff_cold freq=13560000.0 sample 1,77.5,%,schematic"]
-    if order:
-        lines.reverse()
-    corner, sample, row, margin = crossings.worst_sample(values(tmp_path, lines))
-    assert (corner, sample, row) == ("ff_cold", 6, "reverse_13m56_mc")
-    assert margin == pytest.approx(0.93)
-
-
-def test_worst_sample_just_past_a_limit(tmp_path):
-    lines = ["reverse_13m56_mc,tt freq=13560000.0 sample 3,4.0,%,schematic",
-             "pce_13m56_mc,tt freq=13560000.0 sample 4,74.99,%,schematic"]
-    corner, sample, row, margin = crossings.worst_sample(values(tmp_path, lines))
-    assert (sample, row) == (4, "pce_13m56_mc")
-    assert margin == pytest.approx(-0.01)
-
-
-@pytest.mark.parametrize("lines, message", [
-    ([], "no mismatch sample"),
-    (["pce_13m56,tt freq=13560000.0,77.8,%,schematic"], "no mismatch sample"),
-    (["pce_13m56_mc,tt freq=13560000.0,77.8,%,schematic"], "names no sample"),
-    (["pce_13m56_mc,tt freq=13560000.0 sample 1,abc,%,schematic"], "does not parse"),
-])
-def test_worst_sample_bad_tables_fail(tmp_path, lines, message):
-    with pytest.raises(crossings.CrossingError, match=message):
-        crossings.worst_sample(values(tmp_path, lines))
-
-
-def test_worst_sample_missing_or_headless_table_fails(tmp_path):
-    with pytest.raises(crossings.CrossingError, match="no values table"):
-        crossings.worst_sample(tmp_path / "none.csv")
-    path = tmp_path / "values.csv"
-    path.write_text("a,b\n1,2\n")
-    with pytest.raises(crossings.CrossingError, match="columns"):
-        crossings.worst_sample(path)
-
-
-# ----------------------------------------------------------------------------
 # Objective and search with a stand-in bench
 # ----------------------------------------------------------------------------
 def canned(table):
@@ -177,7 +130,8 @@ def canned(table):
 
 @pytest.mark.parametrize("locked_vce, crossing_vce, expected", [
     (83.2, 82.6, 0.2),      # locked corners bind, less the point kept above the rows
-    (85.0, 82.3, 0.3),      # a crossing binds
+    (85.0, 82.5, 0.2),      # a crossing binds, less the 0.3 point kept there
+    (85.0, 82.29, -0.01),   # just past the crossings' margin
 ])
 def test_objective_takes_locked_margin_less_one_point(monkeypatch, tmp_path, locked_vce,
                                                       crossing_vce, expected):
@@ -194,7 +148,7 @@ def test_neighbour_reruns_only_the_active_conditions(monkeypatch, tmp_path):
     ran = []
 
     def table(label, devices, condition, freq):
-        ran.append((label, condition.name))
+        ran.append((label, condition.name, freq))
         crossing = condition.name == "ss_hot_1v8"
         return result(pce=80.0, vce=82.5 if crossing else 86.0, reverse=1.0)
     monkeypatch.setattr(point, "run_many", canned(table))
@@ -203,9 +157,11 @@ def test_neighbour_reruns_only_the_active_conditions(monkeypatch, tmp_path):
     objective.follow(results["kept"])
     ran.clear()
     scores, _ = objective.evaluate({"near": sizing.load()})
-    names = {name for _, name in ran}
+    names = {name for _, name, _ in ran}
     assert "ss_hot_1v8" in names and "slow_cold" not in names
-    assert scores["near"][0] == pytest.approx(0.5)
+    # VCE is a 13.56 MHz row, so the crossing does not run at 27.12 MHz
+    assert ("near", "ss_hot_1v8", 27.12e6) not in ran
+    assert scores["near"][0] == pytest.approx(0.2)
 
 
 def test_objective_counts_a_failed_crossing_run_as_worst(monkeypatch, tmp_path):
@@ -219,15 +175,72 @@ def test_objective_counts_a_failed_crossing_run_as_worst(monkeypatch, tmp_path):
     assert scores["a"] == (float("-inf"), ("pce_27m12", "fs_cold_split"))
 
 
-def test_objective_adds_the_sample_at_the_worst_crossing(monkeypatch, tmp_path):
+@pytest.mark.parametrize("order", [1, -1])
+def test_objective_runs_every_sample_at_the_three_worst_crossings(monkeypatch, tmp_path, order):
+    # reverse charge falls from 4.5 % over four crossings, listed in either order
+    worst = {"sf_hot": 4.5, "fs_cold": 4.4, "ss_hot_bcs": 4.3, "slow_cold": 4.2}
+    names = list(worst)[::order]
+
     def table(label, devices, condition, freq):
-        return result(reverse=4.5 if condition.name == "sf_hot" else 3.0)
+        return result(reverse=worst.get(condition.name, 3.0))
     monkeypatch.setattr(point, "run_many", canned(table))
-    objective = search.Objective(tmp_path, 1, crossings=True, sample=6)
-    _, results = objective.evaluate({"a": sizing.load()})
+    objective = search.Objective(tmp_path, 1, crossings=True, samples=8)
+    assert names
+    _, results = objective.evaluate({"a": rated()})
     objective.follow(results["a"])
-    added = objective.conditions()[-1]
-    assert (added.name, added.process, added.sample) == ("sf_hot_mc", "sf", 6)
+    assert objective.worst_crossings == ["sf_hot", "fs_cold", "ss_hot_bcs"]
+    added = [condition for condition in objective.conditions() if condition.sample]
+    assert len(added) == 3 * 8
+    assert {(c.name, c.process, c.sample) for c in added} >= {("sf_hot_mc1", "sf", 1),
+                                                              ("ss_hot_bcs_mc8", "ss", 8)}
+    assert {(condition.name, freq) for condition in added
+            for freq in closure.FREQS} <= objective.active
+
+
+def test_objective_runs_each_condition_on_every_variant(monkeypatch, tmp_path):
+    seen = []
+
+    def table(label, devices, condition, freq):
+        return result(vce=84.0 if condition.name.endswith("_pre") else 86.0)
+
+    def run_many(jobs, folder, workers=4, bench="rect"):
+        seen.extend((job[2].name, job[4]) for job in jobs)
+        return canned(table)(jobs, folder, workers, bench)
+    monkeypatch.setattr(point, "run_many", run_many)
+    variants = {"": search.same, "_pre": lambda text: text + "* pre\n"}
+    objective = search.Objective(tmp_path, 1, variants=variants)
+    scores, _ = objective.evaluate({"a": rated()})
+    assert scores["a"] == (pytest.approx(2.0), ("vce_13m56", "tt_pre"))
+    assert all(text.endswith("* pre\n") == name.endswith("_pre") for name, text in seen)
+    assert len(seen) == 3 * 2 * 2
+
+
+def test_sizes_the_generators_refuse_score_worst(monkeypatch, tmp_path):
+    monkeypatch.setattr(point, "run_many", canned(lambda *job: result()))
+    refused = sizing.change(rated(), ["Rb5.model=rppd", "Rb5.ohms=2e6"])
+    scores, _ = search.Objective(tmp_path, 1).evaluate({"a": refused, "b": rated()})
+    assert scores["a"] == (float("-inf"), search.Objective.FAILED)
+    assert scores["b"][0] > 0
+
+
+@pytest.mark.parametrize("role, length, short", [("M1", 0.45, True), ("M1", 0.5, False),
+                                                 ("M4", 0.55, True), ("M4", 0.6, False),
+                                                 ("M2", 0.45, False)])
+def test_rated_length_just_below_and_at_the_rating(role, length, short):
+    devices = sizing.change(rated(), [f"{role}.l={length}"])
+    assert (role in search.unrated(devices)) == short
+
+
+def test_neighbours_never_go_below_a_rated_length():
+    found = search.neighbours(rated(), 0.2, discrete=True)
+    assert found and not [label for label, devices in found.items() if search.unrated(devices)]
+    assert "l2=0" not in found or found["l2=0"]["M2"]["l"] == 0.45
+
+
+def test_search_refuses_an_unrated_start(tmp_path):
+    with pytest.raises(search.SearchError, match="M1"):
+        search.search(sizing.change(rated(), ["M1.l=0.45"]), search.Objective(tmp_path, 1),
+                      rounds=1, step=0.2, limit=100000, log=lambda text: None)
 
 
 def test_search_keeps_the_better_neighbour(monkeypatch, tmp_path):
@@ -236,7 +249,7 @@ def test_search_keeps_the_better_neighbour(monkeypatch, tmp_path):
         return result(pce=80.0, vce=85.0 - abs(devices["M1"]["w"] - 30.0) / 10, reverse=1.0)
     monkeypatch.setattr(point, "run_many", canned(table))
     objective = search.Objective(tmp_path, 1)
-    start = sizing.change(sizing.load(), ["M1.w=20", "M1.ng=4"])
+    start = sizing.change(rated(), ["M1.w=20", "M1.ng=4"])
     best, score, runs = search.search(start, objective, rounds=3, step=0.2, limit=10000,
                                       log=lambda text: None)
     assert best["M1"]["w"] > 20
@@ -472,7 +485,7 @@ def failing_bench(label, devices, condition, freq):
 def test_search_whose_every_run_fails_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(point, "run_many", canned(failing_bench))
     with pytest.raises(search.SearchError, match="no scored point"):
-        search.search(sizing.load(), search.Objective(tmp_path, 1), rounds=1, step=0.2,
+        search.search(rated(), search.Objective(tmp_path, 1), rounds=1, step=0.2,
                       limit=10000, log=lambda text: None)
 
 
@@ -489,9 +502,9 @@ def test_limit_too_small_for_round_0_fails_with_a_message(monkeypatch, tmp_path)
     objective = search.Objective(tmp_path, 1)
     per_point = len(objective.conditions()) * len(closure.FREQS)
     with pytest.raises(search.SearchError, match="no room for round 0"):
-        search.search(sizing.load(), objective, rounds=1, step=0.2, limit=3 * per_point - 1,
+        search.search(rated(), objective, rounds=1, step=0.2, limit=3 * per_point - 1,
                       log=lambda text: None)
-    best, score, runs = search.search(sizing.load(), search.Objective(tmp_path, 1), rounds=0,
+    best, score, runs = search.search(rated(), search.Objective(tmp_path, 1), rounds=0,
                                       step=0.2, limit=3 * per_point, log=lambda text: None)
     assert runs == per_point
 
@@ -507,7 +520,7 @@ def test_search_never_passes_its_limit(monkeypatch, tmp_path, extra):
     per_point = len(objective.conditions()) * len(closure.FREQS)
     limit = (3 + extra) * per_point
     lines = []
-    best, score, runs = search.search(sizing.load(), objective, rounds=8, step=0.1,
+    best, score, runs = search.search(rated(), objective, rounds=8, step=0.1,
                                       limit=limit, log=lines.append)
     assert runs <= limit
     assert math.isfinite(score)
@@ -580,7 +593,7 @@ def test_neighbours_are_scored_on_the_margins_of_the_point_they_surround(monkeyp
         return bench(jobs, folder, workers)
     monkeypatch.setattr(point, "run_many", run_many)
     objective = search.Objective(tmp_path, 1, crossings=True)
-    start = sizing.change(sizing.load(), ["M2.w=3.5"])
+    start = sizing.change(rated(), ["M2.w=3.5"])
     best, score, runs = search.search(start, objective, rounds=3, step=0.2, limit=100000,
                                       log=lambda text: None)
     assert best["M2"]["w"] < 3.5
@@ -607,7 +620,7 @@ def peaked(role, best_value, slope=1.0):
 @pytest.mark.parametrize("target, direction", [(5.0, 1), (2.0, -1)])
 def test_search_moves_to_the_better_neighbour_above_or_below(monkeypatch, tmp_path, target,
                                                                direction):
-    start = sizing.load()
+    start = rated()
     monkeypatch.setattr(point, "run_many", canned(peaked("M2", target)))
     best, score, runs = search.search(start, search.Objective(tmp_path, 1), rounds=1,
                                       step=0.2, limit=100000, log=lambda text: None)
@@ -616,7 +629,7 @@ def test_search_moves_to_the_better_neighbour_above_or_below(monkeypatch, tmp_pa
 
 @pytest.mark.parametrize("stronger", ["M2", "M3"])
 def test_search_picks_the_greater_of_two_unequal_improvements(monkeypatch, tmp_path, stronger):
-    start = sizing.load()
+    start = rated()
     weaker = "M3" if stronger == "M2" else "M2"
 
     def table(label, devices, condition, freq):

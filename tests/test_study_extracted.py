@@ -12,19 +12,30 @@ from rudrect.study import extracted, point, search
 NETLIST = """* rectifier, extracted by Magic
 .subckt rectifier IN OUT GND
 X0 OUT GND cap_cmim l=74.48u w=74.48u
+X1 OUT G1 IN OUT sg13_hv_pmos w=24.025u l=0.5u pre_layout=0
 .ends
 """
+RATED = search.with_rated_lengths(sizing.load())
 
 
 def result(pce=78.0, vce=85.0, reverse=3.0):
     return {"pce": pce, "vce": vce, "reverse_pct": reverse}
 
 
-def test_locked_margin_is_the_specification_s_without_the_search_point():
-    found = {(name, freq): result(vce=82.3 if name == "ss_hot" else 86.0)
-             for name in point.LOCKED for freq in (13.56e6, 27.12e6)}
-    least, place = extracted.locked_least(found)
-    assert least == pytest.approx(0.3) and place == ("vce_13m56", "ss_hot")
+@pytest.mark.parametrize("signed, prelaid, place", [
+    (82.3, 82.6, ("vce_13m56", "ss_hot")),
+    (82.6, 82.3, ("vce_13m56", "ss_hot_pre")),
+])
+def test_locked_margin_is_the_specification_s_on_both_netlists(tmp_path, signed, prelaid,
+                                                               place):
+    objective = extracted.ExtractedObjective(tmp_path, 1, crossings=True, log=lambda t: None)
+    found = {}
+    for name in point.LOCKED:
+        for suffix, vce in (("", signed), ("_pre", prelaid)):
+            for freq in (13.56e6, 27.12e6):
+                found[(name + suffix, freq)] = result(vce=vce if name == "ss_hot" else 86.0)
+    least, where = extracted.locked_least(objective, found)
+    assert least == pytest.approx(0.3) and where == place
 
 
 # ----------------------------------------------------------------------------
@@ -132,20 +143,19 @@ def test_search_on_extracted_layouts_keeps_the_better_candidate(monkeypatch, tmp
     extract_one, sizes = stand_in(monkeypatch,
                                   lambda devices: 83.5 - abs(devices["M4"]["w"] - 3.0))
     found = objective(tmp_path, extract_one)
-    best, score, runs = search.search(sizing.load(), found, rounds=2, step=0.2, limit=10000,
+    best, score, runs = search.search(RATED, found, rounds=2, step=0.2, limit=10000,
                                       log=lambda text: None)
-    assert best["M4"]["w"] > sizing.load()["M4"]["w"]
+    assert best["M4"]["w"] > RATED["M4"]["w"]
     # every size is extracted once, though the kept point runs in every round
     assert len(sizes) == len(set(sizes)) == len(found.cache)
 
 
 def test_candidate_that_fails_extraction_scores_worst_and_is_not_kept(monkeypatch, tmp_path):
-    wider = search.moved(sizing.load(), "w4", 1.2)["M4"]["w"]
+    wider = search.moved(RATED, "w4", 1.2)["M4"]["w"]
     extract_one, _ = stand_in(monkeypatch, lambda devices: 83.0 + devices["M4"]["w"],
                               failing=(wider,))
     found = objective(tmp_path, extract_one)
-    scores, _ = found.evaluate({"kept": sizing.load(),
-                                "w4*1.200": search.moved(sizing.load(), "w4", 1.2)})
+    scores, _ = found.evaluate({"kept": RATED, "w4*1.200": search.moved(RATED, "w4", 1.2)})
     assert scores["w4*1.200"] == (float("-inf"), extracted.FAILED)
     assert scores["kept"][0] > 0
 
@@ -154,7 +164,7 @@ def test_kept_point_that_fails_extraction_stops_the_search(monkeypatch, tmp_path
     extract_one, _ = stand_in(monkeypatch, lambda devices: 85.0,
                               failing=(sizing.load()["M4"]["w"],))
     with pytest.raises(extracted.StageError, match="kept point does not extract"):
-        search.search(sizing.load(), objective(tmp_path, extract_one), rounds=1, step=0.2,
+        search.search(RATED, objective(tmp_path, extract_one), rounds=1, step=0.2,
                       limit=10000, log=lambda text: None)
 
 
@@ -174,7 +184,7 @@ def test_stage_writes_the_full_score_of_the_point_it_keeps(monkeypatch, tmp_path
     assert extracted.main(["--rounds", "1", "--step", "0.2", "--workers", "1",
                            "--folder", str(tmp_path / "runs"), "--out", str(out)]) == 0
     found = json.loads(out.read_text())
-    moved = search.moved(sizing.load(), "w4", 1.2)
+    moved = search.moved(RATED, "w4", 1.2)
     assert found["devices"]["M4"]["w"] == moved["M4"]["w"]
     expected = min(80.0 + moved["M4"]["w"] - 82.0, 2.0)      # VCE at ss_hot or reverse
     assert found["score"] == pytest.approx(expected)

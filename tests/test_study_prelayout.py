@@ -224,3 +224,49 @@ def test_a_miss_with_pre_layout_caps_fails_the_study(monkeypatch, tmp_path, caps
     err = capsys.readouterr().err
     assert "vce_13m56 missed with pre-layout caps at ss_hot" in err
     assert "as signed off" not in err and "sign-off run" not in err
+
+
+# ----------------------------------------------------------------------------
+# Wiring of an extracted netlist on the schematic
+# ----------------------------------------------------------------------------
+WIRED = """.subckt rectifier IN OUT GND
+Cw0 GND x1_g1__a_n1086_13n3 2e-16
+Cw1 GND x1_g1__a_n1086_13t0 3e-16
+Cw2 IN__label0xn12 x1_g1 1e-16
+Cw3 OUT__label2xt10 x1_x__a_n1980_n485n0 4e-16
+Cw4 GND OUT__label2xt10 2.9e-14
+Cw5 net_1_68_n26_975 x1_s4__a_n298_n1693t0 3e-17
+Cw6 x1_g1__a_n1086_13n3 x1_g1__a_n1086_13t0 5e-17
+.ends
+"""
+
+
+def test_wiring_caps_summed_per_pair_of_nets():
+    caps = prelayout.wiring_caps(WIRED)
+    assert caps == {("G1", "GND"): pytest.approx(5e-16), ("G1", "IN"): pytest.approx(1e-16),
+                    ("X", "OUT"): pytest.approx(4e-16)}
+
+
+def test_wiring_of_g1_is_the_sum_of_its_pieces():
+    # 4 + 3 to GND and 1 to IN, in 0.1 fF; the piece-to-piece capacitor is no wiring
+    caps = prelayout.wiring_caps(WIRED.replace("2e-16", "4e-16"))
+    assert sum(value for pair, value in caps.items() if "G1" in pair) == pytest.approx(8e-16)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt rectifier IN OUT GND\n.ends\n", "no wiring capacitor"),
+    ("Cw0 GND x1_g1 lots\n", "does not parse"),
+    ("Cw0 GND x1_g1 nan\n", "not a capacitance"),
+])
+def test_bad_wiring_fails(text, message):
+    with pytest.raises(prelayout.PrelayoutError, match=message):
+        prelayout.wiring_caps(text)
+
+
+def test_wiring_goes_into_the_active_diode():
+    text = prelayout.with_wiring(point.netlist_text(sizing.load()), {("G1", "IN"): 1e-15})
+    body = text[text.index(".subckt active_diode"):]
+    assert "Cwire_G1_IN G1 IN 1e-15" in body
+    assert "Cwire" not in text[:text.index(".subckt active_diode")]
+    with pytest.raises(prelayout.PrelayoutError, match="no active_diode"):
+        prelayout.with_wiring("* none\n", {("G1", "IN"): 1e-15})

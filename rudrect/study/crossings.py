@@ -5,7 +5,6 @@ import argparse
 import csv
 import dataclasses
 import pathlib
-import re
 import sys
 
 from rudrect import sizing
@@ -37,46 +36,10 @@ CROSSINGS = [
     C("ff_cold_2v2",        "ff", -40, "bcs", "bcs", 2.2),
     C("ss_hot_2v2",         "ss", 125, "wcs", "wcs", 2.2),
 ]
-# mismatch rows: (bound, sense) of the locked row whose figure they hold
-MC_ROWS = {f"{row}_mc": closure.ROWS[row][2:] for row in ("pce_13m56", "reverse_13m56")}
-SAMPLE  = re.compile(r"^(\w+) freq=\S+ sample (\d+)$")
 
 
 class CrossingError(Exception):
     pass
-
-
-# ----------------------------------------------------------------------------
-# Worst mismatch sample of a sign-off run
-# ----------------------------------------------------------------------------
-def worst_sample(path):
-    """(corner, sample, row, margin) of the least margin over the mismatch rows
-    of a signoff values.csv."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CrossingError(f"{path}: no values table")
-    worst = None
-    with open(path, newline="") as table:
-        reader = csv.DictReader(table)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CrossingError(f"{path}: no row, where and value columns")
-        for line in reader:
-            if line["row"] not in MC_ROWS:
-                continue
-            match = SAMPLE.match(line["where"] or "")
-            if not match:
-                raise CrossingError(f"{path}: '{line['where']}' names no sample")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise CrossingError(f"{path}: value '{line['value']}' does not parse")
-            bound, sense = MC_ROWS[line["row"]]
-            margin = closure.margin(value, bound, sense)
-            if worst is None or margin < worst[3]:
-                worst = (match.group(1), int(match.group(2)), line["row"], margin)
-    if worst is None:
-        raise CrossingError(f"{path}: no mismatch sample")
-    return worst
 
 
 # ----------------------------------------------------------------------------

@@ -11,8 +11,7 @@ import sys
 
 from rudrect import sizing
 from rudrect.blocks import rectifier
-from rudrect.study import closure, point, search
-from rudrect.study import crossings as crossings_module
+from rudrect.study import closure, point, prelayout, search
 
 CELL      = "rectifier"
 EXTRACTED = pathlib.Path("build/extracted") / f"{CELL}.spice"
@@ -110,14 +109,22 @@ def extract(devices, folder, run=subprocess.run):
 FAILED = ("extract", "failed")
 
 
+def prelaid(text):
+    return prelayout.with_prelayout(text)[0]
+
+
 class ExtractedObjective(search.Objective):
     """The search's objective, where each point runs on the netlist that
-    signoff extract writes for its layout. A point whose layout does not
-    extract scores -inf at FAILED; layouts are extracted once per size."""
+    signoff extract writes for its layout, as extracted and with the kit's
+    pre-layout device capacitance. A point whose layout does not extract
+    scores -inf at FAILED; layouts are extracted once per size."""
 
-    def __init__(self, folder, workers, crossings=False, sample=None, log=print,
-                 extract_one=None):
-        super().__init__(pathlib.Path(folder) / "runs", workers, crossings, sample)
+    FAILED = FAILED
+
+    def __init__(self, folder, workers, crossings=False, samples=0, log=print,
+                 extract_one=None, both=True):
+        variants = {"": search.same, "_pre": prelaid} if both else None
+        super().__init__(pathlib.Path(folder) / "runs", workers, crossings, samples, variants)
         self.layouts = pathlib.Path(folder) / "layouts"
         self.log = log
         self.extract_one = extract_one or extract
@@ -134,20 +141,10 @@ class ExtractedObjective(search.Objective):
             except StageError as error:
                 self.cache[key] = (label, error)
                 self.log(f"extracted {label} as layout_{index}: failed: {error}")
-        return self.cache[key]
-
-    def evaluate(self, points, full=(), netlists=None):
-        ran, netlists, failed = {}, {}, []
-        for label, devices in points.items():
-            found = self.netlist(label, devices)
-            if len(found) == 3:
-                ran[label], netlists[label] = devices, found[1]
-            else:
-                failed.append(label)
-        scores, results = super().evaluate(ran, full, netlists) if ran else ({}, {})
-        for label in failed:
-            scores[label], results[label] = (float("-inf"), FAILED), {}
-        return scores, results
+        found = self.cache[key]
+        if len(found) != 3:
+            raise point.PointError(str(found[1]))
+        return found[1]
 
     def follow(self, result):
         if not result:
@@ -155,10 +152,13 @@ class ExtractedObjective(search.Objective):
         super().follow(result)
 
 
-def locked_least(result):
-    """Least margin over the binding rows at the locked corners, as the
-    specification states them (without the search's 1 point)."""
-    return closure.worst(closure.margins(result, list(point.LOCKED.values())))
+def locked_least(objective, result):
+    """Least margin over the binding rows at the locked corners on every
+    netlist variant, as the specification states them (without the search's
+    1 point)."""
+    conditions = [condition for condition in objective.conditions()
+                  if objective.base[condition.name][0] in point.LOCKED]
+    return closure.worst(closure.margins(result, conditions))
 
 
 # ----------------------------------------------------------------------------
@@ -173,9 +173,9 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/study/extracted")
     parser.add_argument("--out", default="build/study/extracted.json")
     parser.add_argument("--crossings", action="store_true",
-                        help="the search's objective with the crossings and the worst sample")
-    parser.add_argument("--values", default="build/signoff/rectifier/spec/values.csv",
-                        help="values.csv of the sign-off run that names the worst sample")
+                        help="the search's objective with the crossings and their samples")
+    parser.add_argument("--signed-only", action="store_true",
+                        help="run only the netlist as extracted, without pre-layout caps")
     parser.add_argument("--set", dest="settings", action="append", default=[],
                         metavar="ROLE.KEY=VALUE", help="start from the record with these changes")
     args = parser.parse_args(argv)
@@ -189,14 +189,11 @@ def main(argv=None):
     try:
         if not pathlib.Path(LIMITS).is_file():
             raise StageError(f"run from the project's root: no {LIMITS}")
-        revision = crossings_module.commit()
-        mc_sample = None
-        if args.crossings:
-            corner, mc_sample, row, margin = crossings_module.worst_sample(args.values)
-            log(f"worst mismatch sample {mc_sample} ({corner}, {row}, margin {margin:+.2f})")
-        objective = ExtractedObjective(args.folder, args.workers, args.crossings, mc_sample,
-                                       log)
-        start = sizing.change(sizing.load(), args.settings)
+        revision = point.commit()
+        samples = closure.samples_of(closure.mismatch_plan()) if args.crossings else 0
+        objective = ExtractedObjective(args.folder, args.workers, args.crossings, samples,
+                                       log, both=not args.signed_only)
+        start = search.with_rated_lengths(sizing.change(sizing.load(), args.settings))
         saved = EXTRACTED.read_bytes() if EXTRACTED.is_file() else None
         try:
             best, best_score, runs = search.search(start, objective, args.rounds, args.step,
@@ -205,11 +202,11 @@ def main(argv=None):
             if saved is not None:
                 EXTRACTED.write_bytes(saved)
         final = best_score
-        least, place = locked_least(objective.full_results[search.key(best)])
+        least, place = locked_least(objective, objective.full_results[search.key(best)])
         area = objective.cache[search.key(best)][2]
         log(f"kept point: {final:+.3f}; at the locked corners {least:+.3f} at {place}; "
             f"active_diode {area:.1f} um2")
-    except (StageError, search.SearchError, closure.PlanError, crossings_module.CrossingError,
+    except (StageError, search.SearchError, closure.PlanError, prelayout.PrelayoutError,
             sizing.RecordError, point.PointError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1

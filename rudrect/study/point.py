@@ -151,7 +151,8 @@ def parse_output(text, source="bench output"):
     return figures
 
 
-def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=None):
+def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=None,
+        settled=None):
     """Figures of one bench run; a failed run raises PointError. The bench
     runs on netlist (text of a rectifier subcircuit, such as an extracted
     one) where it is given, else on the netlist written from devices."""
@@ -177,6 +178,8 @@ def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=No
                SIGNOFF_FREQ=str(freq), SIGNOFF_CORNER=condition.name,
                SIGNOFF_SEED=str(max(condition.sample, 1)),
                SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    if settled is not None:
+        env["RECT_SETTLED"] = str(settled)
     try:
         result = subprocess.run([sys.executable, "-m", f"rudrect.bench.{bench}"], env=env,
                                 capture_output=True, text=True, timeout=timeout)

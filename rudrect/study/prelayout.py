@@ -56,6 +56,77 @@ def without_prelayout(text):
 
 
 # ----------------------------------------------------------------------------
+# Wiring of an extracted netlist on the schematic
+# ----------------------------------------------------------------------------
+NETS      = ("G1", "X", "S4", "IN", "OUT", "GND")
+INNER     = {"G1", "X", "S4"}
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def read_netlist(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PrelayoutError(f"{path}: no extracted netlist; run the sign-off first")
+    return path.read_text()
+
+
+def net_of(node):
+    """Schematic net of an extracted node (x1_g1__a_..., OUT__label2xt0), or
+    None for a node that the schematic models inside a device."""
+    lowered = node.lower()
+    for net in NETS:
+        name = net.lower()
+        inner = "x1_" + name
+        if net in INNER and (lowered == inner or lowered.startswith(inner + "__")):
+            return net
+        if net not in INNER and (lowered == name or lowered.startswith(name + "__")):
+            return net
+    return None
+
+
+def wiring_caps(text):
+    """{(net, net): farads} of the extracted capacitors between schematic nets
+    that touch G1, X or S4; a netlist without one fails."""
+    caps = {}
+    for line in text.splitlines():
+        match = CAPACITOR.match(line.strip())
+        if not match:
+            continue
+        first, second = net_of(match.group(1)), net_of(match.group(2))
+        if None in (first, second) or first == second or not {first, second} & INNER:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise PrelayoutError(f"capacitor line does not parse: {line.strip()!r}")
+        if not math.isfinite(value) or value < 0:
+            raise PrelayoutError(f"capacitor value {value} is not a capacitance")
+        pair = tuple(sorted((first, second), key=NETS.index))
+        caps[pair] = caps.get(pair, 0.0) + value
+    if not caps:
+        raise PrelayoutError("the netlist holds no wiring capacitor on G1, X or S4")
+    return caps
+
+
+def with_wiring(text, caps):
+    """A schematic netlist with the wiring capacitors added to active_diode."""
+    lines, added = [], False
+    inside = False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "active_diode"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            lines += [f"Cwire_{first}_{second} {first} {second} {value:.6g}"
+                      for (first, second), value in caps.items()]
+            inside, added = False, True
+        lines.append(line)
+    if not added:
+        raise PrelayoutError("no active_diode subcircuit to add the wiring to")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
 # Conditions and rows
 # ----------------------------------------------------------------------------
 def places(plan=None):
@@ -256,10 +327,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         plan = closure.mismatch_plan()
-        path = pathlib.Path(args.netlist)
-        if not path.is_file():
-            raise PrelayoutError(f"{path}: no extracted netlist; run the sign-off first")
-        extracted = path.read_text()
+        extracted = read_netlist(args.netlist)
         signoff = signoff_values(args.values)
         pre, changed = with_prelayout(extracted)
         found = point.run_many(jobs({"signed": extracted, "pre": pre}, plan),

@@ -11,7 +11,7 @@ import re
 import sys
 
 from rudrect import sizing, tech
-from rudrect.study import closure, point
+from rudrect.study import closure, point, prelayout
 from rudrect.study import crossings as crossings_module
 
 # variable: (role, key, least, most)
@@ -52,13 +52,34 @@ def moved(devices, name, factor):
 
 # discrete moves: name -> list of (role, key, value) settings per choice
 CHOICES = {
-    "l12":  [[("M1", "l", value), ("M2", "l", value)] for value in (0.45, 0.5)],
-    "l3":   [[("M3", "l", value)] for value in (0.45, 0.5)],
-    "l45":  [[("M4", "l", value), ("M5", "l", value)] for value in (0.45, 0.6)],
+    "l1":   [[("M1", "l", value)] for value in (0.5, 0.55)],
+    "l2":   [[("M2", "l", value)] for value in (0.45, 0.5)],
+    "l3":   [[("M3", "l", value)] for value in (0.5, 0.6)],
+    "l45":  [[("M4", "l", value), ("M5", "l", value)] for value in (0.6, 0.7)],
     "rb2k": [[("Rb2", "model", kind)] for kind in ("rppd", "rhigh")],
     "rb5k": [[("Rb5", "model", kind)] for kind in ("rhigh", "rppd")],
 }
-LOCKED_MARGIN = 1.0     # points kept at the locked corners, above the rows
+# The kit rates the hv gate at 3.3 V only from these lengths, and the gates of
+# M1, M3, M4 and M5 see the full swing; M2 sees its own VGS alone.
+RATED_L = {"sg13_hv_pmos": 0.5, "sg13_hv_nmos": 0.6}
+RATED   = ("M1", "M3", "M4", "M5")
+LOCKED_MARGIN   = 1.0   # points kept at the locked corners, above the rows
+CROSSING_MARGIN = 0.3   # points kept at the crossings and their samples
+WORST           = 3     # crossings of least margin that run every mismatch sample
+
+
+def unrated(devices):
+    """Roles of RATED drawn shorter than their kit rating."""
+    return [role for role in RATED
+            if devices[role]["l"] < RATED_L[devices[role]["model"]] - 1e-9]
+
+
+def with_rated_lengths(devices):
+    """Copy of devices with every RATED role at least at its rated length."""
+    result = json.loads(json.dumps(devices))
+    for role in unrated(devices):
+        result[role]["l"] = RATED_L[result[role]["model"]]
+    return sizing.check_devices(result)
 
 
 def chosen(devices, name, settings):
@@ -69,6 +90,7 @@ def chosen(devices, name, settings):
 
 
 def neighbours(devices, step, discrete):
+    """Points one step from devices; those below a rated length are left out."""
     found = {}
     for name in VARIABLES:
         for factor in (1 + step, 1 / (1 + step)):
@@ -81,95 +103,146 @@ def neighbours(devices, step, discrete):
                 candidate = chosen(devices, name, settings)
                 if candidate != devices:
                     found[f"{name}={index}"] = candidate
-    return found
-
-
-def score(results, conditions):
-    return closure.worst(closure.margins(results, conditions))[0]
+    return {label: candidate for label, candidate in found.items() if not unrated(candidate)}
 
 
 ACTIVE = 2.5            # points above the least margin within which a condition is rerun
 
 
+def same(text):
+    return text
+
+
 class Objective:
     """Least margin of a point: over the locked corners less LOCKED_MARGIN,
-    over the crossings, and over the worst mismatch sample at the worst
-    crossing. Without crossings it is the least margin at the locked corners.
+    over the crossings less CROSSING_MARGIN, and over every mismatch sample
+    at the WORST crossings of least margin, less CROSSING_MARGIN. Each
+    condition runs on every variant of the point's netlist (variants maps a
+    name suffix to a change of the netlist text). Without crossings it is the
+    least margin at the locked corners.
 
     The kept point runs every condition and is followed before its
     neighbours run. A neighbour runs only the conditions where the kept
-    point's margin lies within ACTIVE of its least margin, and keeps the kept
-    point's margins elsewhere; the kept point of the next round runs
-    everything again, so a condition wrongly left out shows there."""
+    point's margin lies within ACTIVE of its least margin, at the frequencies
+    of those rows, and keeps the kept point's margins elsewhere; the kept
+    point of the next round runs everything again, so a condition wrongly
+    left out shows there."""
 
-    def __init__(self, folder, workers, crossings=False, sample=None):
+    FAILED = ("sizes", "refused")
+
+    def __init__(self, folder, workers, crossings=False, samples=0, variants=None):
         self.folder = folder
         self.workers = workers
         self.locked = list(point.LOCKED.values())
         self.crossings = list(crossings_module.CROSSINGS) if crossings else []
-        self.sample = sample
-        self.worst_crossing = None
+        self.samples = samples
+        self.variants = variants or {"": same}
+        self.worst_crossings = []
         self.active = None
         self.kept_margins = {}
         self.full_results = {}      # sizes as json: result of their last full run
         self.runs = 0
+        self.base = {}              # run condition name: (condition name, variant)
 
-    def conditions(self):
+    def base_conditions(self):
         found = self.locked + self.crossings
-        if self.sample and self.worst_crossing:
-            found.append(dataclasses.replace(self.worst_crossing, sample=self.sample,
-                                             name=self.worst_crossing.name + "_mc"))
+        for name in self.worst_crossings:
+            crossing = next(c for c in self.crossings if c.name == name)
+            found += [dataclasses.replace(crossing, sample=sample, name=f"{name}_mc{sample}")
+                      for sample in range(1, self.samples + 1)]
         return found
 
+    def conditions(self):
+        found = []
+        for condition in self.base_conditions():
+            for suffix in self.variants:
+                found.append(dataclasses.replace(condition, name=condition.name + suffix))
+                self.base[condition.name + suffix] = (condition.name, suffix)
+        return found
+
+    def netlist(self, label, devices):
+        """Netlist text of a point before its variants; PointError where none."""
+        try:
+            return point.netlist_text(devices)
+        except ValueError as error:
+            raise point.PointError(f"sizes the generators refuse: {error}")
+
     def margins(self, result, conditions):
-        """Margin per (row, condition), the locked corners less LOCKED_MARGIN."""
+        """Margin per (row, condition), less the margin kept at each kind."""
         table = closure.margins(result, conditions)
         if self.crossings:
             for (row, name), value in table.items():
-                if name in point.LOCKED and value is not None:
-                    table[(row, name)] = value - LOCKED_MARGIN
+                if value is not None:
+                    locked = self.base.get(name, (name, ""))[0] in point.LOCKED
+                    table[(row, name)] = value - (LOCKED_MARGIN if locked else CROSSING_MARGIN)
         return table
 
-    def evaluate(self, points, full=(), netlists=None):
-        """Scores of points; those labelled in full run every condition. A
-        point with a netlist in netlists (label: text) runs on that netlist."""
+    def evaluate(self, points, full=()):
+        """Scores and results of points; those labelled in full run every
+        condition."""
         every = self.conditions()
-        netlists = netlists or {}
-        jobs = []
+        jobs, refused = [], {}
         for label, devices in points.items():
-            chosen = every if (label in full or self.active is None) else [
-                condition for condition in every if condition.name in self.active]
-            for condition in chosen:
+            try:
+                text = self.netlist(label, devices)
+            except point.PointError as error:
+                refused[label] = error
+                continue
+            everything = label in full or self.active is None
+            for condition in every:
+                changed = self.variants[self.base[condition.name][1]](text)
                 for freq in closure.FREQS:
-                    job = ((label, condition.name, freq), devices, condition, freq)
-                    jobs.append(job + ((netlists[label],) if label in netlists else ()))
-        found = point.run_many(jobs, self.folder, self.workers)
+                    if everything or (condition.name, freq) in self.active:
+                        jobs.append(((label, condition.name, freq), devices, condition, freq,
+                                     changed))
+        found = point.run_many(jobs, self.folder, self.workers) if jobs else {}
         self.runs += len(jobs)
-        results = {label: {} for label in points}
+        results = {label: {} for label in points if label not in refused}
         for (label, name, freq), result in found.items():
             results[label][(name, freq)] = result
-        scores = {}
+        scores = {label: (float("-inf"), self.FAILED) for label in refused}
+        names = {condition.name for condition in every}
         for label, result in results.items():
-            ran = {name for name, _ in result}
-            table = self.margins(result, [c for c in every if c.name in ran])
+            ran = set(result)
+            fresh = self.margins(result, [condition for condition in every if any(
+                (condition.name, freq) in ran for freq in closure.FREQS)])
+            table = {(row, name): value for (row, name), value in fresh.items()
+                     if (name, closure.ROWS[row][1]) in ran}
             for place, value in self.kept_margins.items():
-                if place[1] not in ran:
-                    table[place] = value
+                if place[1] in names:
+                    table.setdefault(place, value)
             scores[label] = closure.worst(table)
+        results.update({label: {} for label in refused})
         return scores, results
 
+    def per_point(self):
+        """Most runs of one point in full, its mismatch samples counted."""
+        count = len(self.locked) + len(self.crossings)
+        if self.crossings:
+            count += WORST * self.samples
+        return count * len(self.variants) * len(closure.FREQS)
+
     def follow(self, result):
-        """Takes the kept point's full result: its worst crossing, where the
-        mismatch sample runs next, and the conditions its neighbours rerun."""
+        """Takes the kept point's full result: its worst crossings, where the
+        mismatch samples run next, and the conditions its neighbours rerun."""
         every = self.conditions()
         self.kept_margins = self.margins(result, every)
         least = closure.worst(self.kept_margins)[0]
-        self.active = {name for (_, name), value in self.kept_margins.items()
+        self.active = {(name, closure.ROWS[row][1])
+                       for (row, name), value in self.kept_margins.items()
                        if value is None or value < least + ACTIVE}
-        if self.crossings:
-            _, (row, name) = closure.worst(closure.margins(result, self.crossings))
-            self.worst_crossing = next(c for c in self.crossings if c.name == name)
-            self.active.add(name + "_mc")
+        if self.crossings and self.samples:
+            names = {crossing.name for crossing in self.crossings}
+            by_crossing = {}
+            for (row, name), value in self.kept_margins.items():
+                base = self.base[name][0]
+                if base in names:
+                    value = float("-inf") if value is None else value
+                    by_crossing[base] = min(by_crossing.get(base, float("inf")), value)
+            self.worst_crossings = sorted(by_crossing, key=lambda name: (by_crossing[name],
+                                                                         name))[:WORST]
+            self.active |= {(condition.name, freq) for condition in self.conditions()
+                            if "_mc" in self.base[condition.name][0] for freq in closure.FREQS}
 
 
 class SearchError(Exception):
@@ -192,19 +265,21 @@ def search(devices, objective, rounds, step, limit, log, discrete=False):
     search goes back and halves the step. A move in the last round is checked
     the same way before returning.
     """
+    if unrated(devices):
+        raise SearchError(f"{', '.join(unrated(devices))} start below the rated length")
     best = devices
     best_score = None
     left = None                     # (devices, score) of the point the last move left
-    per_point = len(objective.conditions()) * len(closure.FREQS)
+    per_point = objective.per_point()
     if per_point * 3 > limit:
         raise SearchError(f"a limit of {limit} bench runs leaves no room for round 0 "
                           f"({3 * per_point} runs with its reruns and check)")
 
     def run_kept(point_devices):
-        before = objective.worst_crossing
+        before = list(objective.worst_crossings)
         scores, results = objective.evaluate({"kept": point_devices}, full=("kept",))
         objective.follow(results["kept"])
-        if objective.sample and objective.worst_crossing != before:
+        if objective.samples and objective.worst_crossings != before:
             scores, results = objective.evaluate({"kept": point_devices}, full=("kept",))
             objective.follow(results["kept"])
         objective.full_results[key(point_devices)] = results["kept"]
@@ -221,7 +296,6 @@ def search(devices, objective, rounds, step, limit, log, discrete=False):
 
     for number in range(rounds + 1):
         trials = neighbours(best, step, discrete) if number else {}
-        per_point = len(objective.conditions()) * len(closure.FREQS)
         if objective.runs + (len(trials) + 3) * per_point > limit:
             log(f"stopped: the next round could pass {limit} bench runs")
             break
@@ -293,9 +367,10 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--spread", type=float, default=0.18)
     parser.add_argument("--crossings", action="store_true",
-                        help="add the crossings and the worst mismatch sample to the objective")
-    parser.add_argument("--values", default="build/signoff/rectifier/spec/values.csv",
-                        help="values.csv of the sign-off run that names the worst sample")
+                        help="add the crossings and every mismatch sample at the worst ones")
+    parser.add_argument("--wired", metavar="NETLIST",
+                        help="add to the schematic the wiring capacitance of this extracted "
+                             "netlist")
     parser.add_argument("--discrete", action="store_true",
                         help="also try the lengths and resistor kinds")
     parser.add_argument("--set", dest="settings", action="append", default=[],
@@ -314,7 +389,7 @@ def main(argv=None):
         print(f"wrote {args.report}")
         return 0
 
-    revision = crossings_module.commit()
+    revision = point.commit()
     lines = []
 
     def log(text):
@@ -322,13 +397,17 @@ def main(argv=None):
         lines.append(text)
 
     try:
-        mc_sample = None
-        if args.crossings:
-            corner, mc_sample, row, margin = crossings_module.worst_sample(args.values)
-            log(f"worst mismatch sample {mc_sample} ({corner}, {row}, margin {margin:+.2f})")
-        objective = Objective(pathlib.Path(args.folder), args.workers, args.crossings,
-                              mc_sample)
-        start = sizing.change(sizing.load(), args.settings)
+        samples = closure.samples_of(closure.mismatch_plan()) if args.crossings else 0
+        variants = None
+        if args.wired:
+            caps = prelayout.wiring_caps(prelayout.read_netlist(args.wired))
+            log("wiring added to the schematic: " + ", ".join(
+                f"{first}-{second} {value * 1e15:.2f} fF"
+                for (first, second), value in caps.items()))
+            variants = {"": lambda text: prelayout.with_wiring(text, caps)}
+        objective = Objective(pathlib.Path(args.folder), args.workers, args.crossings, samples,
+                              variants)
+        start = with_rated_lengths(sizing.change(sizing.load(), args.settings))
         if args.sample:
             best, best_score, runs = sample(start, objective, args.sample, args.seed,
                                             args.spread, log)
@@ -337,7 +416,7 @@ def main(argv=None):
                                             args.limit, log, args.discrete)
         if not math.isfinite(best_score):
             raise SearchError(f"the best point scored {best_score}: no point was scored")
-    except (SearchError, closure.PlanError, crossings_module.CrossingError,
+    except (SearchError, closure.PlanError, prelayout.PrelayoutError,
             sizing.RecordError, point.PointError) as error:
         print(f"search: {error}", file=sys.stderr)
         return 1
