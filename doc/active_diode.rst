@@ -13,7 +13,7 @@ G1 one threshold below OUT while M4 sinks its bias through Rb2, so M1 turns on
 close to the crossing of IN over OUT. M5 with Rb5 drives X, so that M3 clamps
 G1 to OUT in the reverse phase. The top cell ``rectifier`` adds a 100 pF
 cap_cmim store. Both cells are signed off: ``signoff run
-signoff/rectifier.toml`` at commit 1ef28f2 ended in SIGNOFF PASS, with every
+signoff/rectifier.toml`` at commit 4b1f905 ended in SIGNOFF PASS, with every
 binding row met on the extracted netlist at tt, ss_hot and ff_cold and under
 mismatch. How the crossings of the operating range outside the locked
 corners fare is in section 11.
@@ -200,7 +200,7 @@ Its levels are the settled high and low levels of G1 from a self-driven run
 of the same bench. M2 to M5 stay connected. The energy delivered into M1's
 gate is printed as the drive power and is not part of Pin. The split below
 was made on the extracted rectifier at tt by the sign-off run at commit
-1ef28f2. Each loss is a share of the total dissipation, which is Pin - Pout
+4b1f905. Each loss is a share of the total dissipation, which is Pin - Pout
 plus the drive power.
 
 .. include:: active_diode_loss.rst
@@ -233,8 +233,8 @@ The largest gate-to-terminal voltage is M1's gate to source at the negative
 input peak, where G1 sits at OUT and IN at -2.0 V. On the extracted netlist it
 is 3.72 V at tt, 3.68 V at ss_hot and 3.75 V at ff_cold (section 4), and the
 crossings at 2.2 V input reach 4.15 V (ff, -40 C) and 4.07 V (ss, 125 C) on
-the schematic (crossings study at commit 1ef28f2).
-Every figure is above the kit's 3.3 V rating for the thick oxide. This is a
+the schematic (*rudrect-primitives: crossings study*, commit 4b1f905). Every
+figure is above the kit's 3.3 V rating for the thick oxide. This is a
 breach of the kit's rating. M1's drain-source voltage reaches the same value,
 below its 5.3 V breakdown, and the gates of M4 and M5 see the same swing
 against their drains. A longer channel does not lower the voltage, and the
@@ -255,7 +255,7 @@ against the 10 cycles before. The counts are in section 4.
 =========
 
 The four faults below are planted by the sign-off run in a copy of the
-project, each from a patch in ``tests/faults/``. The run at commit 1ef28f2
+project, each from a patch in ``tests/faults/``. The run at commit 4b1f905
 caught all four.
 
 .. list-table::
@@ -410,12 +410,12 @@ through M5. VCE hardly moves.
 
 The following items are not met and are tracked in ``signoff/pending``.
 
-* The crossings of the operating range are met on the extracted netlist with
-  sample 3, by as little as 0.01 point (VCE 82.01 % at ss, 125 C, wcs and
-  1.8 V), but five miss on the schematic and eight with the kit's pre-layout
-  device capacitance on the extracted netlist, worst VCE 80.34 % at that
-  crossing and reverse charge 5.88 % at fs, -40 C with rhigh at wcs and rppd
-  at bcs (*rudrect-primitives: sizing search*, section 3).
+* Two crossings of the operating range miss on the extracted netlist with
+  mismatch: VCE 81.81 % at ss, 125 C, wcs and 1.8 V (sample 8) and PCE
+  74.96 % at fs, 125 C and bcs (sample 7). Nine miss on the same netlist with
+  the kit's pre-layout device capacitance, worst VCE 80.13 % at the first of
+  those crossings and reverse charge 5.89 % at fs, -40 C with rhigh at wcs
+  and rppd at bcs (*rudrect-primitives: sizing search*, section 3).
 * The gate stress breaches the kit's rating (section 7).
 * The stretch row pce_54m24 (67.16 % at ss_hot) is missed after extraction.
   reverse_27m12 is met after extraction (4.68 % at ff_cold) and missed on the

@@ -128,14 +128,16 @@ extracted layouts (section 4). Their best figures are listed below.
      - section 4
 
 The record of section 4 was measured at every crossing, without mismatch and
-with sample 3 of the sign-off run at commit 1ef28f2, on three netlists: the
-schematic (*rudrect-primitives: crossings study*), the extracted netlist as
-signed off (*rudrect-primitives: crossings study, extracted*), and the same
-extracted netlist with the kit's pre-layout device capacitance (pre_layout=1
-on its transistors, ``python3 -m rudrect.study.crossings --netlist`` on that
-netlist at commit 1ef28f2, not committed as a report). Every crossing that
-misses a row on any of the three is listed below with its worse figure of the
-two runs.
+with each of the 8 configured mismatch samples, on three netlists: the
+schematic (*rudrect-primitives: crossings study*), the extracted netlist of
+the sign-off run (*rudrect-primitives: crossings study, extracted*), and the
+same netlist with the kit's pre-layout device capacitance, pre_layout=1 on its
+transistors (*rudrect-primitives: crossings study, extracted with pre-layout
+caps*). All three were run at commit 4b1f905, after ``signoff run
+signoff/rectifier.toml`` at that commit, with the bench settling OUT to
+1 mV. Every crossing that misses a row on any of the three is listed below
+with its worst figure over the runs without and with mismatch, and the
+sample that gave it in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -149,63 +151,71 @@ two runs.
      - Row
    * - ss_hot_1v8
      - VCE, 13.56 MHz
-     - 81.22 %
-     - 82.01 %
-     - 80.34 %
+     - 81.10 % (4)
+     - 81.81 % (8)
+     - 80.13 % (8)
      - at least 82 %
    * - sf_hot_1v8
      - VCE, 13.56 MHz
-     - 81.67 %
-     - 82.43 %
-     - 81.03 %
+     - 81.55 % (4)
+     - 82.22 % (8)
+     - 80.80 % (8)
+     - at least 82 %
+   * - slow_cold_1v8
+     - VCE, 13.56 MHz
+     - 83.14 % (4)
+     - 84.01 % (8)
+     - 81.79 % (8)
      - at least 82 %
    * - fs_cold_split
      - reverse, 13.56 MHz
-     - 5.12 %
-     - 4.81 %
-     - 5.88 %
+     - 5.52 % (6)
+     - 4.83 % (7)
+     - 5.89 % (7)
      - at most 5 %
    * - fs_hot
      - PCE, 13.56 MHz
-     - 74.63 %
-     - 75.03 %
-     - 74.06 %
+     - 74.44 % (1)
+     - 74.96 % (7)
+     - 73.98 % (7)
      - at least 75 %
    * - fast_hot_1v8
      - PCE, 13.56 MHz
-     - 74.83 %
-     - 75.28 %
-     - 74.27 %
+     - 74.65 % (1)
+     - 75.20 % (8)
+     - 74.21 % (8)
      - at least 75 %
    * - sf_hot
      - PCE, 13.56 MHz
-     - 75.05 %
-     - 75.43 %
-     - 74.53 %
+     - 74.91 % (1)
+     - 75.35 % (8)
+     - 74.46 % (8)
      - at least 75 %
    * - ss_hot_bcs
      - PCE, 13.56 MHz
-     - 75.23 %
-     - 75.69 %
-     - 74.60 %
+     - 75.09 % (1)
+     - 75.63 % (2)
+     - 74.54 % (2)
      - at least 75 %
    * - ss_hot_split
      - PCE, 13.56 MHz
-     - 75.51 %
-     - 76.05 %
-     - 74.83 %
+     - 75.39 % (1)
+     - 75.96 % (8)
+     - 74.75 % (8)
      - at least 75 %
 
-On the netlist that sign-off characterises every crossing is met, by as
-little as 0.01 point (VCE at ss_hot_1v8). Five miss on the schematic and
-eight with the pre-layout device capacitance, which the post-layout model
-drops and Magic's extraction does not put back in full (*rudrect-primitives:
-active MOS diode*, section 4). The margin therefore does not cover the
-model's pre_layout difference, and the crossings stay open in
-``signoff/pending`` with these figures. Closing them with room to spare needs
-a change of the reference circuit (for example a turn-off path for X that
-does not rest on the temperature coefficient of rhigh), which goes through
-the design review first.
+On the netlist that sign-off characterises two crossings miss with mismatch:
+VCE at ss_hot_1v8 (82.01 % without mismatch, 81.81 % with sample 8) and PCE
+at fs_hot (75.03 % without, 74.96 % with sample 7). Nine miss with the
+pre-layout device capacitance, which the post-layout model drops and Magic's
+extraction does not put back (*rudrect-primitives: active MOS diode*,
+section 4). The bench settled OUT to 1 mV in these runs, about 0.06 point of
+VCE at 1.8 V, so a margin below that is not resolved. The crossings stay
+open in ``signoff/pending`` with these figures. Closing them with room to
+spare may need a change of the reference circuit (for example a turn-off path
+for X that does not rest on the temperature coefficient of rhigh), which goes
+through the design review first.
+
 
 4. Last stage on extracted layouts
 ==================================

@@ -1,6 +1,6 @@
 # rudrect-primitives
 
-Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the same circuit with an ideal comparator on M1's gate) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst` and `doc/study_w1.rst`.
+Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the same circuit with an ideal comparator on M1's gate) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`.
 
 ## Running
 
