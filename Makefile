@@ -7,13 +7,14 @@ PY       := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 XHOME    := $(CURDIR)/$(BUILD)/home
 SIGNOFFS := primitives rectifier
+CORES    := $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup gds netlists schematics test signoff lock clean
+.PHONY: all setup gds netlists schematics test signoff prelayout lock clean
 
-all: setup gds netlists signoff
+all: setup gds netlists signoff prelayout
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -60,6 +61,13 @@ signoff: gds netlists
 	    signoff run signoff/$$name.toml | tee $(BUILD)/signoff-$$name.txt; \
 	    tail -n 1 $(BUILD)/signoff-$$name.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
+
+# signoff extract gives every transistor pre_layout=0, which drops the hv gate
+# overlap that Magic does not extract either, so the binding rows are run
+# again on the sign-off's own netlist with pre_layout=1.
+prelayout: $(STAMP)
+	$(PY) -m rudrect.study.prelayout --workers $(CORES) --folder $(BUILD)/study/prelayout \
+	    --rst $(BUILD)/study/prelayout.rst
 
 # Refreshes the copies of the locked specification; CI never runs it.
 lock:

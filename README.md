@@ -8,7 +8,8 @@ On a fresh machine, from the project root:
 
 | Command | Does |
 |---|---|
-| `make` | sets up the venv, builds every layout and netlist from source, and runs the sign-off |
+| `make` | sets up the venv, builds every layout and netlist from source, runs the sign-off, and then `make prelayout` |
+| `make prelayout` | after the sign-off: every binding row again on the rectifier's extracted netlist with the kit's pre-layout device capacitance, which the extraction drops; it stands in for the row `release1:extract:pre_layout` of `signoff/pending` and fails where a row misses |
 | `make test` | runs the tests (pytest) |
 
 `.ci/run` does both, prints `signoff/pending` and fails when a test fails or a sign-off says FAIL.
