@@ -650,3 +650,18 @@ def test_w1_table_lists_each_width_with_its_limit():
     assert "commit abc1234 by ``cmd``" in text
     assert "     - 33.7 MHz" in text and "     - below the grid" in text
     assert text.count("no figure") == 2 and text.count("   * - ") == 3
+
+
+def test_samples_far_from_the_least_margin_leave_the_active_set(monkeypatch, tmp_path):
+    # only VCE at 13.56 MHz lies near the least margin, so once the samples
+    # have run, a neighbour runs them at 13.56 MHz alone
+    def table(label, devices, condition, freq):
+        return result(pce=80.0, vce=82.5 if condition.name.startswith("ss_hot_1v8") else 86.0,
+                      reverse=1.0)
+    monkeypatch.setattr(point, "run_many", canned(table))
+    objective = search.Objective(tmp_path, 1, crossings=True, samples=2)
+    for _ in range(2):
+        _, results = objective.evaluate({"kept": rated()}, full=("kept",))
+        objective.follow(results["kept"])
+    assert ("ss_hot_1v8_mc2", 13.56e6) in objective.active
+    assert ("ss_hot_1v8_mc2", 27.12e6) not in objective.active

@@ -241,8 +241,11 @@ class Objective:
                     by_crossing[base] = min(by_crossing.get(base, float("inf")), value)
             self.worst_crossings = sorted(by_crossing, key=lambda name: (by_crossing[name],
                                                                          name))[:WORST]
-            self.active |= {(condition.name, freq) for condition in self.conditions()
-                            if "_mc" in self.base[condition.name][0] for freq in closure.FREQS}
+            # samples of a crossing that just became one of the worst have no
+            # margin yet; the kept point runs them next, and follows again
+            self.active |= {(condition.name, closure.ROWS[row][1])
+                            for condition in self.conditions() for row in closure.ROWS
+                            if (row, condition.name) not in self.kept_margins}
 
 
 class SearchError(Exception):
