@@ -47,10 +47,12 @@ Both cells have the ports listed below.
 
 Every size lives once, in the committed record ``rudrect/sizing_record.json``,
 which the schematic writer, the layout generator and the study netlists read.
-The record was written from the last stage of the sizing search, which runs
-on the extracted layouts of its candidates, by ``python3 -m rudrect.sizing
---from-search`` at commit b8bccb6 (*rudrect-primitives: sizing search*,
-section 4). The sizes are listed below.
+The record holds M1, M3, M4 and M5 at or above the lengths for which the kit
+rates the hv gate at 3.3 V (0.5 um PMOS, 0.6 um NMOS), because their gates
+see the full swing. M2 sees only its own VGS and stays at 0.45 um. The record
+was written by ``python3 -m rudrect.sizing --from-search`` at commit 1d44f2e
+from the search at the rated lengths (*rudrect-primitives: sizing search*,
+section 5). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -60,25 +62,25 @@ section 4). The sizes are listed below.
      - Size
      - Note
    * - M1
-     - sg13_hv_pmos, 24.025 um in 5 fingers, L 0.45 um
+     - sg13_hv_pmos, 27.63 um in 6 fingers, L 0.5 um
      - pass device
    * - M2
      - sg13_hv_pmos, 3.51 um, L 0.45 um
-     - same L as M1
+     - below the rated length, sees its own VGS only
    * - M3
-     - sg13_hv_pmos, 1.075 um, L 0.45 um
+     - sg13_hv_pmos, 0.975 um, L 0.5 um
      -
    * - M4
-     - sg13_hv_nmos, 2.085 um, L 0.45 um
+     - sg13_hv_nmos, 1.58 um, L 0.6 um
      -
    * - M5
-     - sg13_hv_nmos, 4.265 um, L 0.45 um
+     - sg13_hv_nmos, 4.08 um, L 0.6 um
      -
    * - Rb2
-     - rppd, 154 kOhm, 0.5 um wide, 14 bends
+     - rppd, 129 kOhm, 0.5 um wide, 12 bends
      - 0.89 to 1.12 of nominal over the operating range
    * - Rb5
-     - rhigh, 527 kOhm, 0.5 um wide, 7 bends
+     - rhigh, 638 kOhm, 0.5 um wide, 9 bends
      - 0.60 to 1.45 of nominal over the operating range
    * - Cstore
      - 12 cap_cmim units of 74.48 um square, 100 pF
@@ -102,10 +104,9 @@ on one Metal2 line that is G1. The NMOS row (M5, M4) sits below, M4 mirrored
 so that its drain lies under M2's drain. Rb5 sits left of the transistors and
 Rb2 right of M4. No NMOS diffusion touches IN. The rectifier places the diode
 beside the twelve MIM units inside one substrate ring. The figures below come
-from the sign-off run at commit 1ef28f2 and from ``signoff extract
-signoff/rectifier.toml active_diode rectifier`` at the same commit; the
-wiring capacitance of a net is the sum of the extracted capacitors on its
-pieces.
+from the sign-off run at commit 1d44f2e. The wiring capacitance of a net is
+the sum of the extracted capacitors between its pieces and every other net
+of the rectifier's extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -115,19 +116,19 @@ pieces.
      - Value
      - Limit
    * - active_diode bounding box
-     - 1027.1 um2
+     - 1003.9 um2
      - area row, at most 30000 um2
    * - rectifier bounding box
-     - 78146 um2
+     - 78192 um2
      -
    * - wiring capacitance of G1
-     - 6.79 fF
+     - 7.50 fF
      -
    * - wiring capacitance of X
-     - 2.21 fF
+     - 2.07 fF
      -
    * - wiring capacitance of S4
-     - 0.95 fF
+     - 0.89 fF
      -
    * - store, extracted
      - 100.11 pF
@@ -156,16 +157,18 @@ The gain comes from the kit's model, not from the layout. ``signoff
 extract`` writes every transistor with pre_layout=0, and in the kit's hv
 models that shortens the gate overlap length (PMOS 34.71 to 10.71 nm, NMOS
 63.87 to 53.87 nm), moves the PMOS charge-length offset and drops the NMOS
-fringe term. For M1 that is about 2.87 fF less overlap on each side (hand
-figure: 4.97 fF/um2 at the kit's 6.945 nm overlap oxide, times 24.025 um,
-times 24 nm), against 0.89 fF that Magic extracted between G1 and IN. Four
-runs of the record at tt and 13.56 MHz separate the two effects (appendix
-A): pre_layout=0 alone raises the schematic's PCE from 77.85 to 78.88 %, and
-the extracted wiring takes it down to 78.27 % again. With the kit's
-pre-layout device capacitance put back on the extracted netlist (pre_layout=1
-on its transistors), every binding row is still met at the locked corners and
-under mismatch, with a least margin of 0.70 point (VCE 82.70 % at ss_hot)
-against 1.97 points as signed off. Where Magic's wiring capacitance already
+fringe term. For M1 that is about 3.30 fF less overlap on each side (hand
+figure: 4.97 fF/um2 at the kit's 6.945 nm overlap oxide, times 27.63 um,
+times 24 nm), and the kit's Magic rules extract no gate-to-diffusion
+capacitance to put it back. Four runs of the record at tt and 13.56 MHz
+separate the two effects (appendix A): pre_layout=0 alone raises the
+schematic's PCE from 77.35 to 78.60 %, and the extracted wiring takes it down
+to 77.92 % again. With the kit's pre-layout device capacitance put back on
+the extracted netlist (pre_layout=1 on its transistors), every binding row is
+still met at the locked corners and under mismatch, with a least margin of
+0.31 point (PCE 75.31 % at ss_hot) against 1.60 points as signed off. That
+run is made in CI after the sign-off (``make prelayout``), and it fails where
+a binding row misses. Where Magic's wiring capacitance already
 holds part of the fringe, that run counts it twice, so it is the pessimistic
 side of the two; which of them is nearer silicon was not measured here.
 
@@ -185,7 +188,9 @@ corners, 13.56 and 27.12 MHz).
 ===========
 
 The mismatch rows run 8 samples at tt and 8 at ff_cold, at 13.56 MHz, from
-the same runs as section 4. Every sample meets both rows on both netlists.
+the same runs as section 4. Every sample meets both rows on the schematic, on
+the extracted netlist and on the extracted netlist with pre-layout device
+capacitance (appendix A).
 
 .. include:: active_diode_mismatch.rst
 
@@ -200,27 +205,30 @@ Its levels are the settled high and low levels of G1 from a self-driven run
 of the same bench. M2 to M5 stay connected. The energy delivered into M1's
 gate is printed as the drive power and is not part of Pin. The split below
 was made on the extracted rectifier at tt by the sign-off run at commit
-4b1f905. Each loss is a share of the total dissipation, which is Pin - Pout
+1d44f2e. Each loss is a share of the total dissipation, which is Pin - Pout
 plus the drive power.
 
 .. include:: active_diode_loss.rst
 
-The ideal PCE at tt is 79.48, 78.26 and 77.17 % at 13.56, 27.12 and 54.24 MHz,
-against 78.27, 75.35 and 68.43 % self-driven. M1 takes 56 % of the loss at
-13.56 MHz and 59 % at 27.12 MHz self-driven, and 54 % at both with the ideal
-drive, so the extra loss at the higher frequency is the late switching of G1.
+The ideal PCE at tt is 79.58, 78.80 and 79.22 % at 13.56, 27.12 and
+54.24 MHz, against 77.92, 73.90 and 63.80 % self-driven. M1 takes 57 % of the
+loss at 13.56 MHz and 62 % at 27.12 MHz self-driven, and 53 and 52 % with the
+ideal drive, so the extra loss at the higher frequency is the late switching
+of G1. The rated lengths of section 2 cost most at the higher frequencies:
+the record at L of 0.45 um gave 75.35 % at 27.12 MHz and 68.43 % at
+54.24 MHz (sign-off at commit 4b1f905).
 *High Frequency Limitations of Active Rectifier Circuits for RFID
 Applications*, Table I, gives the same pattern for its optimised circuit in
 AMS 0.35 um CMOS: M1 at 50 % of the loss at 13.56 MHz and 62 % at 27.12 MHz,
 with PCE of 82.9 and 77.0 %, and M1 at 47 % with a pulsed source on its gate.
-Rb2 takes 13.7 % of the loss here at 13.56 MHz, against 22 % for the paper's
+Rb2 takes 13.6 % of the loss here at 13.56 MHz, against 22 % for the paper's
 700 kOhm Rb2. The storage cap's share is the change of its stored energy over
-the 20 measured cycles, which the 1 mV settling criterion leaves.
+the 20 measured cycles, which the 0.1 mV settling criterion leaves.
 
 M1's conduction loss (its channel current times the drop from IN to OUT while
-it conducts forward) is 5.37 uW at tt and 13.56 MHz on the extracted netlist.
-A switch of fixed on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.722 V) =
-4.45 uW, with OUT at 1.722 V (Pout over the load). The measured loss is 21 %
+it conducts forward) is 5.47 uW at tt and 13.56 MHz on the extracted netlist.
+A switch of fixed on-resistance would lose 20 uA x 0.8 x (2.0 V - 1.721 V) =
+4.46 uW, with OUT at 1.721 V (Pout over the load). The measured loss is 23 %
 above that, because M1 conducts as a diode until G1 has fallen. The test that
 holds the schematic split to this hand figure within 20 % is kept as a listed
 miss.
@@ -233,7 +241,8 @@ The largest gate-to-terminal voltage is M1's gate to source at the negative
 input peak, where G1 sits at OUT and IN at -2.0 V. On the extracted netlist it
 is 3.72 V at tt, 3.68 V at ss_hot and 3.75 V at ff_cold (section 4), and the
 crossings at 2.2 V input reach 4.15 V (ff, -40 C) and 4.07 V (ss, 125 C) on
-the schematic (*rudrect-primitives: crossings study*, commit 4b1f905). Every
+the schematic (*rudrect-primitives: crossings study*, commit 1d44f2e). M1,
+M3, M4 and M5 are at the lengths for which the kit states its 3.3 V rating. Every
 figure is above the kit's 3.3 V rating for the thick oxide. This is a
 breach of the kit's rating. M1's drain-source voltage reaches the same value,
 below its 5.3 V breakdown, and the gates of M4 and M5 see the same swing
@@ -269,9 +278,9 @@ caught all four.
      - the layout generator draws M4 at half its width
      - lvs of active_diode, device size
    * - undersized_m4_bias
-     - M4 weakened to 2.085/10 um in the record and the schematic, so its
+     - M4 weakened to 1.58/10 um in the record and the schematic, so its
        sink no longer reaches the Rb2 current within the turn-on window
-     - row vce_13m56, VCE 75.14 % at ss_hot extracted (72.69 % on the
+     - row vce_13m56, VCE 73.90 % at ss_hot extracted (71.45 % on the
        schematic)
    * - shorted_rb2
      - Metal1 from Rb2's P head to its ground ring
@@ -288,8 +297,8 @@ caught all four.
 
 The figures of this section belong to the sizes that closed the locked corners
 before the sizing search, with M2 of 3.265, M4 of 2.24 and M5 of 2.44 um, and
-were made at commit 9126cdc. The search then moved M5 to 4.265 um, and its
-last stage on the extracted layouts moved M2 to 3.51 and M4 to 2.085 um
+were made at commit 9126cdc. The sizing search then moved them, first at
+L of 0.45 um and then at the kit's rated lengths, to the record of section 2
 (*rudrect-primitives: sizing search*). The closure ran the rect bench at the
 three locked corners and at 13.56 and 27.12 MHz for each variant (``python3 -m
 rudrect.study.closure``). The margin of a variant is its least margin over the
@@ -411,15 +420,18 @@ through M5. VCE hardly moves.
 The following items are not met and are tracked in ``signoff/pending``.
 
 * Two crossings of the operating range miss on the extracted netlist with
-  mismatch: VCE 81.81 % at ss, 125 C, wcs and 1.8 V (sample 8) and PCE
-  74.96 % at fs, 125 C and bcs (sample 7). Nine miss on the same netlist with
-  the kit's pre-layout device capacitance, worst VCE 80.13 % at the first of
-  those crossings and reverse charge 5.89 % at fs, -40 C with rhigh at wcs
-  and rppd at bcs (*rudrect-primitives: sizing search*, section 3).
+  mismatch: VCE 81.72 % at ss, 125 C, wcs and 1.8 V (sample 7) and reverse
+  charge 5.81 % at fs, -40 C with rhigh at wcs and rppd at bcs (sample 1).
+  Eleven miss on the same netlist with the kit's pre-layout device
+  capacitance, worst VCE 79.69 % and reverse charge 7.12 % at the same
+  crossings (*rudrect-primitives: sizing search*, section 5).
+* The locked corners keep 1.60 points of margin as signed off but only
+  0.31 point with pre-layout device capacitance (PCE 75.31 % at ss_hot),
+  where the sizing search asks for 1 point.
 * The gate stress breaches the kit's rating (section 7).
-* The stretch row pce_54m24 (67.16 % at ss_hot) is missed after extraction.
-  reverse_27m12 is met after extraction (4.68 % at ff_cold) and missed on the
-  schematic (5.84 %).
+* The stretch rows pce_54m24 (61.59 % at ss_hot after extraction) and
+  reverse_27m12 (6.64 % at ss_hot after extraction) are missed. Both were
+  better at L of 0.45 um (67.16 % and 4.68 %).
 
 
 .. include:: prelayout.rst

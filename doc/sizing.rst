@@ -6,18 +6,19 @@
 rudrect-primitives: sizing search
 =========================================
 
-The sizes of the active diode come from a search over the rect bench on the
-schematic. It starts from the sizes that closed the three locked corners
-(*rudrect-primitives: active MOS diode*, section 8) and scores each point by
-its least margin over the four binding rows: PCE and VCE at 13.56 MHz, PCE at
+The sizes of the active diode come from a search over the rect bench. It
+starts from the sizes that closed the three locked corners (*rudrect-
+primitives: active MOS diode*, section 8) and scores each point by its least
+margin over the four binding rows: PCE and VCE at 13.56 MHz, PCE at
 27.12 MHz and reverse charge at 13.56 MHz. The margin is taken at the locked
-corners less 1 point, at every crossing of the operating range (*rudrect-
-primitives: crossings study*), and at the worst crossing with the mismatch
-sample that held the least margin in a sign-off run. Its last stage runs the
-same search on the netlists that ``signoff extract`` writes for the layout of
-each candidate (section 4). The result of that stage is written as the
-committed record by ``python3 -m rudrect.sizing --from-search``, and the record
-names the command and commit that made it.
+corners less 1 point, at every crossing of the operating range less
+0.3 point (*rudrect-primitives: crossings study*), and at every configured
+mismatch sample of the three crossings of least margin, also less 0.3 point.
+Sections 2 to 4 record the searches on the sizes of the first layouts, at
+L of 0.45 um. Section 5 records the searches at the kit's rated lengths,
+which made the present record. The result of a search is written as the
+committed record by ``python3 -m rudrect.sizing --from-search``, and the
+record names the command and commit that made it.
 
 
 1. Method
@@ -25,14 +26,26 @@ names the command and commit that made it.
 
 Each round runs the kept point at every condition and both frequencies, and
 then tries every continuous variable up and down by the step (W of M1 to M5,
-Rb2 and Rb5) and every discrete choice (L of 0.45 or 0.5 um on M1 and M2 and
-on M3, L of 0.45 or 0.6 um on M4 and M5, rppd or rhigh for each resistor). A
-neighbour reruns only the conditions where the kept point's margin lies
-within 2.5 points of its least margin and keeps the kept point's margins
+Rb2 and Rb5) and, where asked, every discrete choice. The kept point is
+followed before its neighbours run, so that a neighbour is scored against
+the margins of the point it surrounds. A neighbour reruns only the
+conditions and frequencies where the kept point's margin lies within
+2.5 points of its least margin, and keeps the kept point's margins
 elsewhere. The best neighbour is kept if it improves the score, and the step
-is halved otherwise. The number of bench runs is capped, each ngspice run has
-one thread, and the mismatch runs use fixed seeds. A failed bench run counts
-as the worst possible margin.
+is halved otherwise. A moved-to point stands only once its own full run
+beats the point it left. The number of bench runs is capped, each ngspice
+run has one thread, and the mismatch runs use fixed seeds. A failed bench
+run counts as the worst possible margin, and a search that scores no point
+fails.
+
+The searches of sections 2 to 4 used an earlier form of this objective, with
+one mismatch sample (the worst of a sign-off run) at one crossing, no margin
+kept at the crossings and discrete choices of L of 0.45 or 0.5 um on M1 and
+M2 and on M3 and 0.45 or 0.6 um on M4 and M5. Since the search of section 5,
+M1, M3, M4 and M5 may not go below the kit's rated lengths (0.5 um PMOS,
+0.6 um NMOS), and the discrete choices are L of 0.5 or 0.55 um on M1, 0.45 or
+0.5 um on M2, 0.5 or 0.6 um on M3, 0.6 or 0.7 um on M4 and M5, and rppd or
+rhigh for each resistor.
 
 
 2. Result
@@ -133,9 +146,10 @@ schematic (*rudrect-primitives: crossings study*), the extracted netlist of
 the sign-off run (*rudrect-primitives: crossings study, extracted*), and the
 same netlist with the kit's pre-layout device capacitance, pre_layout=1 on its
 transistors (*rudrect-primitives: crossings study, extracted with pre-layout
-caps*). All three were run at commit 4b1f905, after ``signoff run
-signoff/rectifier.toml`` at that commit, with the bench settling OUT to
-1 mV. Every crossing that misses a row on any of the three is listed below
+caps*), in the versions of those reports committed at 2359721. All three
+were run at commit 4b1f905, after ``signoff run signoff/rectifier.toml`` at
+that commit, with the bench settling OUT to 1 mV. The reports now hold the
+record of section 5. Every crossing that misses a row on any of the three is listed below
 with its worst figure over the runs without and with mismatch, and the
 sample that gave it in parentheses.
 
@@ -263,4 +277,79 @@ kinder than the same layout with the kit's pre-layout device capacitance
 (*rudrect-primitives: active MOS diode*, section 4), and a margin of
 0.007 points does not cover that difference.
 
+5. Search at the kit's rated lengths
+===================================
+
+The kit rates the hv gate at 3.3 V for L of at least 0.5 um (PMOS) and
+0.6 um (NMOS). The gates of M1, M3, M4 and M5 see the full swing, so the
+record of section 4, at 0.45 um, was moved to those lengths and searched
+again with the objective of section 1: the locked corners less 1 point,
+every crossing less 0.3 point, and every configured mismatch sample at the
+three crossings of least margin, less 0.3 point. A binding row counts as met
+only where it holds on the extracted netlist as signed off and on the same
+netlist with the kit's pre-layout device capacitance, which the extraction
+drops (*rudrect-primitives: active MOS diode*, section 4).
+
+Running both extracted netlists for every point would cost about four times
+a schematic run, so the searches ran each point on the schematic with the
+wiring capacitance of the sign-off's extracted netlist added between its
+nets (``--wired``, netlist of the sign-off run at commit 4b1f905, 7.5 fF in
+all on G1). The schematic keeps the kit's pre-layout device capacitance, so
+this stands in for the pre-layout side. On the record it gives 75.49 % PCE at
+ss_hot (attempt 2 below), against 75.31 % on the extracted netlist with
+pre-layout caps and 76.94 % as signed off, so it lies about 0.2 point on the
+kind side of the pre-layout netlist.
+
+The attempts are listed below, and every point of both is in appendix B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 18 22
+
+   * - Attempt
+     - Search
+     - Score on the stand-in
+     - Result
+   * - 1
+     - full objective from the record of section 4 at the rated lengths,
+       step 15 %, 6 rounds, 4040 bench runs, commit 17e2b3c
+     - -3.883 at start (VCE at ss_hot_1v8, sample 4), -2.195 at the end
+       (PCE at fs_hot, sample 1)
+     - Rb2 down to 117 kOhm, M1 up to 27.63 um, M4 and M5 narrower; PCE
+       at ss_hot 74.96 % with pre-layout caps (``make prelayout`` at commit
+       b40c07a), so the locked row missed on that netlist
+   * - 2
+     - the locked corners alone from the point of attempt 1, step 10 %,
+       5 rounds, 252 bench runs, commit b40c07a
+     - +0.140 at start, +0.489 at the end (PCE at ss_hot)
+     - Rb2 up to 129 kOhm, Rb5 up to 638 kOhm, M3 down to 0.975 um, M5 up
+       to 4.08 um; the record, commit 1d44f2e
+
+The record of attempt 2 ends in SIGNOFF PASS at commit 1d44f2e, four faults
+caught. At the locked corners its least margin is 1.60 points as signed off
+(reverse charge 3.40 % at ff_cold, sample 1) and 0.31 point with pre-layout
+caps (PCE 75.31 % at ss_hot), so the 1 point kept at the locked corners holds
+only on the first. At the crossings, with every sample, two crossings miss on the extracted netlist as signed off (VCE 81.72 % at
+ss_hot_1v8 with sample 7, reverse charge 5.81 % at fs_cold_split with
+sample 1) and eleven with pre-layout caps, worst VCE 79.69 % at ss_hot_1v8,
+reverse charge 7.12 % at fs_cold_split and PCE 73.77 % at fs_hot
+(*rudrect-primitives: crossings study, extracted* and *extracted with
+pre-layout caps*, both at commit 1d44f2e, with the bench settling OUT to
+0.1 mV). Eight miss on the schematic (*rudrect-primitives: crossings
+study*). The record of section 4 missed two, nine and six (section 3).
+
+Attempt 1 started from the sizes of section 4 at the rated lengths, where VCE
+at ss_hot_1v8 with sample 4 was 78.42 % on the stand-in, against 81.10 % for
+the same sizes at 0.45 um on the schematic without wiring and 80.13 % on the
+extracted netlist with pre-layout caps (section 3). The rated lengths alone
+therefore cost about 1.7 points of VCE there. M1 drops more while it conducts at 0.5 um, and M4 at 0.6 um sinks less of the
+Rb2 current in the turn-on window. The search won back 1.7 points with more
+bias current and a wider M1, and those moves cost PCE at ss_hot through the
+bias loss, which attempt 2 had to give back. VCE at low input on slow, hot
+corners and reverse charge on fast, cold corners pull Rb2 and Rb5 in
+opposite directions, and no size of this circuit found so far holds both
+with 0.3 point to spare. A third attempt has not been run, so the crossings row is not yet marked out of reach.
+
+
 .. include:: sizing_points.rst
+.. include:: sizing_points_rated.rst

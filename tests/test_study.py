@@ -665,3 +665,12 @@ def test_samples_far_from_the_least_margin_leave_the_active_set(monkeypatch, tmp
         objective.follow(results["kept"])
     assert ("ss_hot_1v8_mc2", 13.56e6) in objective.active
     assert ("ss_hot_1v8_mc2", 27.12e6) not in objective.active
+
+
+def test_report_numbers_its_appendix_and_names_its_file():
+    log = ["round 0 kept         -3.883 at ('vce_13m56', 'ss_hot_1v8_mc4')"]
+    text = json.dumps({"command": "c", "commit": "abc", "score": -3.883, "runs": 84,
+                       "devices": rated(), "log": log})
+    written = search.report([("First", text), ("Second", text)], "points_b.rst", "B")
+    assert ".. points_b.rst    every point" in written
+    assert "B.1 First" in written and "B.2 Second" in written and "A.1" not in written

@@ -23,7 +23,7 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | Command | Does |
 |---|---|
 | `python3 -m rudrect.study.closure` | sizing variants at the locked corners |
-| `python3 -m rudrect.study.search --crossings --discrete` | the sizing search; `python3 -m rudrect.sizing --from-search FILE` writes its result as the record |
+| `python3 -m rudrect.study.search --crossings --discrete` | the sizing search at the kit's rated lengths; with `--wired NETLIST` each point runs on the schematic with the wiring capacitance of an extracted netlist; `python3 -m rudrect.sizing --from-search FILE` writes its result as the record |
 | `python3 -m rudrect.study.crossings --rst FILE` | the crossings of the operating range, without mismatch and with every mismatch sample that the specification configures, on the schematic; with `--netlist build/signoff/rectifier/netlists/rectifier.spice` on the netlist of the last sign-off run, and with `--prelayout` also on that netlist with the kit's pre-layout device capacitance |
 | `python3 -m rudrect.study.w1 --rst FILE` | the frequency limit against W1 |
 | `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: the search run on candidate layouts, each extracted by `signoff extract` and scored on its extracted netlist; `python3 -m rudrect.study.search --report doc/sizing_points.rst TITLE=JSON ...` writes the appendix of every search |
