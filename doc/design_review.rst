@@ -174,7 +174,11 @@ are listed below.
        criterion alone stopped 7.7 mV short, because OUT relaxes by a ratio
        of 0.89 per 10 cycles there. Each chunk now starts from the level that
        its last three windows extrapolate to, and the bench stops only when
-       less than 1 mV is still to come.
+       less than 1 mV is still to come. Since commit 121c048 the limit is
+       0.1 mV, or a chunk that starts within 10 uV of where the one before
+       started, because the restart from OUT alone leaves about 0.24 mV at
+       108.48 MHz; a run at 1 mV and one at 0.1 mV agree within 0.1 mV at
+       ss, 125 C and 1.8 V (tests/test_bench_runs.py).
    * - R8
      - An ideal drive timed from a self-driven first pass is no upper bound.
      - Edges at the self-driven crossing (IN = 1.61 V) let the ideal drive
@@ -225,11 +229,11 @@ the order given.
      - The size of M2 conflicted with unit fingers of M1.
      - M2 needs 2 to 8 um against M1's 5 um fingers.
      - minor
-     - M2 keeps M1's L and finger orientation and has its own width
-       (Architecture, section 1.3).
-     - sizing record (M2 keeps M1's L of 0.45 um) and lvs of active_diode on
-       device size, run ``signoff run signoff/rectifier.toml`` at commit
-       50b1ced
+     - M2 keeps M1's finger orientation and has its own width
+       (Architecture, section 1.3). It kept M1's L until the record moved
+       M1 to its rated 0.5 um at commit b40c07a, where M2 stays at 0.45 um.
+     - sizing record and lvs of active_diode on device size, run ``signoff
+       run signoff/rectifier.toml`` at commits 50b1ced and 1d44f2e
    * - N3
      - The CI run count was underestimated.
      - About 40 rect-run equivalents, not 28.
