@@ -13,10 +13,14 @@ import pytest
 from rudrect import sizing
 from rudrect.bench import rect
 from rudrect.study import point
+from rudrect.study import w1 as w1_study
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 STARTUP = ROOT / "benches" / "startup.sp"
 TT      = point.LOCKED["tt"]
+# The record's M1 of 27.63 um turns G1 the wrong way at 108.48 MHz, so the
+# point runs with M1 narrowed to 20 um, as the W1 study draws it.
+NARROW  = w1_study.with_w1(sizing.load(), 20.0)
 
 
 def prepare(folder, freq, condition=TT):
@@ -35,7 +39,7 @@ def prepare(folder, freq, condition=TT):
 def runs(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice not on PATH"
     devices = sizing.load()
-    jobs = [("rect_13m56", devices, TT, 13.56e6), ("rect_108m48", devices, TT, 108.48e6)]
+    jobs = [("rect_13m56", devices, TT, 13.56e6), ("rect_108m48", NARROW, TT, 108.48e6)]
     jobs += [(f"ideal_{freq:g}", devices, TT, freq) for freq in (13.56e6, 27.12e6, 54.24e6)]
     folder = tmp_path_factory.mktemp("runs")
     found = {}
@@ -76,14 +80,14 @@ def test_108m48_point_agrees_with_a_1000_cycle_run(runs, tmp_path):
     freq = 108.48e6
     bench_out = runs["rect_108m48"]["vce"] / 100 * TT.vdd
     header = prepare(tmp_path, freq)
-    circuit = rect.Circuit(point.netlist_text(sizing.load()))
+    circuit = rect.Circuit(point.netlist_text(NARROW))
     text = rect.deck(header, circuit.body, [], TT.vdd, freq, 1000, rect.START * TT.vdd,
                      ["v(OUT)"], "long.txt")
     time, values = rect.simulate(tmp_path, "long", text, ["v(OUT)"])
     period = 1 / freq
     last = (time >= 980 * period) & (time <= 1000 * period)
-    # each run restarts from OUT alone, which leaves about 0.24 mV at this
-    # frequency (1.358502 against 1.358262 V at tt), so the point is held to 1 mV
+    # each run restarts from OUT alone, which left 0.24 mV at this frequency on
+    # the record of commit b8bccb6, so the point is held to 1 mV
     assert abs(float(values["out"][last].mean()) - bench_out) < 1e-3
 
 
