@@ -348,7 +348,14 @@ bias current and a wider M1, and those moves cost PCE at ss_hot through the
 bias loss, which attempt 2 had to give back. VCE at low input on slow, hot
 corners and reverse charge on fast, cold corners pull Rb2 and Rb5 in
 opposite directions, and no size of this circuit found so far holds both
-with 0.3 point to spare. A third attempt has not been run, so the crossings row is not yet marked out of reach.
+with 0.3 point to spare. A third search, with the discrete choices and a
+step of 10 % from the record (``python3 -m rudrect.study.search --crossings
+--discrete --wired build/study/wiring_4b1f905.spice --rounds 3 --step 0.1
+--limit 1800`` at commit 39c4b28), scored the record -2.547 in its round 0
+(VCE at ss_hot_1v8 with sample 3, 79.75 % on the stand-in) and was stopped
+by hand before its first round of neighbours ended, so it gave no figure
+beyond that and is not counted as an attempt. The crossings row is therefore
+not yet marked out of reach.
 
 
 .. include:: sizing_points.rst
