@@ -342,8 +342,9 @@ Attempt 1 started from the sizes of section 4 at the rated lengths, where VCE
 at ss_hot_1v8 with sample 4 was 78.42 % on the stand-in, against 81.10 % for
 the same sizes at 0.45 um on the schematic without wiring and 80.13 % on the
 extracted netlist with pre-layout caps (section 3). The rated lengths alone
-therefore cost about 1.7 points of VCE there. M1 drops more while it conducts at 0.5 um, and M4 at 0.6 um sinks less of the
-Rb2 current in the turn-on window. The search won back 1.7 points with more
+therefore cost about 1.7 points of VCE there. M1 drops more while it
+conducts at 0.5 um, and M4 at 0.6 um sinks less of the Rb2 current in the
+turn-on window. The search won back 1.7 points with more
 bias current and a wider M1, and those moves cost PCE at ss_hot through the
 bias loss, which attempt 2 had to give back. VCE at low input on slow, hot
 corners and reverse charge on fast, cold corners pull Rb2 and Rb5 in
