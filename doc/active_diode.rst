@@ -428,6 +428,10 @@ The following items are not met and are tracked in ``signoff/pending``.
 * The locked corners keep 1.60 points of margin as signed off but only
   0.31 point with pre-layout device capacitance (PCE 75.31 % at ss_hot),
   where the sizing search asks for 1 point.
+* The rect bench gives no figure for the record at 108.48 MHz, because G1
+  rises while IN is still above OUT there, as for W1 of 60 um and more in
+  *rudrect-primitives: W1 study*. The bench test of that frequency runs M1
+  narrowed to 20 um.
 * The gate stress breaches the kit's rating (section 7).
 * The stretch rows pce_54m24 (61.59 % at ss_hot after extraction) and
   reverse_27m12 (6.64 % at ss_hot after extraction) are missed. Both were

@@ -353,8 +353,8 @@ with 0.3 point to spare. A third search, with the discrete choices and a
 step of 10 % from the record (``python3 -m rudrect.study.search --crossings
 --discrete --wired build/study/wiring_4b1f905.spice --rounds 3 --step 0.1
 --limit 1800`` at commit 39c4b28), scored the record -2.547 in its round 0
-(VCE at ss_hot_1v8 with sample 3, 79.75 % on the stand-in) and was stopped
-by hand before its first round of neighbours ended, so it gave no figure
+(VCE at ss_hot_1v8 with sample 3, 79.75 % on the stand-in). Its process was
+ended before its first round of neighbours finished, so it gave no figure
 beyond that and is not counted as an attempt. The crossings row is therefore
 not yet marked out of reach.
 
