@@ -202,7 +202,29 @@ def test_good_inputs_pass_the_checks(signoff, monkeypatch):
 
     assert env["vdd"] == 2.0 and env["freq"] == 13.56e6
     assert env["settled"] == rect.SETTLED
+    assert (env["load"], env["rsource"]) == (rect.LOAD, 0.0)
     assert circuit.roles.nets["G1"] == "x1_G1"
+
+
+def test_load_and_source_resistance_are_read(signoff, monkeypatch):
+    for name, value in signoff.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_LOAD", "5e-06")
+    monkeypatch.setenv("SIGNOFF_RSOURCE", "0")
+
+    env = rect.environment()
+
+    assert (env["load"], env["rsource"]) == (5e-6, 0.0)
+
+
+def test_source_resistance_keeps_the_sense_of_the_input_current():
+    plain = rect.source_lines(2.0, FREQ, 0.0)
+    series = rect.source_lines(2.0, FREQ, 50.0)
+
+    # i(Vin) flows from IN into the source in both, so Pin = -v(IN) i(Vin)
+    assert plain == [f"Vin IN 0 sin(0 2.0 {FREQ})"]
+    assert series[-1] == "Vin IN VSERIES 0"
+    assert "Rsource VSOURCE VSERIES 50.0" in series
 
 
 @pytest.mark.parametrize("name, value, message", [
@@ -218,9 +240,14 @@ def test_good_inputs_pass_the_checks(signoff, monkeypatch):
     ("SIGNOFF_DIR",     "{tmp}/absent",                       "is not a folder"),
     ("RECT_SETTLED",    "tight",                              "RECT_SETTLED is 'tight'"),
     ("RECT_SETTLED",    "0",                                  "RECT_SETTLED is 0"),
+    ("SIGNOFF_LOAD",    "20u",                                "SIGNOFF_LOAD is '20u'"),
+    ("SIGNOFF_LOAD",    "0",                                  "SIGNOFF_LOAD is 0"),
+    ("SIGNOFF_RSOURCE", "-1e-9",                              "SIGNOFF_RSOURCE is -1e-9"),
+    ("SIGNOFF_RSOURCE", "nan",                                "SIGNOFF_RSOURCE is nan"),
 ], ids=["netlist missing", "netlist empty", "garbled text", "binary netlist",
         "freq abc", "freq 0", "vdd two", "vdd -2", "dir unset", "dir absent",
-        "settled tight", "settled 0"])
+        "settled tight", "settled 0", "load with suffix", "load 0", "rsource just below 0",
+        "rsource nan"])
 def test_bad_input_fails_in_one_line(signoff, tmp_path, name, value, message):
     environment = {key: text for key, text in os.environ.items()
                    if not key.startswith("SIGNOFF_")}

@@ -11,7 +11,8 @@ import numpy as np
 
 from rudrect.bench import netlist, stress
 
-LOAD        = 20e-6      # A, DC sink on OUT
+LOAD        = 20e-6      # A, DC sink on OUT, SIGNOFF_LOAD overrides
+RSOURCE     = 0.0        # ohm in series with the input source, SIGNOFF_RSOURCE overrides
 START       = 0.8        # OUT starts at this share of vdd
 CHUNK       = 50         # cycles per settling run
 WINDOW      = 10         # cycles per settling window
@@ -32,13 +33,14 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-def number(name, text):
+def number(name, text, zero=False):
     try:
         value = float(text)
     except (TypeError, ValueError):
         raise BenchError(f"{name} is '{text}', not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{name} is {text}, it must be a finite positive number")
+    if not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        kind = "a finite number of at least 0" if zero else "a finite positive number"
+        raise BenchError(f"{name} is {text}, it must be {kind}")
     return value
 
 
@@ -60,6 +62,9 @@ def environment():
         "vdd": number("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"]),
         "freq": number("SIGNOFF_FREQ", os.environ["SIGNOFF_FREQ"]),
         "settled": number("RECT_SETTLED", os.environ.get("RECT_SETTLED", str(SETTLED))),
+        "load": number("SIGNOFF_LOAD", os.environ.get("SIGNOFF_LOAD", str(LOAD))),
+        "rsource": number("SIGNOFF_RSOURCE", os.environ.get("SIGNOFF_RSOURCE", str(RSOURCE)),
+                          zero=True),
     }
 
 
@@ -140,15 +145,26 @@ class Circuit:
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(header, body, drive, vdd, freq, cycles, out_start, signals, data):
+def source_lines(vdd, freq, rsource):
+    """Input source; i(Vin) flows out of IN into the source either way, so
+    Pin is the power into IN and the series resistor is the source's own."""
+    if rsource == 0:
+        return [f"Vin IN 0 sin(0 {vdd} {freq})"]
+    return [f"Vsource VSOURCE 0 sin(0 {vdd} {freq})",
+            f"Rsource VSOURCE VSERIES {rsource}",
+            "Vin IN VSERIES 0"]
+
+
+def deck(header, body, drive, vdd, freq, cycles, out_start, signals, data, load=LOAD,
+         rsource=RSOURCE):
     period = 1 / freq
     step = period / STEPS
     lines = [
         f"* rect bench, {cycles} cycles at {freq:.6g} Hz",
         f".include {header}",
         body,
-        f"Vin IN 0 sin(0 {vdd} {freq})",
-        f"Iload OUT 0 {LOAD}",
+        *source_lines(vdd, freq, rsource),
+        f"Iload OUT 0 {load}",
         *drive,
         f".ic v(OUT)={out_start}",
         ".options method=gear",
@@ -225,7 +241,7 @@ def remaining(means):
 
 
 def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, most=MOST,
-           settled=SETTLED):
+           settled=SETTLED, load=LOAD, rsource=RSOURCE):
     """Runs chunks, which keep only OUT, until OUT moves less than settled
     between the last two windows and less than settled is still to come;
     returns the cycle count and the OUT to start from.
@@ -246,7 +262,8 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
             raise BenchError(f"OUT did not settle within {most} cycles")
         name = f"chunk_{cycles}"
         time, values = simulate(folder, name, deck(header, body, drive, vdd, freq, chunk,
-                                                   out_start, ["v(OUT)"], f"{name}.txt"),
+                                                   out_start, ["v(OUT)"], f"{name}.txt",
+                                                   load, rsource),
                                 ["v(OUT)"])
         cycles += chunk
         means = [window_mean(time, values["out"], period, chunk - (3 - index) * WINDOW,
@@ -260,10 +277,11 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
         before = out_start
 
 
-def measure(folder, header, body, drive, vdd, freq, out_start, signals):
+def measure(folder, header, body, drive, vdd, freq, out_start, signals, load=LOAD,
+            rsource=RSOURCE):
     length = LEAD + MEASURE
     return simulate(folder, "measure", deck(header, body, drive, vdd, freq, length, out_start,
-                                            signals, "measure.txt"), signals)
+                                            signals, "measure.txt", load, rsource), signals)
 
 
 # ----------------------------------------------------------------------------
@@ -277,7 +295,7 @@ def charges(time, current):
     return forward, reverse
 
 
-def figures(time, signals, circuit, vdd, freq):
+def figures(time, signals, circuit, vdd, freq, load=LOAD):
     period = 1 / freq
     start = LEAD * period
     mask = time >= start - 1e-15
@@ -292,7 +310,7 @@ def figures(time, signals, circuit, vdd, freq):
 
     v_in, v_out = signals["in"], signals["out"]
     p_in = mean(-v_in * signals["i(vin)"])
-    p_out = mean(v_out * LOAD)
+    p_out = mean(v_out * load)
     if not p_in > p_out > 0:
         raise BenchError(f"Pin {p_in:.4g} W and Pout {p_out:.4g} W make no efficiency")
 
@@ -446,11 +464,13 @@ def main():
     folder, header, vdd, freq = env["folder"], env["header"], env["vdd"], env["freq"]
     period = 1 / freq
 
+    load, rsource = env["load"], env["rsource"]
     cycles, out_start = settle(folder, header, circuit.body, [], vdd, freq,
-                               settled=env["settled"])
+                               settled=env["settled"], load=load, rsource=rsource)
     signals = circuit.measured_signals()
-    time, values = measure(folder, header, circuit.body, [], vdd, freq, out_start, signals)
-    result = figures(time, values, circuit, vdd, freq)
+    time, values = measure(folder, header, circuit.body, [], vdd, freq, out_start, signals,
+                           load, rsource)
+    result = figures(time, values, circuit, vdd, freq, load)
     mask = time >= LEAD * period - 1e-15
     result.update(delays(time[mask], values["in"][mask], values["out"][mask],
                          values[circuit.roles.nets["G1"].lower()][mask], period))

@@ -152,10 +152,11 @@ def parse_output(text, source="bench output"):
 
 
 def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=None,
-        settled=None):
+        settled=None, extra=None):
     """Figures of one bench run; a failed run raises PointError. The bench
     runs on netlist (text of a rectifier subcircuit, such as an extracted
-    one) where it is given, else on the netlist written from devices."""
+    one) where it is given, else on the netlist written from devices. extra
+    holds more bench parameters, as signoff passes them (SIGNOFF_LOAD)."""
     folder = pathlib.Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -180,6 +181,7 @@ def run(devices, condition, freq, folder, bench="rect", timeout=1800, netlist=No
                SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     if settled is not None:
         env["RECT_SETTLED"] = str(settled)
+    env.update({name: str(value) for name, value in (extra or {}).items()})
     try:
         result = subprocess.run([sys.executable, "-m", f"rudrect.bench.{bench}"], env=env,
                                 capture_output=True, text=True, timeout=timeout)
