@@ -37,7 +37,7 @@ The project needs the tools below. Only the Python packages are installed by the
 | Tool | From |
 |---|---|
 | KLayout (`klayout`, Python module `klayout.db`) | machine install; the `klayout` package from PyPI in the venv |
-| numpy, pytest | PyPI, in the venv |
+| numpy, matplotlib (plots of the studies, written as SVG), pytest | PyPI, in the venv |
 | xschem | machine install, with the kit's `xschemrc` |
 | ngspice | machine install, with the kit's PSP and r3_cmc OSDI models |
 | Magic and Netgen | machine install, run by `signoff` for LVS and extraction |
