@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from rudrect import sizing
-from rudrect.bench import rect
+from rudrect.bench import ideal, rect
 from rudrect.study import point
 from rudrect.study import w1 as w1_study
 
@@ -121,7 +121,103 @@ def test_ideal_drive_bounds_the_self_driven_run(runs, freq):
 def test_ideal_run_keeps_the_gate_levels_apart(runs):
     result = runs["ideal_1.356e+07"]
     assert result["gate_high"] - result["gate_low"] > rect.SWING
-    assert result["loss_balance_pct"] < 0.1
+    for prefix in ("", "timing_", "swing_", "alone_"):
+        assert result[f"{prefix}loss_balance_pct"] < 0.1
+
+
+@pytest.mark.parametrize("freq", [13.56e6, 27.12e6, 54.24e6])
+def test_references_rank_as_their_drives(runs, freq):
+    # each step towards the upper bound removes a loss, so none loses PCE
+    result = runs[f"ideal_{freq:g}"]
+    assert result["self_pce"] <= result["timing_pce"] <= result["swing_pce"] <= result["pce"]
+    assert result["timing_pce"] <= result["alone_pce"] <= result["pce"]
+    for prefix in ("", "timing_", "swing_", "alone_"):
+        assert result[f"{prefix}cost_pce"] < result[f"{prefix}pce"]
+
+
+# ----------------------------------------------------------------------------
+# References against a second simulation
+# ----------------------------------------------------------------------------
+def second_deck(header, devices, reference, result, cycles, measured, freq=13.56e6):
+    """Flat deck of its own for one reference: M1's gate on a B source that
+    switches at IN over OUT with no edge filter, and .meas averages."""
+    network, full = ideal.REFERENCES[reference]
+    prefix = "" if reference == "upper" else f"{reference}_"
+    out = result[f"{prefix}vce"] / 100 * TT.vdd
+    lines = [line for line in point.device_lines(devices)
+             if network or line.startswith("XM1 ")]
+    lines = [line.replace("XM1 OUT G1 IN OUT", "XM1 OUT GDRV IN OUT") for line in lines]
+    if full:
+        drive = "v(OUT) * (v(IN) < v(OUT))"
+    else:
+        drive = (f"v(IN) < v(OUT) ? {result['gate_high']} : {result['gate_low']}")
+    period = 1 / freq
+    start, stop = (cycles - measured) * period, cycles * period
+    return "\n".join([
+        f"* second simulation of the {reference} reference",
+        f".include {header}",
+        *lines, *point.store_lines(devices),
+        f"Vin IN 0 sin(0 {TT.vdd} {freq})",
+        f"Iload OUT 0 {rect.LOAD}",
+        f"Bdrive GDRV 0 V = {drive}",
+        f".ic v(OUT)={out}",
+        ".options method=gear",
+        f".tran {period / 1000} {stop} 0 {period / 1000}",
+        f".meas tran pin avg par('-v(IN) * i(Vin)') from={start} to={stop}",
+        f".meas tran vout avg v(OUT) from={start} to={stop}",
+        ".end",
+    ]) + "\n"
+
+
+def measured(output, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    assert match, output[-2000:]
+    return float(match.group(1))
+
+
+@pytest.mark.parametrize("reference", ["timing", "swing", "upper"])
+def test_reference_pce_against_a_second_simulation(runs, tmp_path, reference):
+    result = runs["ideal_1.356e+07"]
+    header = prepare(tmp_path, 13.56e6)
+    (tmp_path / "second.sp").write_text(second_deck(header, sizing.load(), reference, result,
+                                                    60, 20))
+    run = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=900, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    pin, vout = measured(run.stdout, "pin"), measured(run.stdout, "vout")
+    prefix = "" if reference == "upper" else f"{reference}_"
+    # the deck's drive has no edge filter, so it ran 0.10 to 0.22 point higher
+    # at tt and 13.56 MHz on the record of commit fb8571b
+    assert vout * rect.LOAD / pin * 100 == pytest.approx(result[f"{prefix}pce"], abs=0.4)
+
+
+def test_full_swing_gate_charge_against_a_step_of_the_gate(runs, tmp_path):
+    # M1 alone with IN and OUT held at the settled OUT, gate stepped from OUT
+    # to GND in 0.1 ns; the charge through the step source is the gate charge
+    result = runs["ideal_1.356e+07"]
+    out = result["vce"] / 100 * TT.vdd
+    header = prepare(tmp_path, 13.56e6)
+    m1 = next(line for line in point.device_lines(sizing.load()) if line.startswith("XM1 "))
+    deck = "\n".join([
+        "* gate charge of M1 for one full-swing falling edge",
+        f".include {header}",
+        m1.replace("XM1 OUT G1 IN OUT", "XM1 OUT GATE IN OUT"),
+        f"Vout OUT 0 {out}",
+        f"Vin IN 0 {out}",
+        f"Vgate GATE 0 pwl(0 {out} 1n {out} 1.1n 0 20n 0)",
+        ".tran 1p 20n 0 5p",
+        ".meas tran charge integ i(Vgate) from=0.9n to=20n",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "step.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    # i(Vgate) flows from GATE through the source, so the charge leaving the
+    # gate is positive
+    charge_fc = measured(run.stdout, "charge") * 1e15
+    assert charge_fc > 0
+    assert result["gate_charge_fc"] == pytest.approx(charge_fc, rel=0.05)
 
 
 # ----------------------------------------------------------------------------

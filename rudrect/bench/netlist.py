@@ -498,6 +498,21 @@ def probe_copy(flat, roles, gate_net=None):
     return "\n".join(lines) + "\n"
 
 
+def m1_alone(flat, roles):
+    """Flat netlist and roles of M1 and the storage cap alone. The bias
+    network (M2 to M5, Rb2, Rb5) is left out, and so is every wiring element
+    on G1, X or S4, which would float without it."""
+    kept = ("M1", "Cstore")
+    left = {id(device) for role, members in roles.devices.items() if role not in kept
+            for device in members}
+    inner = {roles.nets[name] for name in ("G1", "X", "S4")}
+    devices = [device for device in flat.devices if id(device) not in left]
+    wiring = [element for element in flat.wiring
+              if not any(base(net) in inner for net in element.nets)]
+    members = {role: (found if role in kept else []) for role, found in roles.devices.items()}
+    return Flat(flat.name, flat.ports, devices, wiring), Roles(members, dict(roles.nets))
+
+
 def ideal_copy(flat, roles, gate_net):
     """Probed copy with M1's gate moved from G1 to gate_net."""
     return probe_copy(flat, roles, gate_net=gate_net)

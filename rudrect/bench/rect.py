@@ -84,11 +84,16 @@ def read_netlist(path):
 class Circuit:
     """Flat rectifier with its roles and the probed copy."""
 
-    def __init__(self, text, gate_net=None):
+    def __init__(self, text, gate_net=None, alone=False):
         self.gate_net = gate_net
+        self.alone = alone
         parsed = netlist.parse(text)
         self.flat = netlist.flatten(parsed, TOP)
         self.roles = netlist.find_roles(self.flat.devices, storage=True)
+        if alone:
+            if gate_net is None:
+                raise BenchError("M1 alone needs its gate driven from outside")
+            self.flat, self.roles = netlist.m1_alone(self.flat, self.roles)
         self.listing = netlist.probes(self.roles)
         self.body = netlist.probe_copy(self.flat, self.roles, gate_net=gate_net)
         self.wiring = []
@@ -114,7 +119,9 @@ class Circuit:
         return found
 
     def measured_signals(self):
-        signals = ["v(IN)", "v(OUT)", "i(Vin)", f"v({self.roles.nets['G1']})"]
+        signals = ["v(IN)", "v(OUT)", "i(Vin)"]
+        if not self.alone:
+            signals.append(f"v({self.roles.nets['G1']})")
         if self.gate_net:
             signals.append(f"v({self.gate_net})")
         for role, members in self.listing.items():
@@ -156,7 +163,7 @@ def source_lines(vdd, freq, rsource):
 
 
 def deck(header, body, drive, vdd, freq, cycles, out_start, signals, data, load=LOAD,
-         rsource=RSOURCE):
+         rsource=RSOURCE, linear=True):
     period = 1 / freq
     step = period / STEPS
     lines = [
@@ -172,7 +179,7 @@ def deck(header, body, drive, vdd, freq, cycles, out_start, signals, data, load=
         "set num_threads=1",
         "save " + " ".join(signals),
         f"tran {step} {cycles * period} 0 {step}",
-        "linearize",
+        *(["linearize"] if linear else []),
         f"wrdata {data} " + " ".join(signals),
         ".endc",
         ".end",
@@ -278,10 +285,14 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
 
 
 def measure(folder, header, body, drive, vdd, freq, out_start, signals, load=LOAD,
-            rsource=RSOURCE):
+            rsource=RSOURCE, linear=True):
+    """Measured cycles; linear=False keeps the simulator's own time points,
+    which an ideal drive's 0.1 ns edges need, because a fixed grid cuts their
+    current spikes and leaves a few percent of the loss on the storage cap."""
     length = LEAD + MEASURE
     return simulate(folder, "measure", deck(header, body, drive, vdd, freq, length, out_start,
-                                            signals, "measure.txt", load, rsource), signals)
+                                            signals, "measure.txt", load, rsource, linear),
+                    signals)
 
 
 # ----------------------------------------------------------------------------
@@ -295,7 +306,7 @@ def charges(time, current):
     return forward, reverse
 
 
-def figures(time, signals, circuit, vdd, freq, load=LOAD):
+def figures(time, signals, circuit, vdd, freq, load=LOAD, linear=True):
     period = 1 / freq
     start = LEAD * period
     mask = time >= start - 1e-15
@@ -305,8 +316,13 @@ def figures(time, signals, circuit, vdd, freq, load=LOAD):
         if not np.all(np.isfinite(values[mask])):
             raise BenchError(f"{name} holds NaN or infinite values")
 
+    span = time[mask]
+
+    # the simulator's own time points are uneven, so they are weighted
     def mean(values):
-        return float(np.mean(values[mask]))
+        if linear:
+            return float(np.mean(values[mask]))
+        return float(np.trapezoid(values[mask], span) / (span[-1] - span[0]))
 
     v_in, v_out = signals["in"], signals["out"]
     p_in = mean(-v_in * signals["i(vin)"])
@@ -316,6 +332,8 @@ def figures(time, signals, circuit, vdd, freq, load=LOAD):
 
     losses = {}
     for role, members in circuit.listing.items():
+        if not members:
+            continue
         total = 0.0
         for _, sources in members:
             for source in sources.values():
@@ -369,8 +387,6 @@ def figures(time, signals, circuit, vdd, freq, load=LOAD):
         "pin_uw": p_in * 1e6,
         "pout_uw": p_out * 1e6,
     }
-    if circuit.gate_net:
-        result["drive_power_uw"] = drive * 1e6
     for role, value in losses.items():
         result[f"loss_{role.lower()}_pct"] = value / lost * 100
     result["loss_m1_uw"] = losses["M1"] * 1e6

@@ -198,24 +198,78 @@ LOSSES = [("M1", "loss_m1_pct"), ("M2", "loss_m2_pct"), ("M3", "loss_m3_pct"),
           ("wiring", "loss_wiring_pct")]
 
 
-def loss_table(extracted):
-    columns = [("rect", F13), ("ideal", F13), ("rect", F27), ("ideal", F27)]
+# references of the ideal bench: (label, prefix of its figures)
+REFERENCES = [("self-driven", "self_"), ("ideal timing", "timing_"),
+              ("full swing", "swing_"), ("M1 alone, G1 levels", "alone_"),
+              ("upper bound", "")]
+FREQUENCIES = [(F13, "13.56 MHz"), (F27, "27.12 MHz"), (F54, "54.24 MHz")]
 
-    def cells(name, unit, digits=2, skip_self=False):
+
+def reference_table(extracted):
+    """PCE of every reference, and with its drive paid from OUT, at every
+    locked corner and frequency of the ideal bench."""
+    rows = []
+    for freq, label in FREQUENCIES:
+        for name, prefix in REFERENCES:
+            cells = []
+            for corner in CORNERS:
+                pce = extracted.get("ideal", corner, freq, f"{prefix}pce")
+                if prefix == "self_":
+                    cells.append(f"{pce:.2f} %")
+                else:
+                    cost = extracted.get("ideal", corner, freq, f"{prefix}cost_pce")
+                    cells.append(f"{pce:.2f} / {cost:.2f} %")
+            rows.append([label, name] + cells)
+    return table(["Frequency", "Case", "tt", "ss_hot", "ff_cold"], rows, "14 26 20 20 20")
+
+
+GAPS = [("total", "gap_total_pts"), ("timing", "gap_timing_pts"),
+        ("swing, then bias", "gap_swing_pts"), ("bias, after swing", "gap_bias_pts"),
+        ("bias, then swing", "gap_bias_first_pts"), ("swing, after bias", "gap_swing_last_pts")]
+
+
+def gap_table(extracted):
+    """Points from the self-driven run to the upper bound, by step, in both
+    orders of removing the gate swing and the bias network."""
+    rows = []
+    for freq, label in FREQUENCIES:
+        for corner in CORNERS:
+            rows.append([label, corner] + [
+                f"{extracted.get('ideal', corner, freq, name):+.2f}" for _, name in GAPS])
+    return table(["Frequency", "Corner"] + [title for title, _ in GAPS], rows,
+                 "12 10 13 13 13 13 13 13")
+
+
+def loss_table(extracted, freq):
+    """Power and loss split of the self-driven run and every reference at tt."""
+
+    def cells(name, unit, digits=2, self_too=True):
         found = []
-        for bench, freq in columns:
-            if skip_self and bench == "rect":
+        for _, prefix in REFERENCES:
+            if prefix == "self_" and not self_too:
                 found.append("")
-            else:
-                found.append(f"{extracted.get(bench, 'tt', freq, name):.{digits}f} {unit}")
+                continue
+            found.append(f"{extracted.get('ideal', 'tt', freq, prefix + name):.{digits}f} {unit}")
+        return found
+
+    def losses(name):
+        found = []
+        for _, prefix in REFERENCES:
+            try:
+                found.append(f"{extracted.get('ideal', 'tt', freq, prefix + name):.2f} %")
+            except DatasheetError:
+                found.append("")
         return found
 
     rows = [["Pin"] + cells("pin_uw", "uW"), ["Pout"] + cells("pout_uw", "uW"),
-            ["drive power"] + cells("drive_power_uw", "uW", skip_self=True),
-            ["PCE"] + cells("pce", "%")]
-    rows += [[label] + cells(name, "%") for label, name in LOSSES]
-    return table(["Figure", "self, 13.56 MHz", "ideal, 13.56 MHz", "self, 27.12 MHz",
-                  "ideal, 27.12 MHz"], rows, "20 16 16 16 16")
+            ["PCE"] + cells("pce", "%"),
+            ["gate charge"] + cells("gate_charge_fc", "fC", 1, self_too=False),
+            ["drive cost"] + cells("drive_cost_uw", "uW", self_too=False),
+            ["PCE, drive paid"] + cells("cost_pce", "%", self_too=False)]
+    rows += [[label] + losses(name) for label, name in LOSSES]
+    if all(not cell for cell in rows[-1][1:]):
+        rows.pop()
+    return table(["Figure"] + [name for name, _ in REFERENCES], rows, "16 16 16 16 16 16")
 
 
 # ----------------------------------------------------------------------------
@@ -268,9 +322,13 @@ def main(argv=None):
                                          corners_table(schematic, extracted)),
             "active_diode_mismatch.rst": ("mismatch spans",
                                           mismatch_table(schematic, extracted, plan)),
-            "active_diode_loss.rst": ("loss split with and without the ideal drive",
-                                      loss_table(extracted)),
+            "active_diode_references.rst": ("PCE of the ideal-drive references",
+                                            reference_table(extracted)),
+            "active_diode_gaps.rst": ("gap to the upper bound by step", gap_table(extracted)),
         }
+        for freq, label in FREQUENCIES:
+            name = f"active_diode_loss_{label.split()[0].replace('.', 'm')}.rst"
+            files[name] = (f"loss split at {label}, tt", loss_table(extracted, freq))
     except (DatasheetError, closure.PlanError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
