@@ -8,21 +8,64 @@ rudrect-primitives: W1 study
 
 The width of the pass device M1 sets both its conduction loss and the gate
 charge that M2 to M4 must move in every cycle. This study rebuilds the active
-diode for five widths of M1, keeps every other size of the sizing record of
-commit b8bccb6, and runs the rect bench on the schematic at tt. The frequency
-limit of a width is the highest frequency at which PCE is at least 70 %. It
-is found on the grid of 13.56, 27.12, 54.24 and 108.48 MHz and then bisected
-five times in log frequency between the last grid point that passes and the
-first that fails, which resolves it to 2.2 % (one 32nd of an octave).
+diode for a range of M1 widths, keeps every other size of the sizing record,
+and runs the rect bench on the schematic at tt. The frequency limit of a
+width is the highest frequency at which PCE is at least 70 %. It is found on
+the grid of 13.56, 27.12, 54.24 and 108.48 MHz and then bisected five times
+in log frequency between the last grid point that passes and the first that
+fails, which resolves it to 2.2 % (one 32nd of an octave).
 
 
-1. Results
+1. Sweep
+========
+
+The widths run from half of the record's W1 up to 90 um. The first two are
+read from the record when the study runs, so a new record moves them. For
+the record of *rudrect-primitives: active MOS diode*, section 2, the study
+draws the widths below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 40
+
+   * - W1
+     - Fingers
+     - Source
+   * - 13.815 um
+     - 3
+     - half of the record's W1
+   * - 27.63 um
+     - 6
+     - the record's own M1, unchanged
+   * - 45, 60, 75, 90 um
+     - 9, 12, 15, 18
+     - fixed
+
+Every width other than the record's is drawn in fingers of about 5 um on the
+drawing grid. The record's own width takes the record's M1 as it stands,
+finger count included, so its row measures the record itself. The option
+``--widths`` replaces the list.
+
+Each width runs the four grid points and then its five bisection points. PCE
+is kept for every one of them, and Figure 1 draws each width through all of
+its points in order of frequency.
+
+
+2. Results
 ==========
 
-M1 is drawn in fingers of about 5 um. The bench settled OUT to 0.1 mV in
-these runs.
+The bench settled OUT to 0.1 mV in these runs. The table below gives PCE at
+the grid points and the frequency limit of each width. Its first line names
+the commit and the command of the run.
 
 .. include:: study_w1_table.rst
+
+.. figure:: study_w1.svg
+   :width: 100 %
+
+   Figure 1. PCE against frequency at tt on the schematic, from the same run
+   as the table. Each width is drawn through its grid and bisection points.
+   The star marks its frequency limit and the dashed line the 70 % level.
 
 The limit falls steadily with W1, because the bias of M2 to M4 is sized for
 the record's M1 of 24 um and must move a gate charge that grows with W1. The
@@ -41,10 +84,21 @@ edge. Those points lie above a grid point that already fails, so they do not
 decide any limit.
 
 
-2. Checks
+3. Checks
 =========
 
 The runs use the study runner of ``rudrect/study/point.py``, whose figures
 equal those of ``signoff sim`` at tt and 13.56 MHz within 0.01 point for the
 record's sizes (tests/test_bench_runs.py). No point of the sweep itself was
-rerun by ``signoff sim``, and no plot of the sweep is made.
+rerun by ``signoff sim``.
+
+The study stops without writing a table when a run that decides a limit
+fails, when a figure is not a finite number, or when a limit does not sit on
+a passing point with a failing point just above it. A failed run that
+decides no limit is listed as no figure in the table and the legend of
+Figure 1.
+
+The table and Figure 1 are written by one run of
+``python3 -m rudrect.study.w1`` with ``--rst`` and ``--svg``. The SVG names
+that command and its commit in its description and holds no date, so a rerun
+on the same commit with the same matplotlib writes the same file.
