@@ -414,7 +414,10 @@ through M5. VCE hardly moves.
      - -0.08
 
 
-11. Open items
+.. include:: active_diode_curves.rst
+
+
+12. Open items
 ==============
 
 The following items are not met and are tracked in ``signoff/pending``.
