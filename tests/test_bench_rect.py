@@ -348,34 +348,3 @@ def test_settled_decay_ends_without_a_repeat(monkeypatch, tmp_path):
     starts = chunk_simulator(monkeypatch, shape)
     cycles, _ = rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 13.56e6, settled=1e-4)
     assert cycles == rect.CHUNK and len(starts) == 1
-
-
-def scattered(chunks, scatter):
-    """OUT that restarts near one level, scattered by scatter a chunk, and
-    creeps by 2 uV a cycle within each chunk, so its windows never decay."""
-    def shape(start, cycles):
-        chunks.append(start)
-        offset = scatter if len(chunks) % 2 else -scatter
-        return 1.7136 + offset + 2e-6 * (cycles - rect.CHUNK)
-    return shape
-
-
-def test_scattered_starts_settle_only_with_a_wider_repeat(monkeypatch, tmp_path):
-    # ss_hot, 27.12 MHz, ideal timing: chunk starts 30 uV apart for 2000 cycles
-    seen = []
-    chunk_simulator(monkeypatch, scattered(seen, 15e-6))
-    with pytest.raises(rect.BenchError, match="did not settle"):
-        rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 27.12e6, settled=1e-4, most=400)
-    seen.clear()
-    cycles, out_start = rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 27.12e6,
-                                    settled=1e-4, most=400, repeat=1.0)
-    assert cycles == 2 * rect.CHUNK
-    assert abs(out_start - 1.7136) < 1e-4
-
-
-def test_starts_just_past_the_wider_repeat_never_settle(monkeypatch, tmp_path):
-    seen = []
-    chunk_simulator(monkeypatch, scattered(seen, 51e-6))
-    with pytest.raises(rect.BenchError, match="did not settle"):
-        rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 27.12e6, settled=1e-4, most=400,
-                    repeat=1.0)

@@ -94,12 +94,8 @@ def run_reference(env, text, name, high, low, out_start):
     drive = (swing_lines() if full else drive_lines(high, low)) + counter_lines(circuit)
     folder, header, vdd, freq = env["folder"], env["header"], env["vdd"], env["freq"]
     load, rsource = env["load"], env["rsource"]
-    # with an ideal drive the chunk starts scatter by about 30 uV and the last
-    # windows are too flat to extrapolate, so two starts within the tolerance
-    # end the settling (ss_hot, 27.12 MHz, ideal timing)
     cycles, out_start = rect.settle(folder, header, circuit.body, drive, vdd, freq, out_start,
-                                    settled=env["settled"], load=load, rsource=rsource,
-                                    repeat=1.0)
+                                    settled=env["settled"], load=load, rsource=rsource)
     time, values = rect.measure(folder, header, circuit.body, drive, vdd, freq, out_start,
                                 circuit.measured_signals() + [f"v({COUNTER})"], load, rsource,
                                 linear=False)

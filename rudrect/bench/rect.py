@@ -248,7 +248,7 @@ def remaining(means):
 
 
 def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, most=MOST,
-           settled=SETTLED, load=LOAD, rsource=RSOURCE, repeat=0.1):
+           settled=SETTLED, load=LOAD, rsource=RSOURCE):
     """Runs chunks, which keep only OUT, until OUT moves less than settled
     between the last two windows and less than settled is still to come;
     returns the cycle count and the OUT to start from.
@@ -257,7 +257,7 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
     108 MHz, so each chunk starts from the level that its windows extrapolate
     to rather than where it ended. The restart itself disturbs OUT by about
     0.14 mV at 108 MHz, which no tolerance below that outlasts, so a chunk
-    that starts where the one before started, within repeat times settled,
+    that starts where the one before started, within a tenth of settled,
     also ends the settling.
     """
     period = 1 / freq
@@ -277,7 +277,7 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
                              chunk - (2 - index) * WINDOW) for index in range(3)]
         still = remaining(means)
         out_start = float(values["out"][-1]) + (still or 0.0)
-        repeated = before is not None and abs(out_start - before) < settled * repeat
+        repeated = before is not None and abs(out_start - before) < settled / 10
         if abs(means[2] - means[1]) < settled and (
                 (still is not None and abs(still) < settled) or repeated):
             return cycles, out_start
