@@ -306,8 +306,9 @@ def test_remaining_nothing_for_alternating_or_still_windows(means):
 # ----------------------------------------------------------------------------
 # Settling with a stand-in simulator
 # ----------------------------------------------------------------------------
-def chunk_simulator(monkeypatch, shape):
-    """rect.simulate stand-in: OUT over a chunk is shape(out_start, time)."""
+def chunk_simulator(monkeypatch, shape, held=True):
+    """rect.simulate stand-in: OUT over a chunk is shape(out_start, time),
+    and its first sample is the start, as .ic holds it, unless held is False."""
     starts = []
 
     def simulate(folder, name, text, signals):
@@ -315,7 +316,10 @@ def chunk_simulator(monkeypatch, shape):
         starts.append(start)
         period = 1 / 13.56e6
         time = np.linspace(0, rect.CHUNK * period, rect.CHUNK * 40)
-        return time, {"out": shape(start, time / period)}
+        out = np.array(shape(start, time / period), dtype=float)
+        if held:
+            out[0] = start
+        return time, {"out": out}
     monkeypatch.setattr(rect, "simulate", simulate)
     return starts
 
@@ -348,3 +352,43 @@ def test_settled_decay_ends_without_a_repeat(monkeypatch, tmp_path):
     starts = chunk_simulator(monkeypatch, shape)
     cycles, _ = rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 13.56e6, settled=1e-4)
     assert cycles == rect.CHUNK and len(starts) == 1
+
+
+# ----------------------------------------------------------------------------
+# Start of OUT held by the operating point
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("first", [1.7, 1.7 + 0.9e-3, 1.7 - 0.9e-3])
+def test_start_within_a_millivolt_is_held(first):
+    rect.check_start({"out": np.array([first, 1.69])}, 1.7, "chunk_0")
+
+
+@pytest.mark.parametrize("first", [1.7 + 1.1e-3, 1.7 - 1.1e-3, -0.606])
+def test_start_past_a_millivolt_fails(first):
+    with pytest.raises(rect.BenchError, match="operating point failed"):
+        rect.check_start({"out": np.array([first, 1.7])}, 1.7, "chunk_0")
+
+
+@pytest.mark.parametrize("values", [{}, {"out": np.array([])}, {"out": np.array([np.nan])}])
+def test_start_missing_or_garbled_fails(values):
+    with pytest.raises(rect.BenchError):
+        rect.check_start(values, 1.7, "chunk_0")
+
+
+def test_chunk_that_drops_its_start_stops_the_settling(monkeypatch, tmp_path):
+    # ss_hot, 27.12 MHz, ideal timing before the counter had its own .ic: the
+    # fallback operating point put OUT at -0.61 V instead of 1.71 V
+    def shape(start, cycles):
+        return -0.606 + 0.04 * cycles
+    chunk_simulator(monkeypatch, shape, held=False)
+    with pytest.raises(rect.BenchError, match="operating point failed"):
+        rect.settle(tmp_path, tmp_path / "h", "", [], 2.0, 27.12e6, out_start=1.7136,
+                    settled=1e-4)
+
+
+def test_counter_starts_at_zero():
+    from rudrect.bench import ideal
+
+    class Listed:
+        listing = {"M1": [(None, {"G": "Vp_M1_0_G"})]}
+    lines = ideal.counter_lines(Listed())
+    assert f".ic v({ideal.COUNTER})=0" in lines

@@ -66,9 +66,13 @@ def counter_lines(circuit):
     """
     probes = [sources["G"] for _, sources in circuit.listing["M1"]]
     total = " + ".join(f"i({probe})" for probe in probes)
+    # the 1e15 ohm path multiplies the gate leakage at 125 C into volts, which
+    # breaks the operating point and with it the start of OUT, so the counter
+    # is held at zero there too
     return [f"Bcount 0 {COUNTER} I = {total}",
             f"Ccount {COUNTER} 0 {COUNTER_C}",
-            f"Rcount {COUNTER} 0 1e15"]
+            f"Rcount {COUNTER} 0 1e15",
+            f".ic v({COUNTER})=0"]
 
 
 def gate_charge(time, counted, v_in, v_out, period):

@@ -20,6 +20,7 @@ SETTLED     = 1e-4       # V between the last two windows, RECT_SETTLED override
 MEASURE     = 20         # cycles measured once settled
 LEAD        = 5          # cycles run ahead of the measured ones
 MOST        = 2000       # cycles before the bench gives up
+HELD        = 1e-3       # V, largest miss of OUT's start at the first sample
 STEPS       = 400        # time steps per period (T/300 to T/500)
 SWING       = 0.1        # V, least G1 swing that counts as switching
 AGREE       = 0.1        # forward charge, channel against terminal probe
@@ -247,6 +248,18 @@ def remaining(means):
     return second * ratio / (1 - ratio)
 
 
+def check_start(values, out_start, name):
+    """OUT at the first sample must be the start that .ic asked for. Where
+    the operating point fails, ngspice falls back to one of its own and
+    drops the .ic, so the run would start from another OUT."""
+    out = values.get("out")
+    if out is None or len(out) == 0:
+        raise BenchError(f"{name} holds no OUT")
+    if not abs(float(out[0]) - out_start) <= HELD:
+        raise BenchError(f"{name} started OUT at {float(out[0]):.4f} V instead of "
+                         f"{out_start:.4f} V, so its operating point failed")
+
+
 def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, most=MOST,
            settled=SETTLED, load=LOAD, rsource=RSOURCE):
     """Runs chunks, which keep only OUT, until OUT moves less than settled
@@ -272,6 +285,7 @@ def settle(folder, header, body, drive, vdd, freq, out_start=None, chunk=CHUNK, 
                                                    out_start, ["v(OUT)"], f"{name}.txt",
                                                    load, rsource),
                                 ["v(OUT)"])
+        check_start(values, out_start, name)
         cycles += chunk
         means = [window_mean(time, values["out"], period, chunk - (3 - index) * WINDOW,
                              chunk - (2 - index) * WINDOW) for index in range(3)]
@@ -290,9 +304,12 @@ def measure(folder, header, body, drive, vdd, freq, out_start, signals, load=LOA
     which an ideal drive's 0.1 ns edges need, because a fixed grid cuts their
     current spikes and leaves a few percent of the loss on the storage cap."""
     length = LEAD + MEASURE
-    return simulate(folder, "measure", deck(header, body, drive, vdd, freq, length, out_start,
-                                            signals, "measure.txt", load, rsource, linear),
-                    signals)
+    time, values = simulate(folder, "measure", deck(header, body, drive, vdd, freq, length,
+                                                    out_start, signals, "measure.txt", load,
+                                                    rsource, linear),
+                            signals)
+    check_start(values, out_start, "measure")
+    return time, values
 
 
 # ----------------------------------------------------------------------------
