@@ -1,6 +1,6 @@
 # rudrect-primitives
 
-Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the same circuit with an ideal comparator on M1's gate) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`.
+Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the references: M1 alone with its gate switched between GND and OUT as the upper bound, the whole circuit under that drive and under ideal timing at the G1 levels, with the drive's cost from its gate charge) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`.
 
 ## Running
 
@@ -25,7 +25,8 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | `python3 -m rudrect.study.closure` | sizing variants at the locked corners |
 | `python3 -m rudrect.study.search --crossings --discrete` | the sizing search at the kit's rated lengths; with `--wired NETLIST` each point runs on the schematic with the wiring capacitance of an extracted netlist; `python3 -m rudrect.sizing --from-search FILE` writes its result as the record |
 | `python3 -m rudrect.study.crossings --rst FILE` | the crossings of the operating range, without mismatch and with every mismatch sample that the specification configures, on the schematic; with `--netlist build/signoff/rectifier/netlists/rectifier.spice` on the netlist of the last sign-off run, and with `--prelayout` also on that netlist with the kit's pre-layout device capacitance |
-| `python3 -m rudrect.study.w1 --rst FILE` | the frequency limit against W1 |
+| `python3 -m rudrect.study.w1 --rst FILE --svg FILE` | the frequency limit against W1, with the plot of PCE against frequency for each width |
+| `python3 -m rudrect.study.curves --netlist build/signoff/rectifier/netlists/rectifier.spice --rst FILE --svg-folder DIR` | PCE and VCE against frequency, input amplitude and load current at the locked corners on the extracted netlist, with a plot of each; `--rsource OHM` puts a source resistance in series with the input |
 | `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: the search run on candidate layouts, each extracted by `signoff extract` and scored on its extracted netlist; `python3 -m rudrect.study.search --report doc/sizing_points.rst TITLE=JSON ...` writes the appendix of every search |
 | `python3 -m rudrect.study.datasheet --schematic DIR ... --commit HASH --schematic-command CMD ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs, with the verdict read from the sign-off's `report.json` |
 | `python3 -m rudrect.study.prelayout --rst FILE` | after `signoff run signoff/rectifier.toml`: the binding rows on the netlist that the sign-off extracted, as signed off and with the kit's pre-layout device capacitance (pre_layout=1); it fails where its run of the signed-off netlist differs from the sign-off's figure, or where a binding row misses on either netlist |
