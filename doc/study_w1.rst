@@ -67,21 +67,23 @@ the commit and the command of the run.
    as the table. Each width is drawn through its grid and bisection points.
    The star marks its frequency limit and the dashed line the 70 % level.
 
-The limit falls steadily with W1, because the bias of M2 to M4 is sized for
-the record's M1 of 24 um and must move a gate charge that grows with W1. The
-record's own M1 of 24.025 um gives 64.71 % at 54.24 MHz at tt on the
-schematic and 68.43 % extracted (*rudrect-primitives: active MOS diode*,
-section 4), so its limit also lies between 27.12 and 54.24 MHz. This differs
-from *High Frequency Limitations of Active Rectifier Circuits for RFID
-Applications*, section III, where the limit rose from about 30 to about
-50 MHz as W1 fell from 90 to 60 um with the rest of the circuit
-re-optimised. The process is also different (AMS 0.35 um CMOS with Spectre
-there, SG13G2 thick-oxide devices with ngspice here).
+The limit falls steadily with W1, from 38.4 MHz at 13.8 um to 14.2 MHz at
+90 um. The bias of M2 to M4 is sized for the record's M1 and must move a gate
+charge that grows with W1, so a wider M1 switches later. The record's own M1 of
+27.63 um reaches its limit at 30.9 MHz on the schematic, with 77.35 % at
+13.56 MHz and 71.92 % at 27.12 MHz. Half of that width gives 2.3 points less
+at 13.56 MHz but holds 70 % up to 38.4 MHz. This differs from *High
+Frequency Limitations of Active Rectifier Circuits for RFID Applications*,
+section III, where the limit rose from about 30 to about 50 MHz as W1 fell
+from 90 to 60 um with the rest of the circuit re-optimised for each width.
+The process is also different (AMS 0.35 um CMOS with Spectre there, SG13G2
+thick-oxide devices with ngspice here).
 
-For W1 of 60 um and more the bench gives no figure at 108.48 MHz. G1 then
-rises while IN is still above OUT, which the bench refuses as a wrong-way
-edge. Those points lie above a grid point that already fails, so they do not
-decide any limit.
+For W1 of 27.63 um and more the bench gives no figure at 108.48 MHz. G1
+rises while IN is still above OUT at 27.63 and 45 um, which the bench
+refuses as a wrong-way edge, and OUT does not settle within 2000 cycles
+from 60 um up. Those points lie above a grid point that already fails, so
+they decide no limit.
 
 
 3. Checks
