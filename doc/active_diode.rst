@@ -195,35 +195,86 @@ capacitance (appendix A).
 .. include:: active_diode_mismatch.rst
 
 
-6. Loss split and the ideal drive
-=================================
+6. References and loss split
+============================
 
-The ideal bench cuts M1's gate from G1 and drives it from a comparator of IN
-over OUT in the same run. The comparator is a tanh of 1 mV followed by an
-edge filter of 1 kOhm and 45 fF (0.1 ns from 10 to 90 %) and a unity buffer.
-Its levels are the settled high and low levels of G1 from a self-driven run
-of the same bench. M2 to M5 stay connected. The energy delivered into M1's
-gate is printed as the drive power and is not part of Pin. The split below
-was made on the extracted rectifier at tt by the sign-off run at commit
-1d44f2e. Each loss is a share of the total dissipation, which is Pin - Pout
-plus the drive power.
+The ideal bench measures the rectifier against four references in the same
+run. Each replaces part of the circuit with an ideal element, so they are
+bench cases only and no part of the signed-off block.
 
-.. include:: active_diode_loss.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-The ideal PCE at tt is 79.58, 78.80 and 79.22 % at 13.56, 27.12 and
-54.24 MHz, against 77.92, 73.90 and 63.80 % self-driven. M1 takes 57 % of the
-loss at 13.56 MHz and 62 % at 27.12 MHz self-driven, and 53 and 52 % with the
-ideal drive, so the extra loss at the higher frequency is the late switching
-of G1. The rated lengths of section 2 cost most at the higher frequencies:
-the record at L of 0.45 um gave 75.35 % at 27.12 MHz and 68.43 % at
-54.24 MHz (sign-off at commit 4b1f905).
+   * - Case
+     - What runs
+   * - self-driven
+     - the rectifier as drawn
+   * - ideal timing
+     - M1's gate cut from G1 and driven between the settled high and low
+       levels of G1 from a self-driven run, switching at the crossings of IN
+       over OUT in the same run; M2 to M5, Rb2 and Rb5 stay connected
+   * - full swing
+     - as ideal timing, with the gate driven between GND and OUT
+   * - M1 alone, G1 levels
+     - M1 and the store alone, gate at the G1 levels with ideal timing
+   * - upper bound
+     - M1 and the store alone, gate driven between GND and OUT with ideal
+       timing
+
+The drive is a tanh of 1 mV of IN over OUT, an edge filter of 1 kOhm and
+45 fF (0.1 ns from 10 to 90 %) and a unity buffer. An ideal source returns
+the gate energy on the other edge, so its net power says nothing of what a
+driver would cost. A counter capacitor fed with M1's gate current measures
+the charge that the source takes from the gate on each falling edge instead,
+and the cost of the drive is that charge times V(OUT) times the frequency,
+as if a driver supplied from OUT paid it. Every reference prints PCE, and PCE
+with that cost taken from Pout. The table below gives both, from the sign-off
+run named in its first line.
+
+.. include:: active_diode_references.rst
+
+The upper bound lies at 95.70, 95.47 and 95.35 % at tt and 13.56, 27.12 and
+54.24 MHz on the extracted netlist, 91.14, 87.07 and 76.58 % with its drive
+paid. The self-driven circuit gives 77.92, 73.90 and 63.80 %. The gap of
+17.79 points at 13.56 MHz splits into 1.61 points of timing, 5.34 of gate
+swing and 10.83 of bias network. Removed in the other order, the bias
+network takes 10.53 points and the swing 5.64. So the bias current of Rb2 and
+Rb5 costs the most at every frequency, the low G1 level (about 0.95 V at
+tt, so M1 is never fully on) comes next, and the timing alone grows from
+1.61 points at 13.56 MHz to 4.90 at 27.12 MHz and 15.24 at 54.24 MHz. The
+gaps at every corner are given below.
+
+.. include:: active_diode_gaps.rst
+
+The loss split of each case at tt is given below for each frequency. Each
+loss is a share of Pin - Pout, and the gate charge, drive cost and PCE with
+the drive paid are left out for the self-driven case, which has no drive.
+
+.. include:: active_diode_loss_13m56.rst
+
+.. include:: active_diode_loss_27m12.rst
+
+.. include:: active_diode_loss_54m24.rst
+
+M1 takes 57 % of the loss at 13.56 MHz and 62 % at 27.12 MHz self-driven.
 *High Frequency Limitations of Active Rectifier Circuits for RFID
 Applications*, Table I, gives the same pattern for its optimised circuit in
 AMS 0.35 um CMOS: M1 at 50 % of the loss at 13.56 MHz and 62 % at 27.12 MHz,
-with PCE of 82.9 and 77.0 %, and M1 at 47 % with a pulsed source on its gate.
-Rb2 takes 13.6 % of the loss here at 13.56 MHz, against 22 % for the paper's
-700 kOhm Rb2. The storage cap's share is the change of its stored energy over
-the 20 measured cycles, which the 0.1 mV settling criterion leaves.
+with PCE of 82.9 and 77.0 %. The rated lengths of section 2 cost most at the
+higher frequencies: the record at L of 0.45 um gave 75.35 % at 27.12 MHz and
+68.43 % at 54.24 MHz (sign-off at commit 4b1f905).
+
+The full-swing gate charge of the upper bound is 70.4 fC on the extracted
+netlist at tt and 13.56 MHz and about 99 fC on the schematic. The difference
+is the hv gate overlap that the extraction drops with pre_layout=0
+(section 12), so the schematic's drive cost is the one to take for a
+driver. Each reference has been held to a second simulation at tt and
+13.56 MHz on the schematic (tests/test_bench_runs.py): a deck of its own,
+without the edge filter, gives PCE within 0.4 point of the bench for the
+ideal timing, full swing and upper bound cases (0.10 to 0.22 point higher on
+the record of commit fb8571b), and the upper bound's gate charge equals the
+charge of a 0.1 ns step of M1's gate from OUT to GND within 5 %.
 
 M1's conduction loss (its channel current times the drop from IN to OUT while
 it conducts forward) is 5.47 uW at tt and 13.56 MHz on the extracted netlist.

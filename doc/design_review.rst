@@ -188,10 +188,13 @@ are listed below.
      - serious
      - The ideal drive switches at the crossings of v(IN) over v(OUT) in the
        same run (Architecture, section 4).
-     - ideal bench, ideal PCE at or above and ideal reverse charge at or below
-       the self-driven figures at 13.56, 27.12 and 54.24 MHz
-       (tests/test_bench_runs.py). At tt on the closed sizing the ideal PCE
-       is 79.63, 79.16 and 79.55 % against 77.85, 73.74 and 63.89 %.
+     - ideal bench, whose upper bound (M1 alone, gate switched from GND to
+       OUT at the crossings of IN over OUT) must beat the self-driven PCE
+       and reverse charge in every run, or the run fails
+       (rudrect/bench/ideal.py, tests/test_bench_ideal.py). On the
+       extracted netlist at tt, sign-off at commit 344415d, the upper bound
+       is 95.70, 95.47 and 95.35 % at 13.56, 27.12 and 54.24 MHz against
+       77.92, 73.90 and 63.80 % self-driven.
 
 
 2. Minor findings
