@@ -300,7 +300,8 @@ ss_hot (attempt 2 below), against 75.31 % on the extracted netlist with
 pre-layout caps and 76.94 % as signed off, so it lies about 0.2 point on the
 kind side of the pre-layout netlist.
 
-The attempts are listed below, and every point of both is in appendix B.
+The attempts are listed below, and every point of the first two is in
+appendix B.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +325,14 @@ The attempts are listed below, and every point of both is in appendix B.
      - +0.140 at start, +0.489 at the end (PCE at ss_hot)
      - Rb2 up to 129 kOhm, Rb5 up to 638 kOhm, M3 down to 0.975 um, M5 up
        to 4.08 um; the record, commit 1d44f2e
+   * - 3
+     - full objective with the discrete choices from the record, step 10 %,
+       commit fb8571b, ended by a restart of the machine after its first
+       round of neighbours
+     - -2.659 at start (VCE at ss_hot_1v8, sample 3), -2.615 at the best
+       neighbour (reverse charge at fs_cold_split, sample 5)
+     - the record stands; the result file was lost before it was
+       committed (below)
 
 The record of attempt 2 ends in SIGNOFF PASS at commit 1d44f2e, four faults
 caught. At the locked corners its least margin is 1.60 points as signed off
@@ -349,14 +358,36 @@ bias current and a wider M1, and those moves cost PCE at ss_hot through the
 bias loss, which attempt 2 had to give back. VCE at low input on slow, hot
 corners and reverse charge on fast, cold corners pull Rb2 and Rb5 in
 opposite directions, and no size of this circuit found so far holds both
-with 0.3 point to spare. A third search, with the discrete choices and a
-step of 10 % from the record (``python3 -m rudrect.study.search --crossings
---discrete --wired build/study/wiring_4b1f905.spice --rounds 3 --step 0.1
---limit 1800`` at commit 39c4b28), scored the record -2.547 in its round 0
-(VCE at ss_hot_1v8 with sample 3, 79.75 % on the stand-in). Its process was
-ended before its first round of neighbours finished, so it gave no figure
-beyond that and is not counted as an attempt. The crossings row is therefore
-not yet marked out of reach.
+with 0.3 point to spare.
+
+A third attempt searched the discrete choices and every size together from
+the record, with a step of 10 %, by ``python3 -m rudrect.study.search
+--crossings --discrete --wired build/study/wiring_fb8571b.spice --rounds 3
+--step 0.1 --limit 4200 --workers 3`` at commit fb8571b, whose record is the
+present one. It scored the record -2.659 in its round 0 (VCE at
+ss_hot_1v8 with sample 3) and -2.615 at the best neighbour of its first
+round (W4 up by 10 %, reverse charge at fs_cold_split with sample 5). No
+move of 10 % raised the score by more than 0.05 point, and the least margin
+swapped between VCE at ss_hot_1v8 and reverse charge at fs_cold_split from
+one neighbour to the next. Rb2 down by 10 % gave -3.195 (reverse charge), Rb2 up by
+10 % gave -3.275 (VCE), W1 up by 10 % gave -3.535, Rb2 in rhigh gave -9.1
+and Rb5 in rppd gave no figure. Its result file was lost with the machine
+that ran it before it was committed, so these figures are the ones that its
+log printed, and the search is not in appendix B. Its round 0 was repeated
+on the wiring of the sign-off at commit 55043d1, with the same record and
+bench, and gave the same -2.659 at the same crossing and sample.
+
+The three attempts show the conflict of section 3 from three starts. VCE at
+1.8 V on the slow, hot corner wants more gate overdrive on M1, and reverse
+charge on the fast, cold corner with the resistors split wants G1 clamped
+sooner after IN falls below OUT, while the bias that both would need costs
+PCE at the hot corners. Both margins sit about 2.6 points below the
+0.3 point asked. The rated lengths cost about 1.7 points of VCE and the
+pre-layout device capacitance about 2 points more at the same crossings
+(section 3 and *rudrect-primitives: crossings study, extracted with
+pre-layout caps*), which together exceed what the search can trade.
+Closing the crossings needs a change of the circuit, not of its sizes, so the crossings row is
+marked out of reach with the figures of the record.
 
 
 .. include:: sizing_points.rst
