@@ -478,12 +478,14 @@ The following items are not met and are tracked in ``signoff/pending``.
   charge 5.81 % at fs, -40 C with rhigh at wcs and rppd at bcs (sample 1).
   Eleven miss on the same netlist with the kit's pre-layout device
   capacitance, worst VCE 79.69 % and reverse charge 7.12 % at the same
-  crossings (*rudrect-primitives: sizing search*, section 5).
+  crossings. Three recorded attempts of the sizing search found no size
+  that holds both worst crossings with the 0.3 point asked, so the row is
+  marked out of reach (*rudrect-primitives: sizing search*, section 5).
 * The locked corners keep 1.60 points of margin as signed off but only
   0.31 point with pre-layout device capacitance (PCE 75.31 % at ss_hot),
   where the sizing search asks for 1 point.
 * The rect bench gives no figure for the record at 108.48 MHz, because G1
-  rises while IN is still above OUT there, as for W1 of 60 um and more in
+  rises while IN is still above OUT there, as for W1 of 45 um in
   *rudrect-primitives: W1 study*. The bench test of that frequency runs M1
   narrowed to 20 um.
 * The gate stress breaches the kit's rating (section 7).
