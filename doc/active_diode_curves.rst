@@ -11,13 +11,13 @@ other two conditions at the point where the specification's binding rows are
 taken (13.56 MHz, 2.0 V and 20 uA). PCE is Pout over the power into IN, and
 VCE is mean OUT over the input amplitude. The rect bench ran the extracted
 netlist of the rectifier that the last sign-off run (``signoff run
-signoff/rectifier.toml``) wrote. That run passed every spec row and ended in
-SIGNOFF FAIL on its lock check only, because a locked copy of the power-on
-reset limits was missing or changed. The figures were made at commit 1f01114
-with uncommitted changes by ``python3 -m rudrect.study.curves --netlist
+signoff/rectifier.toml``) wrote, at commit 344415d, which ended in SIGNOFF
+PASS. The figures were made at the same commit by ``python3 -m
+rudrect.study.curves --netlist
 build/signoff/rectifier/netlists/rectifier.spice --workers 2 --out
-build/study/curves.csv --rst doc/active_diode_curves_table.rst --svg-folder
-doc``. At the binding points they repeat the sign-off run's own figures to
+build/study/curves.csv --rst build/study/active_diode_curves_table.rst
+--svg-folder build/study``, and the table and plots were copied into this
+folder. At the binding points they repeat the sign-off run's own figures to
 the two decimals given (PCE 77.92, 76.94 and 77.79 % at tt, ss_hot and
 ff_cold).
 
@@ -116,7 +116,7 @@ commit on the same netlist by ``python3 -m rudrect.study.curves --netlist
 build/signoff/rectifier/netlists/rectifier.spice --rsource 2000 --curves
 load --corners tt --workers 2 --folder build/study/curves_2000ohm --out
 build/study/curves_2000ohm.csv --rst
-build/study/curves_2000ohm.rst --svg-folder doc``.
+build/study/curves_2000ohm.rst --svg-folder build/study``.
 
 .. image:: curves_load_2000ohm.svg
 
