@@ -6,7 +6,7 @@ VENV     := $(BUILD)/venv
 PY       := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 XHOME    := $(CURDIR)/$(BUILD)/home
-SIGNOFFS := primitives rectifier
+SIGNOFFS := primitives rectifier por
 CORES    := $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk

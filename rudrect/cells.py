@@ -47,6 +47,9 @@ BLOCK_GENERATORS = {
 }
 BLOCKS = list(BLOCK_GENERATORS)
 
+# blocks drawn as schematics only, so far
+SCHEMATICS = ["por"]
+
 
 def write_gds(name, path):
     if name in SWITCHES:
@@ -69,4 +72,4 @@ def write_gds(name, path):
 
 
 if __name__ == "__main__":
-    print(" ".join(CELLS + BLOCKS))
+    print(" ".join(CELLS + BLOCKS + SCHEMATICS))

@@ -203,8 +203,7 @@ def check_devices(devices):
     return devices
 
 
-def load(path=RECORD):
-    """Devices of the committed sizing record."""
+def read_record(path=RECORD):
     path = pathlib.Path(path)
     try:
         record = json.loads(path.read_text())
@@ -212,9 +211,76 @@ def load(path=RECORD):
         raise RecordError(f"{path}: no sizing record")
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise RecordError(f"{path}: does not parse ({error})")
-    if not isinstance(record, dict) or "devices" not in record:
+    if not isinstance(record, dict):
+        raise RecordError(f"{path}: not a record")
+    return record
+
+
+def load(path=RECORD):
+    """Devices of the committed sizing record."""
+    record = read_record(path)
+    if "devices" not in record:
         raise RecordError(f"{path}: no devices table")
     return check_devices(record["devices"])
+
+
+POR_KEYS = {
+    "mos": {"model": str, "w": float, "l": float, "ng": int},
+    "res": {"model": str, "ohms": float, "w": float, "units": int},
+    "cap": {"model": str, "w": float, "l": float},
+}
+POR_MODELS = {"mos": MOS_MODELS, "res": RES_MODELS, "cap": ("cap_cmim",)}
+
+
+def check_por(devices):
+    """Every power-on reset role once, with its keys, types and ranges."""
+    from rudrect.blocks import por
+    from rudrect.layout import resistor
+
+    if not isinstance(devices, dict):
+        raise RecordError("por devices must be a table of roles")
+    missing = sorted(set(por.NETS) - set(devices))
+    extra = sorted(set(devices) - set(por.NETS))
+    if missing or extra:
+        raise RecordError(f"por roles missing {missing}, unknown {extra}")
+    for role, size in devices.items():
+        kind = por.kind(role)
+        if not isinstance(size, dict) or set(size) != set(POR_KEYS[kind]):
+            raise RecordError(f"por {role} needs exactly the keys {sorted(POR_KEYS[kind])}")
+        if size["model"] not in POR_MODELS[kind]:
+            raise RecordError(f"por {role} model {size['model']!r} is not one of "
+                              f"{POR_MODELS[kind]}")
+        for key, type_ in POR_KEYS[kind].items():
+            if key != "model":
+                _finite(role, key, size[key], type_)
+                if not size[key] > 0:
+                    raise RecordError(f"por {role}.{key} must be positive, got {size[key]!r}")
+        if kind == "mos":
+            least = tech.DEVICES[size["model"]]["l_min"]
+            if size["l"] < least - 1e-9:
+                raise RecordError(f"por {role} L {size['l']} um is below the minimum of "
+                                  f"{least} um")
+            if not tech.on_grid(size["w"] / size["ng"]) or not tech.on_grid(size["l"]):
+                raise RecordError(f"por {role} W {size['w']} um or L {size['l']} um is off "
+                                  f"the {tech.GRID} um grid")
+        if kind == "res":
+            try:
+                resistor.plan(resistor.ResistorParams(size["model"],
+                                                      size["ohms"] / size["units"], size["w"]))
+            except ValueError as error:
+                raise RecordError(f"por {role}: {error}")
+        if kind == "cap" and not (tech.on_grid(size["w"]) and tech.on_grid(size["l"])):
+            raise RecordError(f"por {role} plate {size['w']} x {size['l']} um is off the grid")
+    return devices
+
+
+def load_por(path=RECORD):
+    """Power-on reset devices of the committed sizing record."""
+    record = read_record(path)
+    if "por" not in record or not isinstance(record["por"], dict) or \
+            "devices" not in record["por"]:
+        raise RecordError(f"{path}: no por devices table")
+    return check_por(record["por"]["devices"])
 
 
 def change(devices, settings):
@@ -264,13 +330,40 @@ def read_search(path):
     return result
 
 
-def record_text(devices, command):
+def record_text(devices, command, por=None):
+    """The record, with the power-on reset part kept as given."""
     record = {
         "generated": "by rudrect/sizing.py; edit with its command, never by hand",
         "command": command,
         "devices": devices,
     }
+    if por is not None:
+        record["por"] = por
     return json.dumps(record, indent=2) + "\n"
+
+
+def kept_por(path):
+    """Power-on reset part of an existing record, or None."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        return None
+    return read_record(path).get("por")
+
+
+def write_por(path):
+    from rudrect import por_sizing
+
+    record = read_record(path)
+    design = por_sizing.size()
+    record["por"] = {
+        "command": "python3 -m rudrect.sizing --por",
+        "devices": check_por(design.devices),
+    }
+    path.write_text(json.dumps(record, indent=2) + "\n")
+    rise, fall = por_sizing.trips(design, por_sizing.Inputs().vsg_det)
+    print(f"wrote the por part of {path}: I {design.reference_a * 1e9:.2f} nA, "
+          f"R1 {design.r1 / 1e6:.3f} MOhm, R2 {design.r2 / 1e6:.3f} MOhm, "
+          f"CH {design.hold_f * 1e15:.0f} fF, trips {rise:.3f} and {fall:.3f} V at tt")
 
 
 def main(argv=None):
@@ -280,6 +373,9 @@ def main(argv=None):
     parser.add_argument("--set", dest="settings", action="append", default=[],
                         metavar="ROLE.KEY=VALUE")
     parser.add_argument("--first-guess", action="store_true", help="print the budget equations")
+    parser.add_argument("--por", action="store_true",
+                        help="write the power-on reset part of the record from its design "
+                             "equations (--record or the committed one)")
     parser.add_argument("--from-search", metavar="FILE",
                         help="write the result of a finished search as --record "
                              "(default the committed one)")
@@ -293,21 +389,24 @@ def main(argv=None):
                   f"{guess.rb2_loss / 1e3:.1f} k (loss), Rb5 {guess.rb5 / 1e3:.0f} k "
                   f"(tau {guess.rb5_tau_ns:.2f} ns at the high extreme, "
                   f"{guess.rb5_loss_uw:.1f} uW at the low one)")
-        if args.from_search:
+        if args.por:
+            write_por(pathlib.Path(args.record or RECORD))
+        elif args.from_search:
             found = pathlib.Path(args.from_search)
             result = read_search(found)
             devices = check_devices(result["devices"])
             command = (f"{result['command']} at commit {result['commit']}, then "
                        f"python3 -m rudrect.sizing --from-search {found}")
             target = pathlib.Path(args.record or RECORD)
-            target.write_text(record_text(devices, command))
+            target.write_text(record_text(devices, command, kept_por(target)))
             print(f"wrote {target}, search score {result['score']:+.3f} "
                   f"after {result['runs']} bench runs")
         elif args.record:
             devices = change(guess.devices, args.settings)
             command = " ".join(["python3 -m rudrect.sizing --record", args.record,
                                 *[f"--set {setting}" for setting in args.settings]])
-            pathlib.Path(args.record).write_text(record_text(devices, command))
+            pathlib.Path(args.record).write_text(
+                record_text(devices, command, kept_por(args.record)))
             print(f"wrote {args.record}")
         if args.out:
             devices = load()
