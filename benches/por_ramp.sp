@@ -38,13 +38,15 @@ if t03 < 0 or t06 < 0 or t10 < 0
   echo "por_ramp: VDD never crossed 0.3, 0.6 or 1.0 V"
   quit 1
 end
-meas tran release when crossing = 0 rise = 1 from = $&t03
+* the search stops where the fall starts, because RST_N held low meets VDD/2
+* again once VDD is back at 0 V
+meas tran release when crossing = 0 rise = 1 from = $&t03 to = $&fall_from
 if release < 0
   echo "por_ramp: RST_N never rose through VDD/2"
   quit 1
 end
 let trip_rise = -1
-meas tran trip_rise find v(VDD) when crossing = 0 rise = 1 from = $&t03
+meas tran trip_rise find v(VDD) when crossing = 0 rise = 1 from = $&t03 to = $&fall_from
 meas tran low_max max v(RST_N) from = $&t06 to = $&t10
 let width_us = (release - t10) * 1e6
 

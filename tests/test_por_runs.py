@@ -1,0 +1,164 @@
+# ============================================================================
+# test_por_runs.py    power-on reset benches in ngspice
+# ============================================================================
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from rudrect import por_sizing, sizing
+from rudrect.study import point
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+NETLIST = ROOT / "build" / "netlist" / "por.spice"
+TT      = point.Condition("tt", vdd=1.7)
+
+
+def run_bench(folder, bench, params=(), netlist=None, drop=()):
+    """A bench deck on the por schematic at tt; returns exit code, figures and output.
+
+    netlist replaces the cell's text, drop leaves out instances by role."""
+    assert shutil.which("ngspice"), "ngspice not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(point.header_text(TT, 1e6))
+    (folder / ".spiceinit").write_text(point.SPICEINIT)
+    if netlist is None:
+        assert NETLIST.is_file(), "run make netlists first"
+        netlist = NETLIST.read_text()
+    lines = [line for line in netlist.splitlines()
+             if not any(re.match(rf"X{role}(_\d+)?\s", line) for role in drop)]
+    (folder / "por.spice").write_text("\n".join(lines) + "\n")
+
+    text = (BENCHES / bench).read_text()
+    for name, value in params:
+        text, found = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
+                              flags=re.MULTILINE)
+        assert found == 1, f"{bench} has no .param {name}"
+    title, rest = text.split("\n", 1)
+    (folder / "run.sp").write_text("\n".join([title, ".include header.spice",
+                                              ".include por.spice", rest]))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=900,
+                         env=dict(os.environ, OMP_NUM_THREADS="1",
+                                  SPICE_USERINIT_DIR=str(folder)))
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", run.stdout, re.MULTILINE)
+               if re.match(r"^[-+0-9.eE]+$", value)}
+    return run.returncode, figures, run.stdout + run.stderr
+
+
+@pytest.fixture(scope="module")
+def slow_ramp(tmp_path_factory):
+    code, figures, output = run_bench(tmp_path_factory.mktemp("ramp"), "por_ramp.sp")
+    assert code == 0, output[-2000:]
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Figures against hand figures at tt
+# ----------------------------------------------------------------------------
+def test_trips_against_the_detector_equation(slow_ramp):
+    # trip = VSG(MDET) + Ig R2, with Ig 5.5 I before release and 4 I after
+    rise, fall = por_sizing.trips(por_sizing.size(), por_sizing.Inputs().vsg_det)
+    assert slow_ramp["trip_rise"] == pytest.approx(rise, abs=0.03)
+    assert slow_ramp["trip_fall"] == pytest.approx(fall, abs=0.03)
+    assert slow_ramp["trip_rise"] > slow_ramp["trip_fall"]
+
+
+def test_width_against_the_hold_time(tmp_path):
+    # 100 us ramp to 1.7 V: VDD takes (trip - 1.0 V) / 17 mV per us to reach
+    # the trip, and CH then charges from 4 I to the output trigger
+    inputs = por_sizing.Inputs()
+    design = por_sizing.size()
+    rise, _ = por_sizing.trips(design, inputs.vsg_det)
+    hold = design.hold_f * inputs.trigger / (por_sizing.BIAS_HOLD * design.reference_a
+                                             * inputs.gate_gain)
+    hand_us = (rise - 1.0) / 1.7e4 * 1e6 + hold * 1e6
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", "100u")])
+    assert code == 0, output[-2000:]
+    assert figures["width_us"] == pytest.approx(hand_us, rel=0.3)
+
+
+def test_iq_against_the_branch_currents(tmp_path):
+    # after release MPD, MPA, ML (I each) and MG1 (4 I) draw, 7 I in all
+    inputs = por_sizing.Inputs()
+    design = por_sizing.size()
+    code, figures, output = run_bench(tmp_path, "por_iq.sp")
+    assert code == 0, output[-2000:]
+    assert figures["iq_na"] == pytest.approx(7 * design.reference_a * 1e9, rel=0.15)
+    assert figures["iq_na"] == pytest.approx(inputs.iq_na, rel=0.15)
+
+
+# ----------------------------------------------------------------------------
+# A crossing that is not found voids the run
+# ----------------------------------------------------------------------------
+STUCK_LOW = """.subckt por VDD RST_N GND
+Rhold RST_N GND 1k
+.ends
+"""
+STUCK_HIGH = """.subckt por VDD RST_N GND
+Rhold RST_N VDD 1k
+.ends
+"""
+
+
+@pytest.mark.parametrize("netlist, why", [
+    (STUCK_LOW, "never rose"),
+    (STUCK_HIGH, "never"),
+])
+def test_ramp_without_a_crossing_fails(tmp_path, netlist, why):
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", "100u")],
+                                      netlist=netlist)
+    assert code != 0
+    assert "trip_rise" not in figures or "trip_fall" not in figures
+    assert why in output
+
+
+@pytest.mark.parametrize("bench", ["por_brownout.sp", "por_cycle.sp", "por_iq.sp"])
+def test_bench_without_a_release_fails(tmp_path, bench):
+    code, figures, _ = run_bench(tmp_path, bench, netlist=STUCK_LOW)
+    assert code != 0
+    assert not {"width_us", "iq_na", "low_min"} & set(figures)
+
+
+# ----------------------------------------------------------------------------
+# Review findings P1, P3 and P4
+# ----------------------------------------------------------------------------
+def test_no_discharge_is_caught_by_the_falling_trip(slow_ramp, tmp_path):
+    # P1: without MDIS the hold node is never emptied on a 10 ms fall, so
+    # RST_N follows VDD down and the falling trip is not found
+    code, _, output = run_bench(tmp_path, "por_ramp.sp", drop=["MDIS"])
+    assert code != 0
+    assert "never fell" in output
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "reviewed on the reference circuit: with MDIS removed, MFH and MFR clear the "
+    "hold node and RST_N during the 1 us edges, so the brown-out row holds and "
+    "does not catch the no_discharge fault"))
+def test_no_discharge_fails_the_brownout_row(tmp_path):
+    code, figures, output = run_bench(tmp_path, "por_brownout.sp", drop=["MDIS"])
+    assert code != 0 or figures["low_min"] > 0.2 or figures["width_us"] < 1
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "P3: gd is pulled down through its capacitance to VDD on a 1 us edge and "
+    "recovers through R2 over about 12 us, so a 5 us dip to 100 mV below the "
+    "falling trip leaves RST_N released"))
+def test_dip_just_below_the_falling_trip_asserts_reset(slow_ramp, tmp_path):
+    vdip = slow_ramp["trip_fall"] - 0.1
+    code, figures, output = run_bench(tmp_path, "por_brownout.sp", [("vdip", f"{vdip:.4f}")])
+    assert code == 0, output[-2000:]
+    assert figures["low_min"] <= 0.2
+
+
+def test_hold_cap_empties_without_gate_drive(tmp_path):
+    # P4: with MDIS and MFH gone only the drain diode of MCL and the backward
+    # path through MHG and MHC empty CH while VDD sits at 0 V for 10 us
+    code, figures, output = run_bench(tmp_path, "por_cycle.sp", drop=["MDIS", "MFH"])
+    assert code == 0, output[-2000:]
+    assert figures["width_us"] >= 1
