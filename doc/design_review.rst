@@ -21,7 +21,9 @@ plan*. Their figures are from schematic-level ngspice trials of the reference
 circuit with the kit's HV models (start sizes, 100 pF store, 20 uA sink, 2 V
 sine) and are not results of the product. Cases S1 to S5 come from a second
 review of the plan. They were found by reading the plan only, and none of them
-has been simulated yet.
+has been simulated yet. Findings P1 to P5 are those of the review of the
+power-on reset plan, and D1 to D5 come from the review of the power-on
+reset's reference circuit, which replaced the detector of the plan.
 
 
 1. Serious findings
@@ -427,7 +429,179 @@ plan's start point, and the figures are that review's.
        section 5
 
 
-5. Checked and found sound
+5. Review of the power-on reset plan
+====================================
+
+The findings of *Design review of the first-release plan*, section 5, are
+listed below. They come from that review's schematic trial of a plausible
+power-on reset (a 30 MOhm rhigh divider into an NMOS, Schmitt triggers and
+an RC hold stage), which is not the product, and the figures are that
+review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The no_discharge fault is not caught by power_cycle.
+     - With the hold capacitor fed from VDD, it empties through its own
+       5 MOhm during the 10 us at 0 V, with or without the discharge NMOS.
+     - serious
+     - The fault names spec:brownout (Architecture, section 10.4).
+     - In the product's circuit the brown-out row does not catch it either
+       (section 6, D3), and the falling trip does:
+       test_no_discharge_is_caught_by_the_falling_trip and the listed miss
+       test_no_discharge_fails_the_brownout_row (tests/test_por_runs.py).
+       The fault itself is not planted yet (signoff/pending).
+   * - P2
+     - The rising trip maximum lay above the rail inside the operating range.
+     - The rectifier with the POR at ss_hot and 1.8 V input settles at
+       1.43 V, above a 1.44 V trip that passed every row.
+     - serious
+     - trip_rise at most 1.38 V and trip_fall at most 1.33 V in the locked
+       limits, and a release_cycles row at 1.8 V input.
+     - trip_rise/schematic of ``signoff run signoff/por.toml``, highest
+       1.304 V at ss_hot at commit 523ceb3; release_cycles_1v8 waits for the
+       rail bench (signoff/pending).
+   * - P3
+     - An rhigh detector within the current budget is too slow for the
+       brown-out dip.
+     - A 30 MOhm detector keeps RST_N at 0.70 V through the 5 us dip at tt.
+     - serious
+     - Every detector node settles within 1 us, and a brown-out trial at
+       200 nA or less comes before layout.
+     - The brown-out trial is the brownout row of ``signoff run
+       signoff/por.toml`` on the schematic (lowest RST_N -0.3 mV, iq at most
+       71.1 nA, commit 523ceb3). No resistor of the product's detector sees
+       the rail, but its gate bias node gd settles over about 12 us, so the
+       1 us budget is not met; listed miss
+       test_dip_just_below_the_falling_trip_asserts_reset
+       (tests/test_por_runs.py), and section 6, D2.
+   * - P4
+     - The hold capacitor kept its charge when VDD collapsed.
+     - Fed from the first Schmitt output, it kept 0.54 to 0.59 V through
+       10 us at 0 V, and RST_N released before VDD passed 1.0 V.
+     - serious
+     - A path that empties the hold capacitor without gate drive, and a
+       note on how RST_N is held low below the thresholds.
+     - test_hold_cap_empties_without_gate_drive (tests/test_por_runs.py),
+       which removes both gate-driven discharge devices and still finds a
+       reset width of at least 1 us after 10 us at 0 V; the note is
+       *rudrect-primitives: power-on reset design note*, section 3.
+   * - P5
+     - The rail_hold bench was the costliest run and tested the wrong
+       region.
+     - 2000 cycles took 333 s on the schematic, and 1.0 V input left the
+       rail at 0.54 V, below the 0.6 V floor of the rows.
+     - serious
+     - rail_hold starts from a charged store, runs 200 cycles at 1.24 V
+       input.
+     - not covered yet: the rail bench on tag_supply is not written
+       (signoff/pending).
+
+
+6. Review of the power-on reset reference circuit
+=================================================
+
+The detector of the plan (a threshold against an rhigh divider of the rail)
+was replaced before the power-on reset entered the project. A PTAT
+reference of a beta multiplier (I = n Ut ln 8 / R1) feeds 5.5 I into an rhigh
+R2 while reset is asserted and 4 I after release, and a long PMOS (MDET)
+between that node (gd) and VDD is compared with a sink of I. The rising
+trip is VSG(MDET) + 5.5 I R2, so no resistor sees the rail and Ig R2 depends
+on the ratio of R2 to R1. The hold capacitor is charged from a 4 I mirror
+only, and a fast-fall path (RM, CM, MFP and three NMOS) clears the detector,
+the hold node and RST_N when VDD falls by more than a threshold within about
+10 us. The change was reviewed on the schematic of that proposal by plain
+ngspice trials at the locked corners, at the crossings and with 16 mismatch
+samples, before the sizes of the record were set. The findings and what was
+done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - The trips leave the window under mismatch at ff_cold.
+     - 16 samples at ff_cold: trip_rise 0.935, 0.979 and 0.995 V in three
+       of them, and trip_fall 0.845 V in one; spread 0.935 to 1.183 V at
+       ff_cold and 1.029 to 1.276 V at tt.
+     - serious
+     - MNA 4/8, MNB 32/8 and ML 4/8 um, and the trip raised by about
+       40 mV.
+     - Done in the record (rising trip 1.19 V at tt). trip_rise_mc and
+       trip_fall_mc of ``signoff run signoff/por.toml`` hold on the
+       schematic at commit 523ceb3, least 1.039 V and 0.929 V (ff_cold,
+       sample 13). Larger PMOS mirrors were also tried and dropped, because
+       their gate on p stalled the simulator's step at the trips.
+   * - D2
+     - The detector does not settle within 1 us, so dips just below the
+       falling trip are missed (P3).
+     - After a 1 us edge to 30 mV below the falling trip RST_N falls 13.7,
+       13.0 and 12.6 us later at tt, ss_hot and ff_cold, and a 5 us dip to
+       100 mV below the falling trip does not assert reset at any corner. gd
+       is pulled down through its capacitance to VDD and recovers through
+       R2.
+     - serious
+     - A gd that settles within 1 us (a smaller R2 with more current, or a
+       buffered gate bias), and a dip 100 mV below trip_fall in the
+       brown-out bench.
+     - not fixed; listed miss
+       test_dip_just_below_the_falling_trip_asserts_reset
+       (tests/test_por_runs.py). The locked brownout row (dip to 0.7 V)
+       holds.
+   * - D3
+     - The brownout row does not catch the no_discharge fault.
+     - With MDIS removed the brown-out and power-cycle trials pass at every
+       corner, because MFH and MFR clear the hold node and RST_N on the 1 us
+       edges. The 10 ms ramp finds no falling trip.
+     - serious
+     - The fault entry names spec:trip_fall.
+     - test_no_discharge_is_caught_by_the_falling_trip and the listed miss
+       test_no_discharge_fails_the_brownout_row (tests/test_por_runs.py).
+       The fault is planted with the layout.
+   * - D4
+     - The trip rises with temperature.
+     - Across the crossings the rising trip ran from 1.043 V (ff, -40 C,
+       wcs) to 1.331 V (ss, 125 C, bcs), 288 mV of the 380 mV window.
+     - minor
+     - A smaller share of the trip from Ig R2.
+     - not changed; the crossings of the record are run by ``python3 -m
+       rudrect.study.por_crossings`` (*rudrect-primitives: power-on reset
+       design note*, section 4).
+   * - D5
+     - The stretch row iq_low is missed.
+     - 55.4, 74.7 and 50.0 nA at 1.7 V at tt, ss_hot and ff_cold.
+     - minor
+     - A fix of D1 or D2 that raises the current must be checked against
+       200 nA at the worst crossing first.
+     - iq_low of ``signoff run signoff/por.toml``, printed as missed.
+
+The review found sound, on the proposal: the trips at the locked corners and
+at the crossings inside the window, a 2.0 V rail moving the trips by less
+than 1 mV, reset widths of 9.3 to 39.1 us, low_max of at most 23 mV, the
+stall at 0.95 V and at 0.7 V, start-up on 100 ms ramps (release at 1.063 and
+1.142 V), the brown-out, glitch and power-cycle trials at every corner, no
+false reset on dips ending just above the falling trip, and iq of at most
+127.8 nA (ff, 125 C, bcs, 2.0 V). It did not check extraction, layout, LVS,
+the rail benches, mismatch at the crossings or on the other rows, a 1.45 V
+rail and gate stress. The sizes changed after it (D1) were not reviewed
+again.
+
+
+7. Checked and found sound
 ==========================
 
 *Design review of the first-release plan*, section 3, found the following

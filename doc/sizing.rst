@@ -300,8 +300,8 @@ ss_hot (attempt 2 below), against 75.31 % on the extracted netlist with
 pre-layout caps and 76.94 % as signed off, so it lies about 0.2 point on the
 kind side of the pre-layout netlist.
 
-The attempts are listed below, and every point of the first two is in
-appendix B.
+The attempts are listed below. Every point of the first two is in
+appendix B and every point of the third in appendix C.
 
 .. list-table::
    :header-rows: 1
@@ -327,12 +327,10 @@ appendix B.
        to 4.08 um; the record, commit 1d44f2e
    * - 3
      - full objective with the discrete choices from the record, step 10 %,
-       commit fb8571b, ended by a restart of the machine after its first
-       round of neighbours
-     - -2.659 at start (VCE at ss_hot_1v8, sample 3), -2.615 at the best
-       neighbour (reverse charge at fs_cold_split, sample 5)
-     - the record stands; the result file was lost before it was
-       committed (below)
+       1 round, 1188 bench runs, commit 55043d1
+     - -2.659 at start (VCE at ss_hot_1v8, sample 3), -2.615 at the end
+       (reverse charge at fs_cold_split, sample 5)
+     - W4 up by 10 %; the record was left as it is (below)
 
 The record of attempt 2 ends in SIGNOFF PASS at commit 1d44f2e, four faults
 caught. At the locked corners its least margin is 1.60 points as signed off
@@ -362,20 +360,22 @@ with 0.3 point to spare.
 
 A third attempt searched the discrete choices and every size together from
 the record, with a step of 10 %, by ``python3 -m rudrect.study.search
---crossings --discrete --wired build/study/wiring_fb8571b.spice --rounds 3
---step 0.1 --limit 4200 --workers 3`` at commit fb8571b, whose record is the
-present one. It scored the record -2.659 in its round 0 (VCE at
-ss_hot_1v8 with sample 3) and -2.615 at the best neighbour of its first
-round (W4 up by 10 %, reverse charge at fs_cold_split with sample 5). No
-move of 10 % raised the score by more than 0.05 point, and the least margin
-swapped between VCE at ss_hot_1v8 and reverse charge at fs_cold_split from
-one neighbour to the next. Rb2 down by 10 % gave -3.195 (reverse charge), Rb2 up by
-10 % gave -3.275 (VCE), W1 up by 10 % gave -3.535, Rb2 in rhigh gave -9.1
-and Rb5 in rppd gave no figure. Its result file was lost with the machine
-that ran it before it was committed, so these figures are the ones that its
-log printed, and the search is not in appendix B. Its round 0 was repeated
-on the wiring of the sign-off at commit 55043d1, with the same record and
-bench, and gave the same -2.659 at the same crossing and sample.
+--crossings --discrete --wired build/study/wiring_55043d1.spice --rounds 1
+--step 0.1 --limit 4200 --workers 3`` at commit 55043d1, whose record is
+the present one, on the wiring of the sign-off at that commit. It took 1188
+bench runs. It scored the record -2.659 in its round 0 (VCE at ss_hot_1v8
+with sample 3), and the best neighbour of its round 1 was W4 up by 10 %, at
+-2.615 (reverse charge at fs_cold_split with sample 5), which its own full
+run confirmed. No move of 10 % raised the score by more than 0.05 point,
+and the least margin swapped between VCE at ss_hot_1v8 and reverse charge at
+fs_cold_split from one neighbour to the next. Rb2 down by 10 % gave -3.195
+(reverse charge), Rb2 up by 10 % gave -3.275 (VCE), W1 up by 10 % gave
+-3.535, Rb2 in rhigh gave -9.116 and Rb5 in rppd gave no figure. Every point
+is in appendix C. An earlier run of the same search with three rounds, at
+commit fb8571b, printed the same figures for its first two rounds before the
+machine that ran it was restarted, and its result file was lost. The record
+was not moved to W4 up by 10 %, because that gain of 0.044 point leaves the
+crossings 2.9 points short.
 
 The three attempts show the conflict of section 3 from three starts. VCE at
 1.8 V on the slow, hot corner wants more gate overdrive on M1, and reverse
@@ -392,3 +392,4 @@ marked out of reach with the figures of the record.
 
 .. include:: sizing_points.rst
 .. include:: sizing_points_rated.rst
+.. include:: sizing_points_attempt3.rst
