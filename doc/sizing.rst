@@ -16,7 +16,8 @@ corners less 1 point, at every crossing of the operating range less
 mismatch sample of the three crossings of least margin, also less 0.3 point.
 Sections 2 to 4 record the searches on the sizes of the first layouts, at
 L of 0.45 um. Section 5 records the searches at the kit's rated lengths,
-which made the present record. The result of a search is written as the
+which made the present record, and section 6 the sizing of the power-on
+reset. The result of a search is written as the
 committed record by ``python3 -m rudrect.sizing --from-search``, and the
 record names the command and commit that made it.
 
@@ -388,6 +389,26 @@ pre-layout device capacitance about 2 points more at the same crossings
 pre-layout caps*), which together exceed what the search can trade.
 Closing the crossings needs a change of the circuit, not of its sizes, so the crossings row is
 marked out of reach with the figures of the record.
+
+
+6. Power-on reset
+=================
+
+The power-on reset is sized from its design equations, not by a search. ``python3
+-m rudrect.sizing --por`` writes the ``por`` part of the record from the
+inputs and equations of *rudrect-primitives: power-on reset design note*,
+section 2, and keeps the rectifier's part as it stands. Its reference
+current is 7.69 nA at tt (53.8 nA of iq over 7), R1 is 7.509 MOhm and R2
+12.16 MOhm, for a rising trip of 1.19 V at tt.
+
+The schematic brown-out trial at 200 nA or less, which the plan asks for
+before any layout, was run as part of ``signoff run signoff/por.toml`` at
+commit 5c8f595 on the schematic (the brownout and brownout_width rows, VDD
+from 1.7 V down to 0.7 V for 5 us with 1 us edges). RST_N stayed at -0.31,
+-0.33 and -0.31 mV at tt, ss_hot and ff_cold, the reset width after the dip
+was 19.4, 19.3 and 17.8 us, and the same run measured iq of at most
+71.1 nA (ss_hot, 2.0 V). A dip to 100 mV below the falling trip is not
+caught (design note, section 6).
 
 
 .. include:: sizing_points.rst

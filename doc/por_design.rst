@@ -1,0 +1,311 @@
+.. ===========================================================================
+.. por_design.rst    design note of the power-on reset
+.. ===========================================================================
+
+==================================================
+rudrect-primitives: power-on reset design note
+==================================================
+
+The cell ``por`` watches the rectified rail (VDD, OUT of the rectifier) and
+holds RST_N low until VDD has passed the rising trip and a hold time has
+run out. It pulls RST_N low again once VDD falls below the falling trip. It
+holds no reference other than device thresholds and resistor ratios, and it
+is built from sg13_hv_nmos, sg13_hv_pmos, rhigh and cap_cmim only. Its sizes
+are the ``por`` part of the sizing record, written by ``python3 -m
+rudrect.sizing --por`` from the equations of section 2, and the schematic is
+generated from that record. The layout is not drawn yet.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - rectified rail
+   * - RST_N
+     - output
+     - reset, low while asserted, drives 50 fF
+   * - GND
+     - supply
+     - ground and substrate
+
+
+1. Circuit
+==========
+
+The cell has the four stages of *rudrect-primitives: Architecture*,
+section 10.1, with the detector changed as reviewed in *rudrect-primitives:
+design review table*, section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 36 44
+
+   * - Stage
+     - Devices
+     - Function
+   * - reference
+     - MPD, MPA, MNA, MNB, R1, CP; start-up CS, MNS, MK
+     - beta multiplier, I = n Ut ln 8 / R1, PTAT and set by the rhigh sheet
+   * - detector
+     - MG1, MG2, MGS, R2, MDET, ML, MBAD
+     - MDET (1/12 um) from VDD against a sink of I, gate on gd = Ig R2
+   * - Schmitt trigger
+     - P11 to N13, inverter P14, N14
+     - squares the detector output d into db and dg; dg switches MGS
+   * - hold
+     - MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH, MFR
+     - CH charged from a 4 I mirror after the rail is good, emptied on a low
+       rail
+   * - output
+     - P21 to N23, driver P24, N24
+     - second Schmitt trigger on the hold node and the RST_N driver
+
+MG1 feeds 4 I into R2, and while RST_N is asserted MG2 adds 1.5 I through
+MGS, so gd sits at 5.5 I R2 during power-up and at 4 I R2 after release. d
+rises once VDD exceeds VSG of MDET at I above gd. The rising trip is
+therefore
+
+    trip_rise = VSG(MDET, I) + 5.5 I R2,  trip_fall = VSG(MDET, I) + 4 I R2
+
+VSG falls with temperature while I R2 rises, because I is PTAT, and I R2
+depends on the ratio of R2 to R1 only, so the rhigh sheet corner moves it
+little. No resistor sees the rail, so the branch currents are set by the
+mirrors and change by less than 1 mV of trip between a 1.7 V and a 2.0 V
+rail. After release the supply current is that of MPD, MPA, ML (I each)
+and MG1 (4 I), 7 I in all.
+
+The start-up is capacitive and draws no static current. On a fast ramp CS
+lifts s, which turns on MK to pull p down and start the loop, and MBAD to
+hold d low. MNS clears s once n carries current. On slow ramps the loop
+starts from leakage, at about 0.5 V at tt.
+
+CH is charged through MHG from MHC, a 4 I mirror of the reference, while db
+reports a good rail, and emptied by MDIS otherwise. The hold time is C V / 4 I
+to the upper threshold of the output trigger (1.13 V at 1.7 V, tt). On a
+fast fall, m stays near the old rail on CM (RM CM about 10 us). Once m is a
+threshold above VDD, MFP drives f up to m, and f turns on MFD, MFH and MFR,
+which clear d, the hold node and RST_N from the charge on CM. On a 100 us
+or 10 ms fall, m lags VDD by less than a threshold and the path stays off.
+
+
+2. Sizing
+=========
+
+The equations and inputs of ``rudrect/por_sizing.py`` are listed below. The
+slope factor, VSG of MDET and the gain of MG1 over its mirror were read from
+a trial run at tt on an earlier set of sizes, and the result was checked
+against a full run (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Quantity
+     - Equation or input
+     - Record
+   * - I
+     - iq target 53.8 nA / 7
+     - 7.69 nA at tt
+   * - R1
+     - 1.073 Ut ln 8 / I
+     - 7.509 MOhm, two rhigh serpentines
+   * - R2
+     - (1.19 V - 0.695 V) / (5.5 I x 0.963)
+     - 12.16 MOhm, three rhigh serpentines
+   * - hysteresis
+     - 1.5 I R2 x 0.963
+     - 135 mV at tt
+   * - CH
+     - 4 I x 12.5 us / 1.13 V
+     - 340 fF, 15.055 um square
+   * - RM, CM
+     - 10 us lag
+     - 10 MOhm, 1 pF (25.82 um square)
+
+Each rhigh resistor is a string of serpentines of at most 5 MOhm, because one
+serpentine of 0.5 um rhigh holds at most 6.77 MOhm within the kit's 100
+bends. MNA, MNB and ML are drawn at 4/8, 32/8 and 4/8 um, four times the
+area that their W/L needs, because in weak inversion a threshold offset
+moves the current by 1/(n Ut) per volt, and with 1/2 um devices 16 mismatch
+samples at ff_cold fell to 0.935 V (design review, D1). Larger PMOS mirrors
+were tried as well and dropped, because their gate capacitance on p made the
+simulator's step stall at the trips. Every gate that sees the rail has L of
+at least 1 um.
+
+
+3. RST_N below the thresholds
+=============================
+
+RST_N must stay low for VDD from 0.6 V up to the rising trip, including the
+range where the devices are below threshold. CH can only be charged by MHC,
+a mirror of the reference, so until the reference carries current the hold
+node stays at 0 V whatever the detector reports, and the output trigger and
+driver keep RST_N low. These are CMOS stages whose inputs sit at VDD or at
+0 V, so below threshold the conducting device still outweighs the other by
+about exp(VDD / n Ut), and RST_N follows GND down to a few hundred millivolts
+of VDD. On fast ramps CS also holds d low through MBAD. Once the reference
+runs, ML holds d low until the rising trip. The highest RST_N while VDD
+rose from 0.6 to 1.0 V was 19 mV (1 us ramp, ff_cold) in the sign-off run of
+section 5.
+
+CH also empties without gate drive when VDD collapses. The drain of MCL (p+
+in a VDD-tied n-well, gate and source on VDD) forward-biases once h is a
+diode drop above VDD, and MHG and MHC conduct backwards into VDD, so h
+follows a falling VDD. With MDIS and MFH both removed, the power-cycle bench
+still finds a reset width of at least 1 us after 10 us at 0 V
+(tests/test_por_runs.py, review finding P4).
+
+
+4. Crossings
+============
+
+The trips combine a VSG that falls with temperature and an I R2 that rises
+with it. Over the crossings of the operating range (ss, ff, sf and fs at -40
+and 125 C, each with the passive corner at bcs and wcs) the rising trip of
+the reference circuit reviewed in section 6 of the design review table ran
+from 1.043 to 1.331 V, so the resistor term grows faster than VSG falls and
+the cancellation is partial (design review, D4). The crossings of the
+record are run by ``python3 -m rudrect.study.por_crossings`` and listed
+below.
+
+.. include:: por_crossings.rst
+
+
+5. Figures on the schematic
+===========================
+
+The figures below were made by ``signoff run signoff/por.toml`` at commit
+5c8f595 on the schematic, with the cell's layout missing, so every row
+stands in ``signoff/pending`` for its layout. They were copied from the
+run's spec/values.csv into this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Least margin
+   * - trip_rise
+     - 1.00 to 1.38 V
+     - 1.190 V
+     - 1.304 V
+     - 1.090 V
+     - 76 mV
+   * - trip_fall
+     - 0.85 to 1.33 V
+     - 1.039 V
+     - 1.107 V
+     - 0.972 V
+     - 122 mV
+   * - hysteresis
+     - 50 to 300 mV
+     - 151 mV
+     - 197 mV
+     - 118 mV
+     - 68 mV
+   * - width, 1 us ramp
+     - 1 to 50 us
+     - 19.1 us
+     - 18.9 us
+     - 17.5 us
+     - 16.1 us (all ramps)
+   * - width, 100 us ramp
+     - 1 to 50 us
+     - 28.2 us
+     - 33.9 us
+     - 21.3 us
+     -
+   * - low_ramp, 1 us ramp
+     - at most 0.2 V
+     - 18.5 mV
+     - 16.7 mV
+     - 19.1 mV
+     - 181 mV (all ramps)
+   * - stall
+     - at most 0.2 V
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV
+     - 200 mV
+   * - brownout
+     - at most 0.2 V
+     - -0.3 mV
+     - -0.3 mV
+     - -0.3 mV
+     - 200 mV
+   * - brownout_width
+     - at least 1 us
+     - 19.4 us
+     - 19.3 us
+     - 17.8 us
+     - 16.8 us
+   * - glitch
+     - at least 0.8
+     - 0.9999
+     - 0.9999
+     - 0.9999
+     - 0.20
+   * - power_cycle
+     - at least 1 us
+     - 19.0 us
+     - 18.9 us
+     - 17.5 us
+     - 16.5 us
+   * - iq, 1.7 V
+     - at most 200 nA
+     - 52.8 nA
+     - 70.9 nA
+     - 47.3 nA
+     - 129 nA (both rails)
+   * - iq, 2.0 V
+     - at most 200 nA
+     - 52.9 nA
+     - 71.1 nA
+     - 47.5 nA
+     -
+
+The mismatch rows ran 16 samples at tt and at ff_cold. The rising trip
+spread over the samples to a least of 1.039 V (ff_cold, sample 13, 39 mV of
+margin) and the falling trip to 0.929 V (the same sample, 79 mV). The
+stretch row iq_low (50 nA) is missed at tt and ss_hot.
+
+The schematic brown-out trial at 200 nA or less, which the plan asks for
+before layout, is the brownout row of that run: RST_N stays at or below
+0 V through the 5 us dip to 0.7 V at every corner, and the reset width after
+it is at least 17.8 us, with iq at most 71.1 nA.
+
+One point of each figure kind was held to a hand figure at tt
+(tests/test_por_runs.py): the rising and falling trip against the equation
+of section 1 within 30 mV, the reset width on the 100 us ramp against the
+ramp time from 1.0 V to the trip plus the hold time within 30 %, and iq
+against 7 I within 15 %.
+
+
+6. Open items
+=============
+
+The following items are open.
+
+* The detector's gate bias node gd is pulled through its capacitance to VDD
+  on a fast edge and recovers through R2 over about 12 us, so a dip of 5 us
+  to 100 mV below the falling trip leaves RST_N released (design review,
+  D2). The locked brown-out row (a dip to 0.7 V) holds through the
+  fast-fall path.
+* The no_discharge fault, which removes MDIS, is not caught by the
+  brown-out row, because the fast-fall path empties CH on the dip. It is
+  caught by the falling trip of the 10 ms ramp, so its fault entry must
+  name spec:trip_fall (design review, D3).
+* The stretch row iq_low (50 nA) is missed at every corner at 2.0 V.
+* The layout, the rail benches on tag_supply, the faults, the crossings on
+  the extracted netlist and the datasheet are not built yet
+  (``signoff/pending``).
