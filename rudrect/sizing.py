@@ -171,6 +171,23 @@ def _finite(role, key, value, kind):
         raise RecordError(f"{role}.{key} must be finite, got {value!r}")
 
 
+def _check_numbers(role, size, keys):
+    for key, type_ in keys.items():
+        if key != "model":
+            _finite(role, key, size[key], type_)
+            if not size[key] > 0:
+                raise RecordError(f"{role}.{key} must be positive, got {size[key]!r}")
+
+
+def _check_mos(role, size):
+    least = tech.DEVICES[size["model"]]["l_min"]
+    if size["l"] < least - 1e-9:
+        raise RecordError(f"{role} L {size['l']} um is below the minimum of {least} um")
+    if not tech.on_grid(size["w"] / size["ng"]) or not tech.on_grid(size["l"]):
+        raise RecordError(f"{role} W {size['w']} um in {size['ng']} fingers or "
+                          f"L {size['l']} um is off the {tech.GRID} um grid")
+
+
 def check_devices(devices):
     """Every role once, with its keys, types and ranges; raises RecordError."""
     if not isinstance(devices, dict):
@@ -186,18 +203,9 @@ def check_devices(devices):
         models = LAYOUT[role]
         if size["model"] not in (models if isinstance(models, tuple) else (models,)):
             raise RecordError(f"{role} model {size['model']!r} is not one of {models}")
-        for key, type_ in KEYS[kind].items():
-            if key != "model":
-                _finite(role, key, size[key], type_)
-                if not size[key] > 0:
-                    raise RecordError(f"{role}.{key} must be positive, got {size[key]!r}")
+        _check_numbers(role, size, KEYS[kind])
         if kind == "mos":
-            least = tech.DEVICES[size["model"]]["l_min"]
-            if size["l"] < least - 1e-9:
-                raise RecordError(f"{role} L {size['l']} um is below the minimum of {least} um")
-            if not tech.on_grid(size["w"] / size["ng"]) or not tech.on_grid(size["l"]):
-                raise RecordError(f"{role} W {size['w']} um in {size['ng']} fingers or "
-                                  f"L {size['l']} um is off the {tech.GRID} um grid")
+            _check_mos(role, size)
         if kind == "res" and (size["w"] < 0.5 - 1e-9 or not tech.on_grid(size["w"])):
             raise RecordError(f"{role} width {size['w']} um is under 0.5 um or off the grid")
     return devices
@@ -250,19 +258,9 @@ def check_por(devices):
         if size["model"] not in POR_MODELS[kind]:
             raise RecordError(f"por {role} model {size['model']!r} is not one of "
                               f"{POR_MODELS[kind]}")
-        for key, type_ in POR_KEYS[kind].items():
-            if key != "model":
-                _finite(role, key, size[key], type_)
-                if not size[key] > 0:
-                    raise RecordError(f"por {role}.{key} must be positive, got {size[key]!r}")
+        _check_numbers(f"por {role}", size, POR_KEYS[kind])
         if kind == "mos":
-            least = tech.DEVICES[size["model"]]["l_min"]
-            if size["l"] < least - 1e-9:
-                raise RecordError(f"por {role} L {size['l']} um is below the minimum of "
-                                  f"{least} um")
-            if not tech.on_grid(size["w"] / size["ng"]) or not tech.on_grid(size["l"]):
-                raise RecordError(f"por {role} W {size['w']} um or L {size['l']} um is off "
-                                  f"the {tech.GRID} um grid")
+            _check_mos(f"por {role}", size)
         if kind == "res":
             try:
                 resistor.plan(resistor.ResistorParams(size["model"],

@@ -15,19 +15,19 @@ from rudrect.blocks import por
 # Design equations against hand figures
 # ----------------------------------------------------------------------------
 def test_reference_against_hand_calculation():
-    # I = 53.8 nA / 7 = 7.686 nA; R1 = 25.85 mV x ln 8 / I = 6.998 MOhm
+    # I = 53.8 nA / 7 = 7.686 nA; R1 = 1.073 x 25.85 mV x ln 8 / I = 7.505 MOhm
     design = por_sizing.size()
     assert design.reference_a * 1e9 == pytest.approx(7.686, abs=0.001)
-    assert design.r1 / 1e6 == pytest.approx(0.025852 * 2.0794 / 7.686e-9 / 1e6, rel=1e-3)
+    assert design.r1 / 1e6 == pytest.approx(7.505, rel=1e-3)
 
 
 def test_trips_against_hand_calculation():
-    # rising: 0.687 + 5.5 I R2 = 1.180 V; falling: 0.687 + 4 I R2
-    # = 0.687 + 0.493 x 4 / 5.5 = 1.046 V
+    # rising: 0.695 + 5.5 I R2 x 0.963 = 1.190 V; falling: 0.695 + 4 I R2 x
+    # 0.963 = 0.695 + 0.495 x 4 / 5.5 = 1.055 V
     design = por_sizing.size()
-    rise, fall = por_sizing.trips(design, 0.687)
-    assert rise == pytest.approx(1.180, abs=1e-3)
-    assert fall == pytest.approx(1.046, abs=1e-3)
+    rise, fall = por_sizing.trips(design, 0.695)
+    assert rise == pytest.approx(1.190, abs=1e-3)
+    assert fall == pytest.approx(1.055, abs=1e-3)
     assert design.hysteresis == pytest.approx(rise - fall, abs=1e-6)
 
 
