@@ -1,0 +1,158 @@
+# ============================================================================
+# test_study_por_crossings.py    power-on reset crossings without ngspice
+# ============================================================================
+import csv
+import itertools
+
+import pytest
+
+from rudrect.study import por_crossings
+
+GOOD = {
+    ("ramp", 0.01):  {"trip_rise": 1.20, "trip_fall": 1.05, "hysteresis": 0.15,
+                      "low_max": 1e-7},
+    ("ramp", 1e-06): {"width_us": 11.0, "low_max": 0.02},
+    ("ramp", 1e-04): {"width_us": 30.0, "low_max": 1e-5},
+    ("brownout",):   {"low_min": -4e-4, "width_us": 12.0},
+    ("iq", 1.7):     {"iq_na": 120.0},
+    ("iq", 2.0):     {"iq_na": 121.0},
+}
+
+
+def key(run):
+    return (run.bench,) + tuple(value for _, value in run.setting)
+
+
+def printout(figures):
+    return "".join(f"{name} = {value!r}\n" for name, value in figures.items())
+
+
+def stand_in(changes=None, code_at=None):
+    """A simulate that prints GOOD, with changes[(crossing, key)] printed in
+    place of the figures there, and a non-zero exit at code_at."""
+    changes = changes or {}
+
+    def simulate(folder, condition, bench, params, netlist):
+        run_key = (bench,) + tuple(value for _, value in params)
+        if bench == "iq":
+            run_key = ("iq", condition.vdd)
+        if (condition.name, run_key) == code_at:
+            return 1, "por_ramp: RST_N never rose through VDD/2\n"
+        text = changes.get((condition.name, run_key), printout(GOOD[run_key]))
+        return 0, text
+    return simulate
+
+
+@pytest.fixture
+def study(tmp_path, monkeypatch):
+    netlist = tmp_path / "por.spice"
+    netlist.write_text(".subckt por VDD RST_N GND\n.ends\n")
+
+    def start(simulate, rst=False):
+        monkeypatch.setattr(por_crossings, "simulate", simulate)
+        argv = ["--netlist", str(netlist), "--workers", "2", "--folder", str(tmp_path / "runs"),
+                "--out", str(tmp_path / "figures.csv")]
+        if rst:
+            argv += ["--rst", str(tmp_path / "report.rst")]
+        return por_crossings.main(argv), argv
+    return start
+
+
+def results_with(changes):
+    """Results of every crossing and run at GOOD, some figures replaced."""
+    found = {}
+    for condition in por_crossings.crossings():
+        for run in por_crossings.plan(por_crossings.load_rows()):
+            figures = dict(GOOD[key(run)])
+            figures.update(changes.get((condition.name, key(run)), {}))
+            found[(condition.name, run)] = figures
+    return found
+
+
+def least(row_name, changes):
+    rows = {row.name: row for row in por_crossings.load_rows()}
+    runs = por_crossings.plan(list(rows.values()))
+    return por_crossings.least_margin(rows[row_name], results_with(changes), runs,
+                                      por_crossings.crossings())
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+def test_sixteen_distinct_crossings():
+    conditions = por_crossings.crossings()
+    assert len(conditions) == 16
+    assert len(set(conditions)) == 16
+    assert len({condition.name for condition in conditions}) == 16
+    assert {(condition.process, condition.temp, condition.res) for condition in conditions} \
+        == set(itertools.product(("ss", "ff", "sf", "fs"), (-40, 125), ("bcs", "wcs")))
+    for condition in conditions:
+        condition.check()
+        assert condition.res == condition.cap
+        assert condition.vdd == 1.7
+
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second", [("ss_hot_wcs", "ff_cold_bcs"),
+                                           ("ff_cold_bcs", "ss_hot_wcs")])
+def test_least_margin_of_a_min_row(first, second):
+    entry = least("brownout_width", {(first, ("brownout",)): {"width_us": 3.0},
+                                     (second, ("brownout",)): {"width_us": 2.0}})
+    assert entry.margin == pytest.approx(1.0)
+    assert entry.crossing == second
+
+
+@pytest.mark.parametrize("first, second", [("sf_cold_bcs", "fs_hot_wcs"),
+                                           ("fs_hot_wcs", "sf_cold_bcs")])
+def test_least_margin_of_a_max_row(first, second):
+    entry = least("iq", {(first, ("iq", 1.7)): {"iq_na": 150.0},
+                         (second, ("iq", 2.0)): {"iq_na": 180.0}})
+    assert entry.margin == pytest.approx(20.0)
+    assert (entry.crossing, entry.run.text()) == (second, "vdd=2")
+
+
+@pytest.mark.parametrize("row, changed, value, margin", [
+    ("iq",        ("iq", 2.0),    {"iq_na": 200.001},     -0.001),
+    ("iq",        ("iq", 2.0),    {"iq_na": 199.999},     +0.001),
+    ("trip_rise", ("ramp", 0.01), {"trip_rise": 0.999},   -0.001),
+    ("trip_rise", ("ramp", 0.01), {"trip_rise": 1.001},   +0.001),
+])
+def test_margin_sign_at_the_limit(row, changed, value, margin):
+    entry = least(row, {("ss_cold_wcs", changed): value})
+    assert entry.margin == pytest.approx(margin, abs=1e-9)
+    assert entry.crossing == "ss_cold_wcs"
+
+
+# ----------------------------------------------------------------------------
+# Failed runs
+# ----------------------------------------------------------------------------
+MISSING = printout({"trip_rise": 1.2, "hysteresis": 0.15, "low_max": 1e-7})
+GARBLED = printout(GOOD[("ramp", 0.01)]).replace("trip_fall = 1.05", "trip_fall = 1.0x5")
+
+
+@pytest.mark.parametrize("simulate, why", [
+    (stand_in(code_at=("fs_hot_bcs", ("ramp", 0.01))), "ngspice exit 1"),
+    (stand_in({("fs_hot_bcs", ("ramp", 0.01)): MISSING}), "no value printed for trip_fall"),
+    (stand_in({("fs_hot_bcs", ("ramp", 0.01)): GARBLED}), "trip_fall = '1.0x5' does not parse"),
+])
+def test_failed_run_fails_the_study(study, capsys, simulate, why):
+    code, _ = study(simulate)
+    output = capsys.readouterr()
+    assert code == 1
+    assert f"fs_hot_bcs, ramp at ramp=0.01: {why}" in output.err
+    assert "trip_fall" in output.out and "failed at fs_hot_bcs" in output.out
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def test_report_names_the_command(study, tmp_path):
+    code, argv = study(stand_in(), rst=True)
+    assert code == 0
+    text = (tmp_path / "report.rst").read_text()
+    assert ".. generated by python3 -m rudrect.study.por_crossings --rst" in text
+    assert f"``python3 -m rudrect.study.por_crossings {' '.join(argv)}``" in text
+    with open(tmp_path / "figures.csv") as handle:
+        assert len(list(csv.reader(handle))) == 1 + 16 * 12

@@ -29,6 +29,7 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | `python3 -m rudrect.study.curves --netlist build/signoff/rectifier/netlists/rectifier.spice --rst FILE --svg-folder DIR` | PCE and VCE against frequency, input amplitude and load current at the locked corners on the extracted netlist, with a plot of each; `--rsource OHM` puts a source resistance in series with the input |
 | `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: the search run on candidate layouts, each extracted by `signoff extract` and scored on its extracted netlist; `python3 -m rudrect.study.search --report doc/sizing_points.rst TITLE=JSON ...` writes the appendix of every search |
 | `python3 -m rudrect.study.datasheet --schematic DIR ... --commit HASH --schematic-command CMD ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs, with the verdict read from the sign-off's `report.json` |
+| `python3 -m rudrect.study.por_crossings --rst FILE` | the power-on reset's ramp, brown-out and iq benches on its schematic at ss, ff, sf and fs, at -40 and 125 C, with the passive corners at bcs and at wcs, and the least margin of each row |
 | `python3 -m rudrect.study.prelayout --rst FILE` | after `signoff run signoff/rectifier.toml`: the binding rows on the netlist that the sign-off extracted, as signed off and with the kit's pre-layout device capacitance (pre_layout=1); it fails where its run of the signed-off netlist differs from the sign-off's figure, or where a binding row misses on either netlist |
 
 ## Tools
