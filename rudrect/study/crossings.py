@@ -8,6 +8,7 @@ import pathlib
 import sys
 
 from rudrect import sizing
+from rudrect.bench import rect
 from rudrect.study import closure, point, prelayout
 
 RHIGH = {"wcs": 1700, "bcs": 1020}      # ohm per square, cornerRES.lib
@@ -63,7 +64,7 @@ COLUMNS = [
     ("reverse 27.12", 27.12e6, "reverse_pct", None, None),
     ("vgate_max",     13.56e6, "vgate_max",   None, None),
 ]
-SETTLE = 0.06       # points of VCE at 1.8 V that the bench's 1 mV settling of OUT leaves
+SETTLE = rect.SETTLED / 1.8 * 100      # points of VCE at 1.8 V left by the settling of OUT
 
 
 def jobs(devices, samples, netlist=None):
@@ -181,7 +182,8 @@ def rst(rows, least, samples, command, revision, netlist="schematic"):
         "================",
         "",
         "The least margin of each bound column over every crossing is listed",
-        f"below. The rect bench settles OUT to 1 mV, about {SETTLE} point of VCE at",
+        f"below. The rect bench settles OUT to {rect.SETTLED * 1e3:g} mV, about {SETTLE:.3f} "
+        "point of VCE at",
         "1.8 V, so a margin smaller than that is not resolved by the bench.",
         "",
         ".. list-table::",
