@@ -608,5 +608,5 @@ def test_report_numbers_its_appendix_and_names_its_file():
 def test_crossings_report_names_the_bench_settling():
     # 0.1 mV of OUT over 1.8 V is 0.006 point of VCE; an earlier text said 1 mV
     least = {column[0]: (0.5, "slow_cold", 2) for column in crossings.COLUMNS if column[3]}
-    text = "\n".join(crossings.rst([], least, 8, "cmd", "abc1234", "schematic"))
+    text = crossings.rst([], least, 8, "cmd", "abc1234", "schematic")
     assert f"settles OUT to {rect.SETTLED * 1e3:g} mV, about 0.006 point" in text
