@@ -171,8 +171,12 @@ and 125 C, each with the passive corner at bcs and wcs) the rising trip of
 the reference circuit reviewed in section 6 of the design review table ran
 from 1.043 to 1.331 V, so the resistor term grows faster than VSG falls and
 the cancellation is partial (design review, D4). The crossings of the
-record are run by ``python3 -m rudrect.study.por_crossings`` and listed
-below.
+record are run by ``python3 -m rudrect.study.por_crossings`` on the
+schematic and listed below. Every row holds at every crossing. The rising
+trip spans 1.07 to 1.36 V, and its least margin is 17.6 mV at ss, 125 C
+with the passives at bcs, where the rhigh sheet is lowest and I is largest.
+These runs have no mismatch, and the mismatch rows are configured at tt and
+ff_cold only, so a sample at that crossing is not covered.
 
 .. include:: por_crossings.rst
 
