@@ -561,7 +561,16 @@ done are listed below.
      - not fixed; listed miss
        test_dip_just_below_the_falling_trip_asserts_reset
        (tests/test_por_runs.py). The locked brownout row (dip to 0.7 V)
-       holds.
+       holds. A trial on the record with cap_cmim added on gd (up to
+       2.4 pF) and on n (0.6 pF) asserted reset on the dip at all three
+       corners, but released RST_N at 0.32 to 0.40 V on the 10 ms ramp at
+       two hot crossings and stretched the 1 us ramp's width to 53.4 us at
+       ss_hot, so it was not taken. That trial found the whole reference
+       upset by the 1 us edge (p lags VDD, so MG1 carries about a quarter
+       of its current for about 10 us, and ML's gate n dips), and measured
+       21 to 23 us for the present cell's response to a step 30 mV below
+       the falling trip. A fix needs a reference that holds its currents
+       through a fast rail step.
    * - D3
      - The brownout row does not catch the no_discharge fault.
      - With MDIS removed the brown-out and power-cycle trials pass at every
