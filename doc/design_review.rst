@@ -518,10 +518,11 @@ trip is VSG(MDET) + 5.5 I R2, so no resistor sees the rail and Ig R2 depends
 on the ratio of R2 to R1. The hold capacitor is charged from a 4 I mirror
 only, and a fast-fall path (RM, CM, MFP and three NMOS) clears the detector,
 the hold node and RST_N when VDD falls by more than a threshold within about
-10 us. The change was reviewed on the schematic of that proposal by plain
-ngspice trials at the locked corners, at the crossings and with 16 mismatch
-samples, before the sizes of the record were set. The findings and what was
-done are listed below.
+10 us. Before the sizes of the record were set, a fresh reviewer ran plain
+ngspice trials of that proposal's schematic at the locked corners, at the
+crossings and with 16 mismatch samples at tt and ff_cold. Its findings and
+what was done are listed below, and what it did not check follows the
+table.
 
 .. list-table::
    :header-rows: 1
@@ -606,8 +607,8 @@ stall at 0.95 V and at 0.7 V, start-up on 100 ms ramps (release at 1.063 and
 false reset on dips ending just above the falling trip, and iq of at most
 127.8 nA (ff, 125 C, bcs, 2.0 V). It did not check extraction, layout, LVS,
 the rail benches, mismatch at the crossings or on the other rows, a 1.45 V
-rail and gate stress. The sizes changed after it (D1) were not reviewed
-again.
+rail and gate stress. The sizes changed after it (D1) were not given to
+the reviewer again.
 
 
 7. Checked and found sound

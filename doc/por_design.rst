@@ -39,8 +39,8 @@ The ports are listed below.
 ==========
 
 The cell has the four stages of *rudrect-primitives: Architecture*,
-section 10.1, with the detector changed as reviewed in *rudrect-primitives:
-design review table*, section 6.
+section 10.1, with the detector changed before the trial recorded in
+*rudrect-primitives: design review table*, section 6.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ still finds a reset width of at least 1 us after 10 us at 0 V
 The trips combine a VSG that falls with temperature and an I R2 that rises
 with it. Over the crossings of the operating range (ss, ff, sf and fs at -40
 and 125 C, each with the passive corner at bcs and wcs) the rising trip of
-the reference circuit reviewed in section 6 of the design review table ran
+the reference circuit in the trial of section 6 of the design review table ran
 from 1.043 to 1.331 V, so the resistor term grows faster than VSG falls and
 the cancellation is partial (design review, D4). The crossings of the
 record are run by ``python3 -m rudrect.study.por_crossings`` on the

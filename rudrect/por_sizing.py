@@ -52,7 +52,7 @@ MOS = {
     "P24": (2, 1), "N24": (2, 1),
 }
 
-# cap_cmim squares chosen by hand (um): mirror gate hold and start-up kick
+# cap_cmim squares (um) that no equation sets: mirror gate hold and start-up kick
 FIXED_CAPS = {"CP": 10.0, "CS": 8.0}
 
 

@@ -156,6 +156,17 @@ def resistor_instance(name, shape, x, y, plus, minus, bulk):
     return lines
 
 
+def cap_instance(name, w, l, x, y, plus, minus):
+    lines = [f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+             f"{{name={name} model=cap_cmim w={um(w)} l={um(l)} m=1 spiceprefix=X}}"]
+    for pin, dy, net in (("PLUS", -30, plus), ("MINUS", 30, minus)):
+        lead_y = y + dy + (40 if dy > 0 else -40)
+        lines.append(f"N {x} {y + dy} {x} {lead_y} {{lab={net}}}")
+        lines.append(f"C {{lab_pin.sym}} {x} {lead_y} 0 0 "
+                     f"{{name=l_{name}_{pin} sig_type=std_logic lab={net}}}")
+    return lines
+
+
 def active_diode_schematic(name, devices=None):
     devices = devices or sizing.load()
     body = []
@@ -180,14 +191,8 @@ def rectifier_schematic(name, devices=None):
         body.append(f"N -80 {20 * index} -60 {20 * index} {{lab={port}}}")
         body.append(f"C {{lab_pin.sym}} -80 {20 * index} 0 0 {{name=l_x1_{port} sig_type=std_logic lab={port}}}")
     for index in range(array.units):
-        x = 200 + 120 * index
-        body.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} 0 0 0 "
-                    f"{{name=C{index + 1} model=cap_cmim w={um(array.side)} l={um(array.side)} "
-                    f"m=1 spiceprefix=X}}")
-        for pin, y, lead_y, net in (("PLUS", -30, -70, "OUT"), ("MINUS", 30, 70, "GND")):
-            body.append(f"N {x} {y} {x} {lead_y} {{lab={net}}}")
-            body.append(f"C {{lab_pin.sym}} {x} {lead_y} 0 0 "
-                        f"{{name=l_C{index + 1}_{pin} sig_type=std_logic lab={net}}}")
+        body += cap_instance(f"C{index + 1}", array.side, array.side, 200 + 120 * index, 0,
+                             "OUT", "GND")
     body += port_pins(BLOCK_PORTS, -260, -200)
     return schematic_text(body)
 
@@ -212,14 +217,7 @@ def por_schematic(name, devices=None):
                 body += resistor_instance(f"{role}_{k + 1}", shape, x + 60 * k, y,
                                           ends[k], ends[k + 1], nets["B"])
         else:
-            body.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
-                        f"{{name={role} model=cap_cmim w={um(size['w'])} l={um(size['l'])} "
-                        f"m=1 spiceprefix=X}}")
-            for pin, dy, net in (("PLUS", -30, nets["P"]), ("MINUS", 30, nets["M"])):
-                lead_y = y + dy + (40 if dy > 0 else -40)
-                body.append(f"N {x} {y + dy} {x} {lead_y} {{lab={net}}}")
-                body.append(f"C {{lab_pin.sym}} {x} {lead_y} 0 0 "
-                            f"{{name=l_{role}_{pin} sig_type=std_logic lab={net}}}")
+            body += cap_instance(role, size["w"], size["l"], x, y, nets["P"], nets["M"])
     body += port_pins(por.PORTS, -260, -200)
     return schematic_text(body)
 

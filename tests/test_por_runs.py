@@ -1,54 +1,35 @@
 # ============================================================================
 # test_por_runs.py    power-on reset benches in ngspice
 # ============================================================================
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from rudrect import por_sizing, sizing
-from rudrect.study import point
+from rudrect import por_sizing
+from rudrect.study import point, por_crossings
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
 NETLIST = ROOT / "build" / "netlist" / "por.spice"
 TT      = point.Condition("tt", vdd=1.7)
 
 
 def run_bench(folder, bench, params=(), netlist=None, drop=()):
-    """A bench deck on the por schematic at tt; returns exit code, figures and output.
+    """A bench deck on the por schematic at tt, through the crossings study's
+    own runner; returns exit code, figures and output.
 
     netlist replaces the cell's text, drop leaves out instances by role."""
-    assert shutil.which("ngspice"), "ngspice not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(point.header_text(TT, 1e6))
-    (folder / ".spiceinit").write_text(point.SPICEINIT)
     if netlist is None:
         assert NETLIST.is_file(), "run make netlists first"
         netlist = NETLIST.read_text()
     lines = [line for line in netlist.splitlines()
              if not any(re.match(rf"X{role}(_\d+)?\s", line) for role in drop)]
-    (folder / "por.spice").write_text("\n".join(lines) + "\n")
-
-    text = (BENCHES / bench).read_text()
-    for name, value in params:
-        text, found = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text,
-                              flags=re.MULTILINE)
-        assert found == 1, f"{bench} has no .param {name}"
-    title, rest = text.split("\n", 1)
-    (folder / "run.sp").write_text("\n".join([title, ".include header.spice",
-                                              ".include por.spice", rest]))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=900,
-                         env=dict(os.environ, OMP_NUM_THREADS="1",
-                                  SPICE_USERINIT_DIR=str(folder)))
+    code, output = por_crossings.simulate(folder / "run", TT, bench, params,
+                                          "\n".join(lines) + "\n")
     figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", run.stdout, re.MULTILINE)
+               re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", output, re.MULTILINE)
                if re.match(r"^[-+0-9.eE]+$", value)}
-    return run.returncode, figures, run.stdout + run.stderr
+    return code, figures, output
 
 
 @pytest.fixture(scope="module")
@@ -78,7 +59,7 @@ def test_width_against_the_hold_time(tmp_path):
     hold = design.hold_f * inputs.trigger / (por_sizing.BIAS_HOLD * design.reference_a
                                              * inputs.gate_gain)
     hand_us = (rise - 1.0) / 1.7e4 * 1e6 + hold * 1e6
-    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", "100u")])
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-4)])
     assert code == 0, output[-2000:]
     assert figures["width_us"] == pytest.approx(hand_us, rel=0.3)
 
@@ -111,7 +92,7 @@ Rhold RST_N VDD 1k
     (STUCK_HIGH, "never"),
 ])
 def test_ramp_without_a_crossing_fails(tmp_path, netlist, why):
-    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", "100u")],
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-4)],
                                       netlist=netlist)
     assert code != 0
     assert "trip_rise" not in figures or "trip_fall" not in figures
@@ -137,9 +118,9 @@ def test_no_discharge_is_caught_by_the_falling_trip(slow_ramp, tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "reviewed on the reference circuit: with MDIS removed, MFH and MFR clear the "
-    "hold node and RST_N during the 1 us edges, so the brown-out row holds and "
-    "does not catch the no_discharge fault"))
+    "with MDIS removed, MFH and MFR clear the hold node and RST_N during the "
+    "1 us edges, so the brown-out row holds and does not catch the no_discharge "
+    "fault (design review, D3)"))
 def test_no_discharge_fails_the_brownout_row(tmp_path):
     code, figures, output = run_bench(tmp_path, "por_brownout.sp", drop=["MDIS"])
     assert code != 0 or figures["low_min"] > 0.2 or figures["width_us"] < 1
@@ -151,7 +132,7 @@ def test_no_discharge_fails_the_brownout_row(tmp_path):
     "falling trip leaves RST_N released"))
 def test_dip_just_below_the_falling_trip_asserts_reset(slow_ramp, tmp_path):
     vdip = slow_ramp["trip_fall"] - 0.1
-    code, figures, output = run_bench(tmp_path, "por_brownout.sp", [("vdip", f"{vdip:.4f}")])
+    code, figures, output = run_bench(tmp_path, "por_brownout.sp", [("vdip", vdip)])
     assert code == 0, output[-2000:]
     assert figures["low_min"] <= 0.2
 

@@ -32,7 +32,10 @@ def stand_in(changes=None, code_at=None):
     place of the figures there, and a non-zero exit at code_at."""
     changes = changes or {}
 
-    def simulate(folder, condition, bench, params, netlist):
+    benches = {deck: bench for bench, deck in por_crossings.DECKS.items()}
+
+    def simulate(folder, condition, deck, params, netlist):
+        bench = benches[deck]
         run_key = (bench,) + tuple(value for _, value in params)
         if bench == "iq":
             run_key = ("iq", condition.vdd)

@@ -144,21 +144,22 @@ def plan(rows):
 # ----------------------------------------------------------------------------
 # Decks and ngspice
 # ----------------------------------------------------------------------------
-def deck_text(bench, params):
-    """The bench deck after its title line, with the header and the cell
-    included and the deck's own .param lines set to params."""
-    text = (BENCHES / DECKS[bench]).read_text()
+def deck_text(deck, params):
+    """The deck of benches/ after its title line, with the header and the
+    cell included and the deck's own .param lines set to params."""
+    text = (BENCHES / deck).read_text()
     for name, value in params:
         text, found = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value:g}", text,
                               flags=re.MULTILINE)
         if found != 1:
-            raise StudyError(f"{DECKS[bench]} has no single .param {name}")
+            raise StudyError(f"{deck} has no single .param {name}")
     title, rest = text.split("\n", 1)
     return "\n".join([title, ".include header.spice", ".include por.spice", rest])
 
 
-def simulate(folder, condition, bench, params, netlist):
-    """(exit code, output) of one ngspice run in its own folder."""
+def simulate(folder, condition, deck, params, netlist):
+    """(exit code, output) of one ngspice run of a deck of benches/ in its
+    own folder."""
     if not shutil.which("ngspice"):
         raise StudyError("ngspice not on PATH")
     folder = pathlib.Path(folder)
@@ -168,7 +169,7 @@ def simulate(folder, condition, bench, params, netlist):
     (folder / "header.spice").write_text(point.header_text(condition, FREQ))
     (folder / ".spiceinit").write_text(point.SPICEINIT)
     (folder / "por.spice").write_text(netlist)
-    (folder / "run.sp").write_text(deck_text(bench, params))
+    (folder / "run.sp").write_text(deck_text(deck, params))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, env=dict(os.environ, OMP_NUM_THREADS="1",
                                                 SPICE_USERINIT_DIR=str(folder.resolve())))
@@ -209,8 +210,8 @@ def run_one(folder, condition, run, netlist):
     params = [(name, value) for name, value in run.setting if name != "vdd"]
     try:
         code, output = simulate(pathlib.Path(folder) / condition.name / run.folder_name(),
-                                dataclasses.replace(condition, vdd=vdd), run.bench, params,
-                                netlist)
+                                dataclasses.replace(condition, vdd=vdd), DECKS[run.bench],
+                                params, netlist)
         if code != 0:
             lines = [line.strip() for line in output.splitlines() if line.strip()]
             raise StudyError(f"{place}: ngspice exit {code}"
