@@ -4,11 +4,12 @@
 import math
 from dataclasses import dataclass
 
+from rudrect import tech
 from rudrect.blocks import por
-from rudrect.layout import capacitor
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
+CMIM_F    = 1.5e-15      # F/um2 of cap_cmim, plate area only
 UNIT_MAX  = 5e6          # ohm of one rhigh serpentine, below its 100-bend limit
 MIRROR    = 8            # XMNB over XMNA
 
@@ -71,7 +72,7 @@ def thermal_voltage(temp_c):
 
 
 def square(farads):
-    return capacitor.plan(capacitor.CapacitorParams(farads, 1)).side
+    return tech.snap(math.sqrt(farads / CMIM_F))
 
 
 def resistor(ohms):

@@ -32,12 +32,10 @@ def test_trips_against_hand_calculation():
 
 
 def test_hold_cap_against_hand_calculation():
-    # C = 4 x 7.686 nA x 12.5 us / 1.13 V = 340 fF; with 1.5 fF/um2 and
-    # 0.04 fF/um of edge, 1.5 s^2 + 0.16 s = 340.1 gives a 15.005 um square
+    # C = 4 x 7.686 nA x 12.5 us / 1.13 V = 340 fF, a 15.06 um square
     design = por_sizing.size()
     assert design.hold_f * 1e15 == pytest.approx(340.1, abs=0.5)
-    side = (-0.16 + math.sqrt(0.16 ** 2 + 4 * 1.5 * 340.1)) / (2 * 1.5)
-    assert design.devices["CH"]["w"] == pytest.approx(side, abs=0.01)
+    assert design.devices["CH"]["w"] == pytest.approx(math.sqrt(340.1 / 1.5), abs=0.01)
 
 
 def test_resistors_split_below_the_unit_limit():
