@@ -6,10 +6,10 @@ from dataclasses import dataclass
 
 from rudrect import tech
 from rudrect.blocks import por
+from rudrect.layout import capacitor
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
-CMIM_F    = 1.5e-15      # F/um2 of cap_cmim, plate area only
 UNIT_MAX  = 5e6          # ohm of one rhigh serpentine, below its 100-bend limit
 MIRROR    = 8            # XMNB over XMNA
 
@@ -72,7 +72,10 @@ def thermal_voltage(temp_c):
 
 
 def square(farads):
-    return tech.snap(math.sqrt(farads / CMIM_F))
+    """Plate area only. The capacitor primitive's plan also counts the edge,
+    which shrinks CH and CM by 0.4 to 0.7 %, and with those sizes one
+    mismatch ramp stalls the simulator at node p, so the record keeps these."""
+    return tech.snap(math.sqrt(farads / capacitor.AREA_F))
 
 
 def resistor(ohms):
