@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from rudrect import tech
 from rudrect.blocks import por
-from rudrect.layout import capacitor
+from rudrect.layout import capacitor, switch
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -38,11 +38,12 @@ class Inputs:
 # current by ID/(n Ut) per volt, so they are drawn four times wider and
 # longer than their W/L needs, for a quarter of the offset. The PMOS mirrors
 # stay small, because a larger gate on p stalls the simulator's step at the
-# trips.
+# trips. MDET keeps the W/L of 1/12 um at the layout's longest gate of 10 um.
+# A device wider than the widest finger is drawn in equal fingers.
 MOS = {
     "MPD": (2, 4), "MPA": (2, 4), "MNA": (4, 8), "MNB": (4 * MIRROR, 8),
     "MNS": (2, 2), "MK": (1, 1),
-    "MG1": (8, 4), "MG2": (3, 4), "MGS": (1, 1), "MDET": (1, 12), "ML": (4, 8),
+    "MG1": (8, 4), "MG2": (3, 4), "MGS": (1, 1), "MDET": (0.84, 10), "ML": (4, 8),
     "MBAD": (1, 1),
     "P11": (1, 1), "P12": (1, 1), "P13": (1, 1), "N11": (1, 1), "N12": (1, 1), "N13": (1, 1),
     "P14": (1, 1), "N14": (1, 1),
@@ -98,7 +99,8 @@ def size(inputs=Inputs()):
         if role in MOS:
             w, l = MOS[role]
             model = "sg13_hv_pmos" if por.NETS[role]["B"] in ("VDD", "m") else "sg13_hv_nmos"
-            devices[role] = {"model": model, "w": float(w), "l": float(l), "ng": 1}
+            devices[role] = {"model": model, "w": float(w), "l": float(l),
+                             "ng": math.ceil(w / switch.FINGER_W_MAX - 1e-9)}
     devices["R1"] = resistor(r1)
     devices["R2"] = resistor(r2)
     devices["RM"] = resistor(rm)

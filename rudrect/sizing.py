@@ -243,7 +243,7 @@ POR_MODELS = {"mos": MOS_MODELS, "res": RES_MODELS, "cap": ("cap_cmim",)}
 def check_por(devices):
     """Every power-on reset role once, with its keys, types and ranges."""
     from rudrect.blocks import por
-    from rudrect.layout import resistor
+    from rudrect.layout import resistor, switch
 
     if not isinstance(devices, dict):
         raise RecordError("por devices must be a table of roles")
@@ -261,6 +261,10 @@ def check_por(devices):
         _check_numbers(f"por {role}", size, POR_KEYS[kind])
         if kind == "mos":
             _check_mos(f"por {role}", size)
+            try:
+                switch.check(switch.SwitchParams(size["model"], size["w"], size["ng"], size["l"]))
+            except ValueError as error:
+                raise RecordError(f"por {role}: {error}")
         if kind == "res":
             try:
                 resistor.plan(resistor.ResistorParams(size["model"],
