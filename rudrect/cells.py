@@ -1,7 +1,7 @@
 # ============================================================================
 # cells.py    the signed-off cell instances and their generators
 # ============================================================================
-from rudrect.blocks import active_diode, rectifier
+from rudrect.blocks import active_diode, por, rectifier
 from rudrect.layout import capacitor, guard, inverter, pair, resistor, switch
 
 SWITCHES = {
@@ -44,11 +44,12 @@ CELLS = sorted(PORTS)
 BLOCK_GENERATORS = {
     "active_diode": active_diode,
     "rectifier":    rectifier,
+    "por":          por,
 }
 BLOCKS = list(BLOCK_GENERATORS)
 
 # blocks drawn as schematics only, so far
-SCHEMATICS = ["por"]
+SCHEMATICS = []
 
 
 def write_gds(name, path):

@@ -35,6 +35,7 @@ LAYERS = {
     "ThickGateOx":  (44, 0),
     "Via3":         (49, 0),
     "Metal4":       (50, 0),
+    "Metal4.pin":   (50, 2),
     "TEXT":         (63, 0),
     "Via4":         (66, 0),
     "Metal5":       (67, 0),
@@ -104,8 +105,10 @@ RULES = {
     "M1.a":   0.16,    # width
     "M1.b":   0.18,    # space
     "M1.c1":  0.05,    # endcap enclosure of Cont
+    "M1.d":   0.09,    # area
     "M1.e":   0.22,    # space beside a line over 0.3 wide, run over 1.0
     "M1.f":   0.60,    # space beside a line over 10 wide, run over 10
+    "M2.d":   0.144,   # area
 
     # Metal2 to Metal5, 5.17
     "Mn.a":   0.20,    # width

@@ -154,12 +154,19 @@ def build(layout, name, params, ports=True):
     if short > 0:
         grow_by = tech.GRID * math.ceil(short / 2 / tech.GRID - 1e-9)
         drain_lo, drain_hi = column_lo - grow_by, column_hi + grow_by
+    # a lone narrow drain column widens to the least Metal1 and Metal2 area
+    drain_half = half
+    if len(drains) == 1:
+        least = max(R["M1.d"], R["M2.d"]) / (drain_hi - drain_lo)
+        drain_half = max(half, tech.GRID * math.ceil(least / 2 / tech.GRID - 1e-9))
+        if pitch - drain_half - half < R["M1.b"] - 1e-9:
+            raise AssertionError("widened drain column too close to the source column")
     for x in drains:
-        box(cell, "Metal1", x - half, drain_lo, x + half, drain_hi)
+        box(cell, "Metal1", x - drain_half, drain_lo, x + drain_half, drain_hi)
         if not cut_column(cell, "Via1", drain_lo, drain_hi, x, R["V1.a"], VIA_SPACE,
                           R["V1.c1"])[0]:
             raise AssertionError("drain column holds no Via1")
-    box(cell, "Metal2", drains[0] - half, drain_lo, drains[-1] + half, drain_hi)
+    box(cell, "Metal2", drains[0] - drain_half, drain_lo, drains[-1] + drain_half, drain_hi)
     if ports:
         label(cell, "Metal2", "D", drains[0] - half, drain_lo, drains[0] + half, drain_hi)
 
@@ -171,7 +178,7 @@ def build(layout, name, params, ports=True):
         cell=cell,
         gate=feed,
         source=(sources[0] - half, source_lo, sources[-1] + half, source_hi),
-        drain=(drains[0] - half, drain_lo, drains[-1] + half, drain_hi),
+        drain=(drains[0] - drain_half, drain_lo, drains[-1] + drain_half, drain_hi),
         ring=outer,
         extent=extent,
     )
