@@ -330,12 +330,18 @@ def build(layout, name, devices=None):
             pins.append(channel.Pin(f"{unit}.{head}", net, "Metal1", hy, hx,
                                     (hx, hx + 3.0) if head == "P" else (hx - 3.0, hx)))
 
-    # resistor rows tied to the GND track
-    for row in RESISTOR_ROWS + [[last]]:
-        ring = placed[row[0]]["ring"]
-        y = center(ring_side(ring, "top"))[1]
-        pins.append(channel.Pin(f"{row[0]}.B", "GND", "Metal1", y, center(ring)[0],
-                                (ring[0] + ring_w + PAD, ring[2] - ring_w - PAD), along=True))
+    # resistor rings joined row to row, the top row tied to the GND track
+    rows = RESISTOR_ROWS + [[last]]
+    for upper, lower in zip(rows, rows[1:]):
+        ring = placed[lower[0]]["ring"]
+        x = center(ring)[0]
+        above = next(placed[unit]["ring"][1] for unit in upper
+                     if placed[unit]["ring"][0] + BRIDGE < x < placed[unit]["ring"][2] - BRIDGE)
+        box(cell, "Metal1", x - BRIDGE / 2, ring[3] - ring_w, x + BRIDGE / 2, above + ring_w)
+    ring = placed[rows[0][0]]["ring"]
+    y = center(ring_side(ring, "top"))[1]
+    pins.append(channel.Pin(f"{rows[0][0]}.B", "GND", "Metal1", y, center(ring)[0],
+                            (ring[0] + ring_w + PAD, ring[2] - ring_w - PAD), along=True))
 
     # cap tabs: Metal5 for the bottom plate, TopMetal1 down to an island for the top
     plates = {"CP": ("VDD", "p"), "CS": ("VDD", "s"), "CH": ("h", "GND"), "CM": ("m", "GND")}
