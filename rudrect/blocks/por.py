@@ -80,7 +80,6 @@ PMOS_ROW = ["MHC", "MG1", "MPD", "MPA", "MG2", "MGS", "MDET", "P11", "P12", "P13
 NMOS_ROW = ["MNS", "MK", "MNA", "ML", "MNB", "MBAD", "N11", "N12", "N13", "N14", "MDIS",
             "MFN", "MFD", "MFH", "MFR", "N21", "N22", "N23", "N24"]
 RESISTOR_ROWS = [["R2_1", "R2_2", "R2_3"], ["R1_1", "R1_2", "RM_1"]]
-LAST_ROW = ["CS", "CP", "CH", "CM", "RM_2"]
 RESISTORS = ("R1", "R2", "RM")
 CAPS = ("CP", "CS", "CH", "CM")
 
