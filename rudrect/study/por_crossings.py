@@ -23,7 +23,8 @@ LIMITS    = ROOT / "signoff" / "por.limits.toml"
 COMMAND   = "python3 -m rudrect.study.por_crossings"
 VDD       = 1.7                             # V, every run but the iq at 2.0 V
 FREQ      = 1e6                             # Hz, unused by the decks
-DECKS     = {"ramp": "por_ramp.sp", "brownout": "por_brownout.sp", "iq": "por_iq.sp"}
+DECKS     = {"ramp": "por_ramp.sp", "brownout": "por_brownout.sp", "iq": "por_iq.sp",
+             "stall": "por_stall.sp", "glitch": "por_glitch.sp", "cycle": "por_cycle.sp"}
 ROWS      = ("trip_rise", "trip_fall", "hysteresis", "width", "low_ramp", "brownout",
              "brownout_width", "iq")
 PROCESSES = ("ss", "ff", "sf", "fs")
@@ -76,6 +77,9 @@ class Row:
     low: float | None
     high: float | None
     unit: str
+    samples: int = 0                # mismatch samples, seeded 1 to samples
+    corners: tuple = ()             # corners of the samples
+    stretch: bool = False
 
     def margin(self, value):
         margins = []
@@ -125,7 +129,9 @@ def load_rows(path=LIMITS, names=ROWS):
         if "min" not in spec and "max" not in spec:
             raise StudyError(f"{path}: row {name} has neither min nor max")
         rows.append(Row(name, bench, figure, settings_of(spec.get("at", {})),
-                        spec.get("min"), spec.get("max"), spec.get("unit", "")))
+                        spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                        spec.get("samples", 0), tuple(spec.get("corners", ())),
+                        spec.get("stretch", False)))
     return rows
 
 
@@ -223,7 +229,12 @@ def run_one(folder, condition, run, netlist):
 
 def run_all(conditions, runs, folder, netlist, workers):
     """{(crossing, run): figures or StudyError}, one ngspice per worker."""
-    jobs = [(condition, run) for condition in conditions for run in runs]
+    return run_jobs([(condition, run) for condition in conditions for run in runs], folder,
+                    netlist, workers)
+
+
+def run_jobs(jobs, folder, netlist, workers):
+    """{(crossing, run): figures or StudyError} of (condition, run) pairs."""
 
     def one(job):
         condition, run = job
