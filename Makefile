@@ -12,7 +12,7 @@ CORES    := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup gds netlists schematics test signoff prelayout lock clean
+.PHONY: all setup gds netlists schematics test signoff prelayout por-prelayout lock clean
 
 all: setup gds netlists signoff prelayout
 
@@ -68,6 +68,12 @@ signoff: gds netlists
 prelayout: $(STAMP)
 	$(PY) -m rudrect.study.prelayout --workers $(CORES) --folder $(BUILD)/study/prelayout \
 	    --rst $(BUILD)/study/prelayout.rst
+
+# The same for the power-on reset on its netlist from signoff run signoff/por.toml.
+# It stays out of all until the cell has a layout, since the run extracts none before.
+por-prelayout: $(STAMP)
+	$(PY) -m rudrect.study.por_prelayout --workers $(CORES) --folder $(BUILD)/study/por_prelayout \
+	    --rst $(BUILD)/study/por_prelayout.rst
 
 # Refreshes the copies of the locked specification; CI never runs it.
 lock:

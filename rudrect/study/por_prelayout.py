@@ -175,10 +175,11 @@ def rst(found, results, failed, changed, netlist, command, revision, file_name):
              "", "",
              TITLE, "-" * len(TITLE), "",
              f"Made at commit {revision} by ``{command}`` on {netlist}, with pre_layout=1 "
-             f"on its {changed} transistors in place of the sign-off's pre_layout=0. Every "
-             f"row runs at {', '.join(LOCKED)}, and each mismatch row on its own corners "
-             "with sample N seeded N, as the sign-off seeds it. A run that prints no value "
-             f"fails its row. {len(results)} runs were made and {failed} failed.", "",
+             f"on its {changed} transistors in place of pre_layout=0. Rows without mismatch "
+             f"run at {', '.join(LOCKED[:-1])} and {LOCKED[-1]}, and each mismatch row runs "
+             "on its own corners with sample N seeded N, as the sign-off seeds it. A run "
+             f"that prints no value fails its row. {len(results)} runs were made and "
+             f"{failed} failed.", "",
              "The least margin of each row is listed below, with the corner, sample and "
              "setting where it lies. Stretch rows are shown but never fail the study.", ""]
     lines += por_crossings.list_table(HEADER, [shown(least, results) for least in found])

@@ -10,6 +10,7 @@ On a fresh machine, from the project root:
 |---|---|
 | `make` | sets up the venv, builds every layout and netlist from source, runs the sign-off, and then `make prelayout` |
 | `make prelayout` | after the sign-off: every binding row again on the rectifier's extracted netlist with the kit's pre-layout device capacitance, which the extraction drops; it stands in for the row `release1:extract:pre_layout` of `signoff/pending` and fails where a row misses |
+| `make por-prelayout` | after a sign-off of the power-on reset with its layout: every binding row of `signoff/por.limits.toml` that the benches show, again on the extracted netlist with pre_layout=1, at tt, ss_hot and ff_cold and on every mismatch sample; it fails where a binding row misses or a run gives no value, and until the layout is drawn it fails for want of a netlist |
 | `make test` | runs the tests (pytest) |
 
 `.ci/run` does both, prints `signoff/pending` and fails when a test fails or a sign-off says FAIL.
@@ -31,6 +32,7 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | `python3 -m rudrect.study.datasheet --schematic DIR ... --commit HASH --schematic-command CMD ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs, with the verdict read from the sign-off's `report.json` |
 | `python3 -m rudrect.study.por_crossings --rst FILE` | the power-on reset's ramp, brown-out and iq benches on its schematic at ss, ff, sf and fs, at -40 and 125 C, with the passive corners at bcs and at wcs, and the least margin of each row |
 | `python3 -m rudrect.study.prelayout --rst FILE` | after `signoff run signoff/rectifier.toml`: the binding rows on the netlist that the sign-off extracted, as signed off and with the kit's pre-layout device capacitance (pre_layout=1); it fails where its run of the signed-off netlist differs from the sign-off's figure, or where a binding row misses on either netlist |
+| `python3 -m rudrect.study.por_prelayout --rst FILE` | after `signoff run signoff/por.toml`: the power-on reset's binding rows on the extracted netlist with pre_layout=1, with the least margin of each row and its corner and sample; `--netlist` takes another netlist, which must carry pre_layout=0 on its transistors |
 
 ## Tools
 
