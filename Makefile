@@ -14,7 +14,7 @@ export PDK      := ihp-sg13g2
 
 .PHONY: all setup gds netlists schematics test signoff prelayout por-prelayout lock clean
 
-all: setup gds netlists signoff prelayout
+all: setup gds netlists signoff prelayout por-prelayout
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -70,7 +70,6 @@ prelayout: $(STAMP)
 	    --rst $(BUILD)/study/prelayout.rst
 
 # The same for the power-on reset on its netlist from signoff run signoff/por.toml.
-# It stays out of all until the cell has a layout, since the run extracts none before.
 por-prelayout: $(STAMP)
 	$(PY) -m rudrect.study.por_prelayout --workers $(CORES) --folder $(BUILD)/study/por_prelayout \
 	    --rst $(BUILD)/study/por_prelayout.rst

@@ -611,7 +611,85 @@ rail and gate stress. The sizes changed after it (D1) were not given to
 the reviewer again.
 
 
-7. Checked and found sound
+7. Review of the power-on reset output stage
+=============================================
+
+The first extraction of the power-on reset layout failed the power_cycle row
+at ff_cold. After 10 us at 0 V the output trigger's node hb sat at -0.34 V,
+pushed below ground through the gate of P24 on the 1 us falling edge, so on
+the return edge P24 pulled RST_N up to 0.60 V at VDD = 0.84 V before the
+trigger drove hb, and the bench read a release 0.19 us before VDD reached
+1.0 V. The change proposed was one device, CB, a 6 um square cap_cmim from
+VDD to hb, so that hb follows fast rail edges. Before it was taken, a fresh
+reviewer given the plan of the power-on reset, its locked limits, the
+present and proposed schematic netlists and the present extraction (with
+the CB line added for the proposed case) ran 318 plain ngspice trials. Its
+findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - E1
+     - The present extracted cell releases RST_N on the return edge of a
+       short outage.
+     - Power cycle at ff_cold on the extracted netlist: 7 of 15 combinations
+       of edge (0.1 to 10 us) and off time (1 to 100 us) gave widths of
+       -2.76 to -0.17 us, with RST_N up to 0.68 V before VDD reached 1.0 V,
+       and three mismatch seeds gave -0.20 to -0.18 us. With CB every
+       combination gave 19.44 to 20.39 us and early RST_N of at most 27 mV.
+     - serious
+     - CB taken into the record and the layout.
+     - power_cycle of ``signoff run signoff/por.toml`` on the extracted
+       netlist (section 6 of *rudrect-primitives: power-on reset design
+       note*).
+   * - E2
+     - CB lifts hb further on fast upward rail steps while released.
+     - A 1.45 to 2.0 V step with 1 ns edges at ss_hot raised hb to 0.390 V
+       against 0.113 V without CB, 40 mV below VTN at that corner. No case
+       gave a false reset (lowest RST_N over VDD 0.821 against 0.825). At
+       10 ns edges the peak was 0.11 V or less.
+     - minor
+     - None taken. The rail is the rectifier's store, whose steps are far
+       slower than 1 ns.
+     - not covered by a bench; the glitch row holds (0.9998).
+   * - E3
+     - db, the detector trigger's output, is pushed below ground on the
+       falling edge as hb was, and CB does not cover it.
+     - db at -0.47 V on the extracted netlist (ff_cold, 0.1 us edges), and
+       0.15 to 0.28 V when VDD crossed 1.0 V on the return, so MHG charged
+       h during the edge. h rose by at most 0.05 V and every width stayed
+       at 19.3 us or more.
+     - minor
+     - None taken. A smaller CH or a stronger MHC and MHG would need a cap
+       like CB on db first.
+     - not covered by a bench.
+   * - E4
+     - hb now falls to about -0.5 V on a fast falling edge.
+     - hb minimum -0.54 V on the schematic and -0.50 V extracted (ff_cold),
+       against -0.36 and -0.34 V without CB.
+     - minor
+     - Not evaluated. The drain junctions of N21, N22 and N24 come near
+       forward bias, and the models show no harm.
+     - not covered.
+
+With CB the reviewer found every row of the sign-off benches holding on the
+schematic at the three corners, with the figures within 0.4 us and 7 mV of
+the present circuit, no false reset on dips ending 20 and 50 mV above the
+falling trip, and the mismatch rows holding on four seeds at ff_cold. It did
+not run the rail rows, the area, a real extraction of the changed layout,
+the ramp, stall, brown-out, glitch and iq benches on the extracted netlist,
+the full 16 samples, the crossings or a 1.45 V rail. The changed layout was
+then signed off as section 6 of the design note gives.
+
+
+8. Checked and found sound
 ==========================
 
 *Design review of the first-release plan*, section 3, found the following

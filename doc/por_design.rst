@@ -12,8 +12,8 @@ run out. It pulls RST_N low again once VDD falls below the falling trip. It
 holds no reference other than device thresholds and resistor ratios, and it
 is built from sg13_hv_nmos, sg13_hv_pmos, rhigh and cap_cmim only. Its sizes
 are the ``por`` part of the sizing record, written by ``python3 -m
-rudrect.sizing --por`` from the equations of section 2, and the schematic is
-generated from that record. The layout is not drawn yet.
+rudrect.sizing --por`` from the equations of section 2, and the schematic
+and the layout (``rudrect/blocks/por.py``) are generated from that record.
 
 The ports are listed below.
 
@@ -63,7 +63,7 @@ section 10.1, with the detector changed before the trial recorded in
      - CH charged from a 4 I mirror after the rail is good, emptied on a low
        rail
    * - output
-     - P21 to N23, driver P24, N24
+     - P21 to N23, driver P24, N24, CB
      - second Schmitt trigger on the hold node and the RST_N driver
 
 MG1 feeds 4 I into R2, and while RST_N is asserted MG2 adds 1.5 I through
@@ -136,7 +136,9 @@ moves the current by 1/(n Ut) per volt, and with 1/2 um devices 16 mismatch
 samples at ff_cold fell to 0.935 V (design review, D1). Larger PMOS mirrors
 were tried as well and dropped, because their gate capacitance on p made the
 simulator's step stall at the trips. Every gate that sees the rail has L of
-at least 1 um.
+at least 1 um. MDET is drawn at 0.84/10 um, the W/L of 1/12 um at the
+longest gate of the kit's HV devices (10 um), and MNB in four fingers of
+8 um, the widest finger drawn.
 
 
 3. RST_N below the thresholds
@@ -154,6 +156,15 @@ runs, ML holds d low until the rising trip. The highest RST_N while VDD
 rose from 0.6 to 1.0 V was 19 mV (1 us ramp, ff_cold) in the sign-off run of
 section 5.
 
+A fast return of the rail after a short outage is the hard case. On the
+1 us falling edge the output trigger's node hb is pushed below ground through
+the gate capacitance of P24, and it stays there while VDD is at 0 V. On the
+return edge P24 then conducts before the trigger drives hb, and the
+extracted layout without CB pulled RST_N up to 0.60 V at VDD = 0.84 V
+(power-cycle bench, ff_cold). CB, a 6 um square cap_cmim from VDD to hb,
+carries hb up with the rail, so that N24 holds RST_N low until the trigger
+takes over (*rudrect-primitives: design review table*, section 7).
+
 CH also empties without gate drive when VDD collapses. The drain of MCL (p+
 in a VDD-tied n-well, gate and source on VDD) forward-biases once h is a
 diode drop above VDD, and MHG and MHC conduct backwards into VDD, so h
@@ -162,7 +173,37 @@ still finds a reset width of at least 1 us after 10 us at 0 V
 (tests/test_por_runs.py, review finding P4).
 
 
-4. Crossings
+4. Layout
+=========
+
+The cell is 135.9 by 117.3 um (15934 um2). The PMOS devices stand in one row
+at the top, the NMOS devices in a row turned over below it, so that every
+gate strap faces the channel between the rows. Each device keeps its own
+tie ring, and the rings of a row are joined on their channel side into one
+VDD and one GND ring line. MFP, whose body is m, sits at the end of the
+PMOS row in a well of its own, 1.86 um from the VDD well. The rhigh units
+fill two rows under the NMOS row (R2 above R1 and the first RM unit), turned
+over so that their P heads face up, and the last row holds the second RM
+unit and the caps CS, CP, CH, CM and CB. Sources on their body net are
+strapped to their ring in Metal1, and the GND ends of R1 and R2 go to their
+own substrate rings.
+
+Every other terminal is brought to its net's Metal4 track in the channel by
+a Metal3 stub, after a short Metal2 jog inside its own ring where needed.
+The stub positions are chosen by ``rudrect/blocks/channel.py``, which places
+fixed positions first, then the longest stubs, and refuses a placement in
+which two stubs of different nets come closer than the Metal3 space. Each
+net has its own track, so no two tracks meet. The caps reach the stubs
+through a Metal5 tab on the bottom plate and a TopMetal1 tab down to a Metal5
+island for the top plate.
+
+The devices whose ratios set the trip stand side by side in one orientation:
+MPD, MPA, MG1, MG2 and MHC in the PMOS row, MNA, ML and MNB in the NMOS row,
+and the units of R1 and R2 in two neighbouring rows with the same turn. The
+hold capacitor's discharge device MDIS and the drain of MCL (p+ in the VDD
+well) are drawn as in the schematic, and LVS holds them to it.
+
+5. Crossings
 ============
 
 The trips combine a VSG that falls with temperature and an I R2 that rises
@@ -181,8 +222,8 @@ ff_cold only, so a sample at that crossing is not covered.
 .. include:: por_crossings.rst
 
 
-5. Figures on the schematic
-===========================
+6. Figures
+==========
 
 The figures below were made by ``signoff run signoff/por.toml`` at commit
 5c8f595 on the schematic, with the cell's layout missing, so every row
@@ -295,7 +336,7 @@ ramp time from 1.0 V to the trip plus the hold time within 30 %, and iq
 against 7 I within 15 %.
 
 
-6. Open items
+7. Open items
 =============
 
 The following items are open.

@@ -53,8 +53,10 @@ MOS = {
     "P24": (2, 1), "N24": (2, 1),
 }
 
-# cap_cmim squares (um) that no equation sets: mirror gate hold and start-up kick
-FIXED_CAPS = {"CP": 10.0, "CS": 8.0}
+# cap_cmim squares (um) that no equation sets: mirror gate hold, start-up kick,
+# and hb carried up with a fast rail return, where P24 would otherwise pull
+# RST_N high before the output trigger is driven
+FIXED_CAPS = {"CP": 10.0, "CS": 8.0, "CB": 6.0}
 
 
 @dataclass(frozen=True)

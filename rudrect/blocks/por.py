@@ -60,6 +60,7 @@ NETS = {
     "N23":   {"D": "y2",    "G": "hb",  "S": "VDD", "B": "GND"},
     "P24":   {"D": "RST_N", "G": "hb",  "S": "VDD", "B": "VDD"},
     "N24":   {"D": "RST_N", "G": "hb",  "S": "GND", "B": "GND"},
+    "CB":    {"P": "VDD",   "M": "hb"},
 }
 
 
@@ -81,7 +82,7 @@ NMOS_ROW = ["MNS", "MK", "MNA", "ML", "MNB", "MBAD", "N11", "N12", "N13", "N14",
             "MFN", "MFD", "MFH", "MFR", "N21", "N22", "N23", "N24"]
 RESISTOR_ROWS = [["R2_1", "R2_2", "R2_3"], ["R1_1", "R1_2", "RM_1"]]
 RESISTORS = ("R1", "R2", "RM")
-CAPS = ("CP", "CS", "CH", "CM")
+CAPS = ("CB", "CP", "CS", "CH", "CM")
 
 RING_SPACE  = 0.30   # between tie rings of one net, over M1.e
 WELL_SPACE  = 3.10   # MFP's ring to the next ring, its well 1.86 um from the VDD well
@@ -343,7 +344,7 @@ def build(layout, name, devices=None):
                             (ring[0] + ring_w + PAD, ring[2] - ring_w - PAD), along=True))
 
     # cap tabs: Metal5 for the bottom plate, TopMetal1 down to an island for the top
-    plates = {"CP": ("VDD", "p"), "CS": ("VDD", "s"), "CH": ("h", "GND"), "CM": ("m", "GND")}
+    plates = {role: (NETS[role]["P"], NETS[role]["M"]) for role in CAPS}
     for role, (plus, minus) in plates.items():
         bottom_plate = caps[role]["bottom"]
         edge = bottom_plate[3]

@@ -1,6 +1,6 @@
 # rudrect-primitives
 
-Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the references: M1 alone with its gate switched between GND and OUT as the upper bound, the whole circuit under that drive and under ideal timing at the G1 levels, with the drive's cost from its gate charge) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`. The power-on reset `por` of the next release (ports VDD, RST_N, GND) is built so far as a schematic of the same devices, sized by `python3 -m rudrect.sizing --por` into the `por` part of the record, and measured by six benches (`benches/por_ramp.sp`, `por_stall.sp`, `por_brownout.sp`, `por_glitch.sp`, `por_cycle.sp`, `por_iq.sp`) through `signoff run signoff/por.toml`, which ends in SIGNOFF OPEN until its layout exists. Its design note is `doc/por_design.rst`.
+Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the references: M1 alone with its gate switched between GND and OUT as the upper bound, the whole circuit under that drive and under ideal timing at the G1 levels, with the drive's cost from its gate charge) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`. The power-on reset `por` of the next release (ports VDD, RST_N, GND) is drawn from the same devices, schematic and layout (`rudrect/blocks/por.py`, its stubs placed by `rudrect/blocks/channel.py`), sized by `python3 -m rudrect.sizing --por` into the `por` part of the record, and signed off by `signoff run signoff/por.toml` with six benches (`benches/por_ramp.sp`, `por_stall.sp`, `por_brownout.sp`, `por_glitch.sp`, `por_cycle.sp`, `por_iq.sp`) and two planted faults; it ends in SIGNOFF OPEN while the rows of the rail bench on `tag_supply` are not built. Its design note is `doc/por_design.rst`.
 
 ## Running
 
@@ -10,7 +10,7 @@ On a fresh machine, from the project root:
 |---|---|
 | `make` | sets up the venv, builds every layout and netlist from source, runs the sign-off, and then `make prelayout` |
 | `make prelayout` | after the sign-off: every binding row again on the rectifier's extracted netlist with the kit's pre-layout device capacitance, which the extraction drops; it stands in for the row `release1:extract:pre_layout` of `signoff/pending` and fails where a row misses |
-| `make por-prelayout` | after a sign-off of the power-on reset with its layout: every binding row of `signoff/por.limits.toml` that the benches show, again on the extracted netlist with pre_layout=1, at tt, ss_hot and ff_cold and on every mismatch sample; it fails where a binding row misses or a run gives no value, and until the layout is drawn it fails for want of a netlist |
+| `make por-prelayout` | after `signoff run signoff/por.toml`: every binding row of `signoff/por.limits.toml` that the benches show, again on the extracted netlist with pre_layout=1, at tt, ss_hot and ff_cold and on every mismatch sample; it fails where a binding row misses or a run gives no value (part of `make`) |
 | `make test` | runs the tests (pytest) |
 
 `.ci/run` does both, prints `signoff/pending` and fails when a test fails or a sign-off says FAIL.
@@ -56,7 +56,7 @@ No package had to be replaced by another.
 
 | Folder | Contains |
 |---|---|
-| `rudrect/` | the package: `tech.py` (layers and rules), `layout/` (generators), `blocks/` (active diode and rectifier layouts, power-on reset nets), `cells.py` (signed-off instances), `sizing.py`, `por_sizing.py`, `schematic.py`, `targets.py` (generator targets for the benches), `checks/` (own layout checks), `bench/` (command benches) |
+| `rudrect/` | the package: `tech.py` (layers and rules), `layout/` (generators), `blocks/` (active diode, rectifier and power-on reset layouts, the stub placement of the power-on reset), `cells.py` (signed-off instances), `sizing.py`, `por_sizing.py`, `schematic.py`, `targets.py` (generator targets for the benches), `checks/` (own layout checks), `bench/` (command benches) |
 | `xschem/` | symbols and schematics (generated by `rudrect.schematic`), and the `xschemrc` |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations, copies of the locked limits, `pending` |
