@@ -1,7 +1,7 @@
 # ============================================================================
 # cells.py    the signed-off cell instances and their generators
 # ============================================================================
-from rudrect.blocks import active_diode, por, rectifier
+from rudrect.blocks import active_diode, por, rectifier, tag_supply
 from rudrect.layout import capacitor, guard, inverter, pair, resistor, switch
 
 SWITCHES = {
@@ -45,6 +45,7 @@ BLOCK_GENERATORS = {
     "active_diode": active_diode,
     "rectifier":    rectifier,
     "por":          por,
+    "tag_supply":   tag_supply,
 }
 BLOCKS = list(BLOCK_GENERATORS)
 

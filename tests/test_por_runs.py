@@ -143,3 +143,38 @@ def test_hold_cap_empties_without_gate_drive(tmp_path):
     code, figures, output = run_bench(tmp_path, "por_cycle.sp", drop=["MDIS", "MFH"])
     assert code == 0, output[-2000:]
     assert figures["width_us"] >= 1
+
+
+# ----------------------------------------------------------------------------
+# Rail bench on tag_supply
+# ----------------------------------------------------------------------------
+TAG_NETLIST = ROOT / "build" / "netlist" / "tag_supply.spice"
+
+
+def rail_bench(folder, params, drop=()):
+    assert TAG_NETLIST.is_file(), "run make netlists first"
+    return run_bench(folder, "por_rail.sp", params, netlist=TAG_NETLIST.read_text(), drop=drop)
+
+
+def test_release_cycles_against_the_reset_width(tmp_path):
+    # at 2.0 V input the empty store passes 1.0 V within a few cycles, so
+    # release comes about one reset width of the 1 us ramp after the start
+    code, ramp, output = run_bench(tmp_path / "ramp", "por_ramp.sp", [("ramp", 1e-6)])
+    assert code == 0, output[-2000:]
+    code, rail, output = rail_bench(tmp_path / "rail", [("amp", 2.0)])
+    assert code == 0, output[-2000:]
+    hand = ramp["width_us"] * 1e-6 * 13.56e6
+    assert rail["release_cycles"] == pytest.approx(hand, rel=0.1)
+
+
+def test_rail_without_a_release_fails(tmp_path):
+    code, _, output = rail_bench(tmp_path, [("amp", 2.0)], drop=("P24",))
+    assert code != 0
+    assert "never rose through OUT/2" in output
+
+
+def test_a_release_in_the_hold_run_reads_high(tmp_path):
+    # a 2.0 V input taken as a hold run lifts the rail past the trip
+    code, rail, output = rail_bench(tmp_path, [("amp", 2.0), ("below", 3.0)])
+    assert code == 0, output[-2000:]
+    assert rail["hold_max"] > 0.5

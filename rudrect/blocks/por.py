@@ -1,6 +1,8 @@
 # ============================================================================
 # por.py    power-on reset devices and their nets
 # ============================================================================
+from dataclasses import dataclass
+
 PORTS = ["VDD", "RST_N", "GND"]
 
 # role: nets of its pins, MOS (D, G, S, B), resistor (P, M, B), cap (P, M)
@@ -134,7 +136,16 @@ def inside(ring, pad):
     return (ring[0] + pad / 2, ring[2] - pad / 2)
 
 
-def build(layout, name, devices=None):
+@dataclass(frozen=True)
+class PorGeometry:
+    """Boxes that a top cell uses to wire a por instance."""
+    cell: object
+    ports: dict              # port: (metal, box)
+    vdd_track: tuple         # Metal4 VDD track
+    gnd_rings: tuple         # Metal1 left sides of the first rhigh ring of each row
+
+
+def build(layout, name, devices=None, ports=True):
     from rudrect import sizing, tech
     from rudrect.blocks import channel
     from rudrect.blocks.wiring import PAD, TOP_CUT, TOP_W, center, put, shift, union, via, wire
@@ -377,19 +388,27 @@ def build(layout, name, devices=None):
         via(cell, x_plus, y_plus, "Metal3", "Metal5")
 
     # ports
-    vdd_ring = placed["MPD"]["ring"]
-    gnd_ring = placed["MNA"]["ring"]
-    label(cell, "Metal1", "VDD", *ring_side(vdd_ring, "top"))
-    label(cell, "Metal1", "GND", *ring_side(gnd_ring, "bottom"))
     xs = [chosen[pin.name] for pin in pins if pin.net == "RST_N"]
     track = tracks["RST_N"]
-    label(cell, "Metal4", "RST_N", min(xs) - 0.15, track.y - track.width / 2, min(xs) + 0.15,
-          track.y + track.width / 2)
-    return cell
+    found = {
+        "VDD":   ("Metal1", ring_side(placed["MPD"]["ring"], "top")),
+        "RST_N": ("Metal4", (min(xs) - 0.15, track.y - track.width / 2, min(xs) + 0.15,
+                             track.y + track.width / 2)),
+        "GND":   ("Metal1", ring_side(placed["MNA"]["ring"], "bottom")),
+    }
+    if ports:
+        for port, (metal, rect) in found.items():
+            label(cell, metal, port, *rect)
+    vdd = tracks["VDD"]
+    vdd_xs = [chosen[pin.name] for pin in pins if pin.net == "VDD"]
+    vdd_track = (min(vdd_xs) - vdd.width / 2, vdd.y - vdd.width / 2,
+                 max(vdd_xs) + vdd.width / 2, vdd.y + vdd.width / 2)
+    gnd_rings = tuple(ring_side(placed[row[0]]["ring"], "left") for row in rows)
+    return PorGeometry(cell, found, vdd_track, gnd_rings)
 
 
 def draw(layout, name, devices=None):
-    return build(layout, name, devices)
+    return build(layout, name, devices).cell
 
 
 def write(path, name, devices=None):

@@ -1,6 +1,8 @@
 # ============================================================================
 # rectifier.py    rectifier top, active diode and storage capacitor
 # ============================================================================
+from dataclasses import dataclass
+
 from rudrect import sizing, tech
 from rudrect.blocks import active_diode
 from rudrect.blocks.wiring import TOP_W, center, grow, put, shift, stack, union
@@ -23,7 +25,20 @@ def check(devices):
     capacitor.plan(capacitor_params(devices))
 
 
+@dataclass(frozen=True)
+class RectifierGeometry:
+    """Boxes that a top cell uses to wire a rectifier instance."""
+    cell: object
+    ports: dict              # port: (metal, box) of its label
+    ring: tuple              # outer edge of the substrate ring, GND
+    top_plate: tuple         # TopMetal1 top plate of Cstore, OUT
+
+
 def draw(layout, name, devices=None):
+    return build(layout, name, devices).cell
+
+
+def build(layout, name, devices=None):
     """Active diode left of the Cstore array, both inside one substrate ring.
 
     OUT climbs from M1's ring to the top plate on TopMetal1, GND from Rb2's
@@ -70,11 +85,14 @@ def draw(layout, name, devices=None):
         left_y + STRAP / 2)
 
     # ports
-    metal, rect = diode.ports["IN"]
-    label(cell, metal, "IN", *rect)
-    label(cell, "TopMetal1", "OUT", stack_x1, out_stack[1], stack_x2, out_stack[3])
-    label(cell, "Metal1", "GND", outer[0], outer[1], outer[2], outer[1] + ring_w)
-    return cell
+    ports = {
+        "IN":  diode.ports["IN"],
+        "OUT": ("TopMetal1", (stack_x1, out_stack[1], stack_x2, out_stack[3])),
+        "GND": ("Metal1", (outer[0], outer[1], outer[2], outer[1] + ring_w)),
+    }
+    for port, (metal, rect) in ports.items():
+        label(cell, metal, port, *rect)
+    return RectifierGeometry(cell, ports, outer, plates["top"])
 
 
 def write(path, name, devices=None):
