@@ -571,7 +571,16 @@ table.
        of its current for about 10 us, and ML's gate n dips), and measured
        21 to 23 us for the present cell's response to a step 30 mV below
        the falling trip. A fix needs a reference that holds its currents
-       through a fast rail step.
+       through a fast rail step. A second trial on the record of commit
+       4481a8a drove gd from an NMOS follower whose gate sits on a diode in
+       series with R2, and tried it with a larger CP (C1), with MDET and ML
+       at 4 I (C2), and with a smaller reference at 2 I in the detector
+       (C3). C3 asserted reset 2.1 to 3.2 us into the 5 us dip and held
+       every row on the schematic, but neither gd nor d settled within
+       1 us (gd 22.3 to 24.4 us), a step 30 mV below the falling trip took
+       13.6 to 15.1 us, and iq reached 197.4 nA at 2.0 V at the 125 C
+       crossings with bcs passives, so none was taken. A CP large enough to
+       hold p through the edge stopped the slow-ramp start-up at 125 C.
    * - D3
      - The brownout row does not catch the no_discharge fault.
      - With MDIS removed the brown-out and power-cycle trials pass at every
@@ -581,7 +590,12 @@ table.
      - The fault entry names spec:trip_fall.
      - test_no_discharge_is_caught_by_the_falling_trip and the listed miss
        test_no_discharge_fails_the_brownout_row (tests/test_por_runs.py).
-       The fault is planted with the layout.
+       The fault no_discharge of ``signoff/por.toml`` is planted. A fault
+       that names spec:trip_fall is not caught by signoff, because the
+       ramp run that finds no falling trip is void, not failed, so the
+       entry runs the slow-ramp test of tests/test_por_runs.py on the
+       patched build and is caught by its message "RST_N never fell
+       through VDD/2".
    * - D4
      - The trip rises with temperature.
      - Across the crossings the rising trip ran from 1.043 V (ff, -40 C,

@@ -159,3 +159,17 @@ def test_report_names_the_command(study, tmp_path):
     assert f"``python3 -m rudrect.study.por_crossings {' '.join(argv)}``" in text
     with open(tmp_path / "figures.csv") as handle:
         assert len(list(csv.reader(handle))) == 1 + 16 * 12
+
+
+def test_rails_and_a_sample_multiply_the_crossings():
+    conditions = por_crossings.crossings((1.45, 1.7, 2.0), 13)
+    assert len({condition.name for condition in conditions}) == 48
+    assert {condition.vdd for condition in conditions} == {1.45, 1.7, 2.0}
+    assert {condition.sample for condition in conditions} == {13}
+    assert all(condition.name.endswith("_s13") for condition in conditions)
+
+
+@pytest.mark.parametrize("rails", ["1.7,x", "0", "1.7,9"])
+def test_a_garbled_rail_list_fails(rails, tmp_path):
+    assert por_crossings.main(["--rails", rails, "--folder", str(tmp_path),
+                               "--out", str(tmp_path / "out.csv")]) == 1
