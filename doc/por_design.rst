@@ -221,119 +221,32 @@ ff_cold only, so a sample at that crossing is not covered.
 
 .. include:: por_crossings.rst
 
+These crossings ran on the schematic of commit 88b6622, before MDET was
+redrawn at 0.84/10 um and CB was added. The crossings of the signed-off
+layout are in *rudrect-primitives: power-on reset*, section 4.
+
 
 6. Figures
 ==========
 
-The figures below were made by ``signoff run signoff/por.toml`` at commit
-5c8f595 on the schematic, with the cell's layout missing, so every row
-stands in ``signoff/pending`` for its layout. They were copied from the
-run's spec/values.csv into this table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 18 15 15 15 15
-
-   * - Row
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-     - Least margin
-   * - trip_rise
-     - 1.00 to 1.38 V
-     - 1.190 V
-     - 1.304 V
-     - 1.090 V
-     - 76 mV
-   * - trip_fall
-     - 0.85 to 1.33 V
-     - 1.039 V
-     - 1.107 V
-     - 0.972 V
-     - 122 mV
-   * - hysteresis
-     - 50 to 300 mV
-     - 151 mV
-     - 197 mV
-     - 118 mV
-     - 68 mV
-   * - width, 1 us ramp
-     - 1 to 50 us
-     - 19.1 us
-     - 18.9 us
-     - 17.5 us
-     - 16.1 us (all ramps)
-   * - width, 100 us ramp
-     - 1 to 50 us
-     - 28.2 us
-     - 33.9 us
-     - 21.3 us
-     -
-   * - low_ramp, 1 us ramp
-     - at most 0.2 V
-     - 18.5 mV
-     - 16.7 mV
-     - 19.1 mV
-     - 181 mV (all ramps)
-   * - stall
-     - at most 0.2 V
-     - 0.0 mV
-     - 0.0 mV
-     - 0.0 mV
-     - 200 mV
-   * - brownout
-     - at most 0.2 V
-     - -0.3 mV
-     - -0.3 mV
-     - -0.3 mV
-     - 200 mV
-   * - brownout_width
-     - at least 1 us
-     - 19.4 us
-     - 19.3 us
-     - 17.8 us
-     - 16.8 us
-   * - glitch
-     - at least 0.8
-     - 0.9999
-     - 0.9999
-     - 0.9999
-     - 0.20
-   * - power_cycle
-     - at least 1 us
-     - 19.0 us
-     - 18.9 us
-     - 17.5 us
-     - 16.5 us
-   * - iq, 1.7 V
-     - at most 200 nA
-     - 52.8 nA
-     - 70.9 nA
-     - 47.3 nA
-     - 129 nA (both rails)
-   * - iq, 2.0 V
-     - at most 200 nA
-     - 52.9 nA
-     - 71.1 nA
-     - 47.5 nA
-     -
-
-The mismatch rows ran 16 samples at tt and at ff_cold. The rising trip
-spread over the samples to a least of 1.039 V (ff_cold, sample 13, 39 mV of
-margin) and the falling trip to 0.929 V (the same sample, 79 mV). The
-stretch row iq_low (50 nA) is missed at tt and ss_hot.
+The figures of the signed-off cell, on the schematic, on the extracted
+netlist and on the extracted netlist with pre_layout=1, are in
+*rudrect-primitives: power-on reset*, sections 2 and 3. The least margin in
+volts was 24.5 mV on the schematic, 40.0 mV extracted and 40.7 mV with
+pre_layout=1, each for trip_rise_mc at ff_cold, sample 13.
 
 The schematic brown-out trial at 200 nA or less, which the plan asks for
-before layout, is the brownout row of that run: RST_N stays at or below
-0 V through the 5 us dip to 0.7 V at every corner, and the reset width after
-it is at least 17.8 us, with iq at most 71.1 nA.
+before layout, was the brownout row of ``signoff run signoff/por.toml`` at
+commit 5c8f595 on the schematic: RST_N stayed at or below 0 V through the
+5 us dip to 0.7 V at every corner, the reset width after it was at least
+17.8 us, and iq was at most 71.1 nA.
 
 One point of each figure kind was held to a hand figure at tt
 (tests/test_por_runs.py): the rising and falling trip against the equation
 of section 1 within 30 mV, the reset width on the 100 us ramp against the
-ramp time from 1.0 V to the trip plus the hold time within 30 %, and iq
-against 7 I within 15 %.
+ramp time from 1.0 V to the trip plus the hold time within 30 %, iq
+against 7 I within 15 %, and the rail bench's release_cycles at 2.0 V input
+against the reset width of the 1 us ramp times 13.56 MHz within 10 %.
 
 
 7. Open items
@@ -342,15 +255,11 @@ against 7 I within 15 %.
 The following items are open.
 
 * The detector's gate bias node gd is pulled through its capacitance to VDD
-  on a fast edge and recovers through R2 over about 12 us, so a dip of 5 us
+  on a fast edge and recovers through R2 over about 20 us, so a dip of 5 us
   to 100 mV below the falling trip leaves RST_N released (design review,
   D2). The locked brown-out row (a dip to 0.7 V) holds through the
   fast-fall path.
-* The no_discharge fault, which removes MDIS, is not caught by the
-  brown-out row, because the fast-fall path empties CH on the dip. It is
-  caught by the falling trip of the 10 ms ramp, so its fault entry must
-  name spec:trip_fall (design review, D3).
-* The stretch row iq_low (50 nA) is missed at every corner at 2.0 V.
-* The layout, the rail benches on tag_supply, the faults, the crossings on
-  the extracted netlist and the datasheet are not built yet
-  (``signoff/pending``).
+* db, the detector trigger's output, is pushed below ground on a fast
+  falling edge as hb was, and nothing like CB holds it (design review
+  table, section 7, E3).
+* The stretch row iq_low (50 nA) is missed at tt and ss_hot.

@@ -35,3 +35,9 @@ def test_a_missing_or_garbled_wave_fails(tmp_path, text):
 def test_a_missing_wave_file_fails(tmp_path):
     with pytest.raises(por_waves.WaveError):
         por_waves.read_wave(tmp_path / "none.txt")
+
+
+def test_the_corners_are_the_locked_ones_at_1v7():
+    found = {(condition.process, condition.temp, condition.res, condition.vdd)
+             for condition in por_waves.CORNERS.values()}
+    assert found == {("tt", 27, "typ", 1.7), ("ss", 125, "wcs", 1.7), ("ff", -40, "bcs", 1.7)}

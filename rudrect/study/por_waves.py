@@ -2,6 +2,7 @@
 # por_waves.py    ramp and brown-out waveforms for the datasheet
 # ============================================================================
 import argparse
+import dataclasses
 import pathlib
 import sys
 
@@ -13,11 +14,8 @@ from rudrect.study import point, por_crossings
 
 COMMAND = "python3 -m rudrect.study.por_waves"
 SVG_RC  = {"svg.hashsalt": "rudrect", "svg.fonttype": "none"}
-CORNERS = {
-    "tt":      point.Condition("tt", vdd=1.7),
-    "ss_hot":  point.Condition("ss_hot", vdd=1.7),
-    "ff_cold": point.Condition("ff_cold", vdd=1.7),
-}
+CORNERS = {name: dataclasses.replace(point.LOCKED[name], vdd=1.7)
+           for name in ("tt", "ss_hot", "ff_cold")}
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
 # bench, its parameters, the window shown in us
@@ -79,7 +77,7 @@ def plot(name, waves, path, caption):
             axis.set_ylabel("V")
             axis.set_xlim(low, high)
             axis.grid(True, linewidth=0.4, alpha=0.5)
-            axis.legend(fontsize=7, loc="upper left", ncol=3)
+            axis.legend(fontsize=7, loc="lower right", ncol=3)
             axis.set_title(caption, fontsize=8)
             figure.tight_layout()
             figure.savefig(path, metadata={"Date": None})

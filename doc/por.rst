@@ -1,0 +1,339 @@
+.. ===========================================================================
+.. por.rst    datasheet of the power-on reset
+.. ===========================================================================
+
+====================================
+rudrect-primitives: power-on reset
+====================================
+
+The cell ``por`` watches the rectified rail and holds the tag's logic in
+reset while the rail is too low. RST_N stays low until VDD has passed the
+rising trip and a hold time has run out, and falls again once VDD drops below
+the falling trip. A PTAT reference sets a current I, and a long PMOS (MDET)
+compares the rail with a gate bias Ig R2, so the trip combines a threshold
+that falls with temperature and a resistor drop that rises with it. A Schmitt
+trigger squares the detector output and switches the gate bias between 5.5 I
+and 4 I for the hysteresis. A hold capacitor charged from a 4 I mirror sets
+the reset width, a fast-fall path clears it on a sudden drop, and a second
+Schmitt trigger drives RST_N. The cell holds no reference other than device
+thresholds and resistor ratios, and no ideal element. Its equations, sizing
+and behaviour below the device thresholds are given in *rudrect-primitives:
+power-on reset design note*. The top cell ``tag_supply`` places it on OUT
+of the signed-off rectifier.
+
+``signoff run signoff/por.toml`` at commit 55e1ed5 met every binding row on
+the extracted netlists at tt, ss_hot and ff_cold and under mismatch, passed
+DRC, LVS and extraction on both cells and caught both planted faults. It
+failed only on the pending rows that it asked to be removed, which commit
+e82f99d removed. The stretch row iq_low is missed.
+
+
+1. Ports
+========
+
+The ports of both cells are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 50
+
+   * - Port
+     - Cell
+     - Direction
+     - Description
+   * - VDD
+     - por
+     - supply
+     - watched rail, OUT of the rectifier in tag_supply
+   * - IN
+     - tag_supply
+     - input
+     - RF input of the rectifier
+   * - OUT
+     - tag_supply
+     - output
+     - rectified rail, 100 pF store
+   * - RST_N
+     - both
+     - output
+     - reset, low while asserted, drives 50 fF
+   * - GND
+     - both
+     - supply
+     - ground and substrate
+
+
+2. Specification
+================
+
+The figures below are the extracted netlists' at the three locked corners, as
+``signoff run signoff/por.toml`` at commit 55e1ed5 wrote them to its
+spec/values.csv, from which they were copied. The ramp rows use the ramp time
+the row names (10 ms for the trips, the worst of 1 us and 100 us for width
+and low level), the iq row the worse of 1.7 and 2.0 V, and the rail rows the
+rectifier's input amplitude at 13.56 MHz with a 20 uA load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 14 14 14 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Least margin
+   * - trip_rise
+     - 1.00 to 1.38 V
+     - 1.184 V
+     - 1.298 V
+     - 1.085 V
+     - 81.9 mV
+   * - trip_fall
+     - 0.85 to 1.33 V
+     - 1.027 V
+     - 1.096 V
+     - 0.960 V
+     - 110 mV
+   * - hysteresis
+     - 50 to 300 mV
+     - 157 mV
+     - 202 mV
+     - 125 mV
+     - 75 mV
+   * - width, 1 us ramp
+     - 1 to 50 us
+     - 22.0 us
+     - 21.7 us
+     - 20.4 us
+     - 12.3 us (both ramps)
+   * - width, 100 us ramp
+     - 1 to 50 us
+     - 32.4 us
+     - 37.7 us
+     - 25.2 us
+     -
+   * - low_ramp
+     - at most 0.2 V
+     - 30.6 mV
+     - 25.2 mV
+     - 34.3 mV
+     - 166 mV (all ramps)
+   * - stall
+     - at most 0.2 V
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV
+     - 200 mV
+   * - brownout
+     - at most 0.2 V
+     - -0.8 mV
+     - -0.6 mV
+     - -6.1 mV
+     - 200 mV
+   * - brownout_width
+     - at least 1 us
+     - 22.5 us
+     - 22.1 us
+     - 20.9 us
+     - 19.9 us
+   * - glitch
+     - at least 0.8
+     - 0.9999
+     - 0.9998
+     - 0.9999
+     - 0.20
+   * - power_cycle
+     - at least 1 us
+     - 22.0 us
+     - 21.7 us
+     - 20.3 us
+     - 19.3 us
+   * - iq
+     - at most 200 nA
+     - 52.3 nA
+     - 70.5 nA
+     - 46.6 nA
+     - 129.5 nA
+   * - release_cycles, 2.0 V
+     - at most 2000
+     - 297
+     - 298
+     - 275
+     - 1701
+   * - release_cycles_1v8
+     - at most 2000
+     - 315
+     - 355
+     - 279
+     - 1645
+   * - rail_hold, 1.24 V
+     - at most 0.2 V
+     - 0.25 mV
+     - 0.27 mV
+     - 0.23 mV
+     - 200 mV
+   * - iq_low (stretch)
+     - at most 50 nA
+     - 52.3 nA
+     - 70.5 nA
+     - 46.6 nA
+     - missed by 20.5 nA
+
+The least margin of each row on the three netlists is listed below. The
+schematic column was made by ``python3 -m rudrect.study.por_prelayout`` on the
+schematic netlist of commit 55e1ed5 with pre_layout=0 marked on every
+transistor, which the study turns back to the models' default, and the
+pre-layout column by the same study on the sign-off's extracted por of
+commit 34ddb8d, whose layout is the same. The rail rows and area are not in
+that study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Extracted, pre_layout=1
+   * - trip_rise
+     - 81.8 mV (ff_cold)
+     - 81.9 mV (ss_hot)
+     - 80.8 mV (ss_hot)
+   * - trip_fall
+     - 113 mV (ff_cold)
+     - 110 mV (ff_cold)
+     - 109 mV (ff_cold)
+   * - hysteresis
+     - 68.6 mV (ff_cold)
+     - 75.0 mV (ff_cold)
+     - 76.6 mV (ff_cold)
+   * - trip_rise_mc
+     - 24.5 mV (ff_cold, 13)
+     - 40.0 mV (ff_cold, 13)
+     - 40.7 mV (ff_cold, 13)
+   * - trip_fall_mc
+     - 68.0 mV (ff_cold, 13)
+     - 71.6 mV (ff_cold, 13)
+     - 71.0 mV (ff_cold, 13)
+   * - width
+     - 16.7 us (ff_cold)
+     - 12.3 us (ss_hot)
+     - 11.2 us (ss_hot)
+   * - low_ramp
+     - 184 mV (ff_cold)
+     - 166 mV (ff_cold)
+     - 162 mV (ff_cold)
+   * - stall, brownout
+     - 200 mV
+     - 200 mV
+     - 200 mV
+   * - brownout_width
+     - 17.0 us (ff_cold)
+     - 19.9 us (ff_cold)
+     - 20.0 us (ff_cold)
+   * - glitch
+     - 0.20
+     - 0.20
+     - 0.20
+   * - power_cycle
+     - 16.6 us (ff_cold)
+     - 19.3 us (ff_cold)
+     - 19.5 us (ff_cold)
+   * - iq
+     - 129.5 nA (ss_hot, 2 V)
+     - 129.5 nA (ss_hot, 2 V)
+     - 129.5 nA (ss_hot, 2 V)
+
+
+3. Mismatch
+===========
+
+The mismatch rows run 16 samples at tt and at ff_cold, the corner with the
+highest thresholds. The statistics of the extracted netlist in the sign-off
+run of section 2 are listed below. Sample 13 gives the lowest trips at both
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 14 14 14
+
+   * - Row
+     - Corner
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+   * - trip_rise_mc
+     - tt
+     - 1.139 V
+     - 1.244 V
+     - 1.196 V
+     - 30.8 mV
+   * - trip_rise_mc
+     - ff_cold
+     - 1.040 V
+     - 1.146 V
+     - 1.098 V
+     - 31.2 mV
+   * - trip_fall_mc
+     - tt
+     - 0.989 V
+     - 1.068 V
+     - 1.036 V
+     - 22.6 mV
+   * - trip_fall_mc
+     - ff_cold
+     - 0.922 V
+     - 1.002 V
+     - 0.969 V
+     - 22.8 mV
+
+
+4. Crossings
+============
+
+The ramp, brown-out and iq benches ran once outside CI on the extracted
+netlist of the sign-off run of section 2, at every skewed process and
+temperature end, with the passive corners at bcs and at wcs, on rails of
+1.45 and 2.0 V, and with the mismatch sample that gave the least trips in
+that run (sample 13). The report follows. The same crossings at 1.7 V
+without mismatch ran on an earlier schematic (*rudrect-primitives: power-on
+reset design note*, section 5).
+
+.. include:: por_crossings_extracted.rst
+
+
+5. Current and area
+===================
+
+After release the cell draws the current of MPD, MPA, ML and MG1, 7 I in
+all, and the rail moves it by less than 0.3 nA between 1.7 and 2.0 V (section
+2). The cell ``por`` is 135.9 by 117.3 um (15934 um2, against the
+specification's 20000 um2), about half of it the rhigh serpentines of R1,
+R2 and RM. ``tag_supply`` is 110050 um2, most of it the rectifier's
+store.
+
+
+6. Waveforms
+============
+
+The ramp bench at a 100 us ramp and the brown-out bench, on the extracted
+netlist of the sign-off run of section 2 at the three corners, are shown
+below. Both plots were drawn by ``python3 -m rudrect.study.por_waves``
+with ``--netlist`` set to the netlists/por.spice of that run's folder.
+
+.. image:: por_ramp.svg
+
+.. image:: por_brownout.svg
+
+
+7. Open items
+=============
+
+* The detector does not settle within 1 us, so a 5 us dip to 100 mV below the
+  falling trip leaves RST_N released (design review, D2). The locked
+  brown-out row holds.
+* The rectifier's own rows were not rerun with the power-on reset on its
+  rail (the rect bench reads the rectifier cell only).
+* iq_low, the stretch row, is missed at tt and ss_hot.

@@ -1,6 +1,6 @@
 # rudrect-primitives
 
-Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the references: M1 alone with its gate switched between GND and OUT as the upper bound, the whole circuit under that drive and under ideal timing at the G1 levels, with the drive's cost from its gate charge) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`. The power-on reset `por` of the next release (ports VDD, RST_N, GND) is drawn from the same devices, schematic and layout (`rudrect/blocks/por.py`, its stubs placed by `rudrect/blocks/channel.py`), sized by `python3 -m rudrect.sizing --por` into the `por` part of the record, and signed off by `signoff run signoff/por.toml` with six benches (`benches/por_ramp.sp`, `por_stall.sp`, `por_brownout.sp`, `por_glitch.sp`, `por_cycle.sp`, `por_iq.sp`) and two planted faults; it ends in SIGNOFF OPEN while the rows of the rail bench on `tag_supply` are not built. Its design note is `doc/por_design.rst`.
+Layout primitives for the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim), and the self-driven active rectifier of an HF tag front end built from them. Every primitive is a Python function on `klayout.db` that draws its cell from kit layers, with an xschem symbol and schematic beside it. The library holds multi-finger HV switches (`switch_p`, which becomes the pass device M1 of the active diode, and `switch_n`), a common-centroid diode-connected pair (`pair_p`), an HV inverter, rhigh and rppd serpentines, a cap_cmim array and the two guard rings. A switch's gate strap is Metal1 along one end of the fingers, fed from one point, so a cut strap shows up in LVS. The datasheet is `doc/primitives.rst`. The active diode (M1 to M5, Rb2, Rb5) and the rectifier top with its 100 pF store are drawn from the same primitives (`rudrect/blocks/`) and signed off by `signoff run signoff/rectifier.toml`, four planted faults included. Their sizes live in one committed record, `rudrect/sizing_record.json`, which `python3 -m rudrect.sizing` writes from the sizing search and every view reads. Three benches measure them, run by signoff on the extracted netlists: `rect` (`python3 -m rudrect.bench.rect`, efficiency, reverse charge, loss split, gate stress), `ideal` (`python3 -m rudrect.bench.ideal`, the references: M1 alone with its gate switched between GND and OUT as the upper bound, the whole circuit under that drive and under ideal timing at the G1 levels, with the drive's cost from its gate charge) and `startup` (`benches/startup.sp`). The datasheet is `doc/active_diode.rst`. The sizing search, the crossings of the operating range and the W1 study are reported in `doc/sizing.rst`, `doc/crossings.rst`, `doc/crossings_extracted.rst`, `doc/crossings_prelayout.rst` and `doc/study_w1.rst`. The power-on reset `por` of the next release (ports VDD, RST_N, GND) is drawn from the same devices, schematic and layout (`rudrect/blocks/por.py`, its stubs placed by `rudrect/blocks/channel.py`), sized by `python3 -m rudrect.sizing --por` into the `por` part of the record, and signed off by `signoff run signoff/por.toml` with the top cell `tag_supply` (the rectifier with the power-on reset on its OUT, ports IN, OUT, RST_N, GND), seven benches (`benches/por_ramp.sp`, `por_stall.sp`, `por_brownout.sp`, `por_glitch.sp`, `por_cycle.sp`, `por_iq.sp`, and `por_rail.sp` on `tag_supply`) and two planted faults. Its datasheet is `doc/por.rst` and its design note `doc/por_design.rst`.
 
 ## Running
 
@@ -30,7 +30,8 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | `python3 -m rudrect.study.curves --netlist build/signoff/rectifier/netlists/rectifier.spice --rst FILE --svg-folder DIR` | PCE and VCE against frequency, input amplitude and load current at the locked corners on the extracted netlist, with a plot of each; `--rsource OHM` puts a source resistance in series with the input |
 | `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: the search run on candidate layouts, each extracted by `signoff extract` and scored on its extracted netlist; `python3 -m rudrect.study.search --report doc/sizing_points.rst TITLE=JSON ...` writes the appendix of every search |
 | `python3 -m rudrect.study.datasheet --schematic DIR ... --commit HASH --schematic-command CMD ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs, with the verdict read from the sign-off's `report.json` |
-| `python3 -m rudrect.study.por_crossings --rst FILE` | the power-on reset's ramp, brown-out and iq benches on its schematic at ss, ff, sf and fs, at -40 and 125 C, with the passive corners at bcs and at wcs, and the least margin of each row |
+| `python3 -m rudrect.study.por_crossings --rst FILE` | the power-on reset's ramp, brown-out and iq benches on its schematic at ss, ff, sf and fs, at -40 and 125 C, with the passive corners at bcs and at wcs, and the least margin of each row; `--netlist build/signoff/por/netlists/por.spice` runs the extracted netlist, `--rails 1.45,1.7,2.0` several rails and `--sample N` one seeded mismatch sample |
+| `python3 -m rudrect.study.por_waves --netlist FILE --label TEXT` | the ramp and brown-out waveforms of the power-on reset at the three locked corners, as `doc/por_ramp.svg` and `doc/por_brownout.svg` |
 | `python3 -m rudrect.study.prelayout --rst FILE` | after `signoff run signoff/rectifier.toml`: the binding rows on the netlist that the sign-off extracted, as signed off and with the kit's pre-layout device capacitance (pre_layout=1); it fails where its run of the signed-off netlist differs from the sign-off's figure, or where a binding row misses on either netlist |
 | `python3 -m rudrect.study.por_prelayout --rst FILE` | after `signoff run signoff/por.toml`: the power-on reset's binding rows on the extracted netlist with pre_layout=1, with the least margin of each row and its corner and sample; `--netlist` takes another netlist, which must carry pre_layout=0 on its transistors |
 
