@@ -173,3 +173,41 @@ def test_rails_and_a_sample_multiply_the_crossings():
 def test_a_garbled_rail_list_fails(rails, tmp_path):
     assert por_crossings.main(["--rails", rails, "--folder", str(tmp_path),
                                "--out", str(tmp_path / "out.csv")]) == 1
+
+
+def written_csv(tmp_path, drop=0, value=None):
+    rows = por_crossings.load_rows()
+    runs = por_crossings.plan(rows)
+    conditions = por_crossings.crossings()
+    results = {(condition.name, run): {figure: 1.0 for figure in run.figures}
+               for condition in conditions for run in runs}
+    path = tmp_path / "figures.csv"
+    por_crossings.write_csv(path, results, runs, conditions)
+    lines = path.read_text().splitlines()
+    if drop:
+        lines = lines[:-drop]
+    if value is not None:
+        lines[1] = ",".join(lines[1].split(",")[:4] + [value])
+    path.write_text("\n".join(lines) + "\n")
+    return path, runs, conditions
+
+
+def test_a_written_csv_reads_back(tmp_path):
+    path, runs, conditions = written_csv(tmp_path)
+    results = por_crossings.read_csv(path, runs, conditions)
+    assert len(results) == len(runs) * len(conditions)
+    assert all(isinstance(found, dict) for found in results.values())
+
+
+def test_a_failed_value_reads_as_a_failed_run(tmp_path):
+    path, runs, conditions = written_csv(tmp_path, value="failed")
+    results = por_crossings.read_csv(path, runs, conditions)
+    failed = [found for found in results.values() if not isinstance(found, dict)]
+    assert len(failed) == 1
+
+
+@pytest.mark.parametrize("drop, value, why", [(1, None, "no figures"), (0, "x1", "not a number")])
+def test_a_short_or_garbled_csv_fails(tmp_path, drop, value, why):
+    path, runs, conditions = written_csv(tmp_path, drop=drop, value=value)
+    with pytest.raises(por_crossings.StudyError, match=why):
+        por_crossings.read_csv(path, runs, conditions)

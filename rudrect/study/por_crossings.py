@@ -306,6 +306,43 @@ def write_csv(path, results, runs, conditions):
                     writer.writerow([condition.name, run.bench, run.text(), figure, value])
 
 
+def read_csv(path, runs, conditions):
+    """Results as run_all gives them, read back from a CSV that write_csv
+    wrote; a failed run reads as an error."""
+    by_text = {(run.bench, run.text()): run for run in runs}
+    results = {}
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise StudyError(f"{path}: {error}")
+    for record in records:
+        try:
+            run = by_text[(record["bench"], record["setting"])]
+            key = (record["crossing"], run)
+            value = record["value"]
+        except (KeyError, TypeError):
+            raise StudyError(f"{path}: unreadable line {record}")
+        if value == "failed":
+            results[key] = StudyError(f"{record['crossing']}, {run.bench}"
+                                      + (f" at {run.text()}" if run.setting else "")
+                                      + f": failed in the runs that wrote {path}")
+            continue
+        found = results.setdefault(key, {})
+        try:
+            number = float(value)
+        except ValueError:
+            raise StudyError(f"{path}: {value!r} is not a number")
+        if isinstance(found, dict):
+            found[record["figure"]] = number
+    missing = [(condition.name, run.bench) for condition in conditions for run in runs
+               if (condition.name, run) not in results]
+    if missing:
+        raise StudyError(f"{path}: no figures for {missing[0][0]}, {missing[0][1]}"
+                         f" and {len(missing) - 1} more")
+    return results
+
+
 def list_table(header, body):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + body:
@@ -332,7 +369,7 @@ def cell(results, name, run, figure):
 
 
 def rst(rows, runs, conditions, results, least, command, revision, netlist, file_name,
-        rails=(VDD,), sample=0):
+        rails=(VDD,), sample=0, failed=()):
     lines = [".. " + "=" * 75,
              f".. {file_name}    power-on reset benches at the operating crossings",
              ".. " + "=" * 75,
@@ -358,6 +395,12 @@ def rst(rows, runs, conditions, results, least, command, revision, netlist, file
         body.append([row.name, f"{row.bench}.{row.figure}", row.limit(), margin,
                      entry.crossing, entry.run.shown() if entry.run.setting else ""])
     lines += list_table(["Row", "Figure", "Limit", "Least margin", "Crossing", "Setting"], body)
+
+    # void runs
+    if failed:
+        lines += [f"{len(failed)} runs gave no value, and each counts as a miss of every row "
+                  "that reads it. They are listed below.", ""]
+        lines += [f"* {error}" for error in failed] + [""]
 
     # figures
     lines += ["The figures of every crossing are listed below.", ""]
@@ -394,6 +437,8 @@ def main(argv=None):
                         help="comma-separated rails in V for every bench but iq")
     parser.add_argument("--sample", type=int, default=0,
                         help="mismatch sample seeded as the sign-off seeds it, 0 for none")
+    parser.add_argument("--from-csv", help="report the figures of an earlier run's --out "
+                                           "instead of running ngspice")
     args = parser.parse_args(argv)
 
     try:
@@ -421,24 +466,28 @@ def main(argv=None):
     print(f"por_crossings: {len(conditions) * len(runs)} runs on {netlist_path}, "
           f"{args.workers} at a time", flush=True)
 
-    results = run_all(conditions, runs, args.folder, netlist, args.workers)
-    write_csv(args.out, results, runs, conditions)
+    if args.from_csv:
+        try:
+            results = read_csv(args.from_csv, runs, conditions)
+        except StudyError as error:
+            print(f"por_crossings: {error}", file=sys.stderr)
+            return 1
+    else:
+        results = run_all(conditions, runs, args.folder, netlist, args.workers)
+        write_csv(args.out, results, runs, conditions)
     least = [least_margin(row, results, runs, conditions) for row in rows]
     failed = [error for error in results.values() if not isinstance(error, dict)]
 
-    # report only from a complete set of runs
-    if args.rst and not failed:
+    # the report lists void runs as misses
+    if args.rst:
         command = " ".join([COMMAND] + (sys.argv[1:] if argv is None else list(argv)))
         path = pathlib.Path(args.rst)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(rst(rows, runs, conditions, results, least, command, revision,
-                            netlist_path, path.name, rails, args.sample))
+                            netlist_path, path.name, rails, args.sample, failed))
 
     for error in failed:
         print(f"por_crossings: failed: {error}", file=sys.stderr)
-    if args.rst and failed:
-        print(f"por_crossings: {args.rst} not written, {len(failed)} runs failed",
-              file=sys.stderr)
     for entry in least:
         print(summary(entry))
     print(f"commit {revision}, {len(results)} runs, {len(failed)} failed, "
