@@ -297,9 +297,28 @@ The ramp, brown-out and iq benches ran once outside CI on the extracted
 netlist of the sign-off run of section 2, at every skewed process and
 temperature end, with the passive corners at bcs and at wcs, on rails of
 1.45 and 2.0 V, and with the mismatch sample that gave the least trips in
-that run (sample 13). The report follows. The same crossings at 1.7 V
-without mismatch ran on an earlier schematic (*rudrect-primitives: power-on
-reset design note*, section 5).
+that run (sample 13). The runs were made at commit e82f99d by ``python3 -m
+rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 13
+--workers 6``, whose CSV is committed beside the report. The same crossings
+at 1.7 V without mismatch ran on an earlier schematic (*rudrect-primitives:
+power-on reset design note*, section 5).
+
+The cell misses at these crossings, so its corners are not closed. The
+misses are listed below.
+
+* At ss and sf, 125 C, bcs, on the 10 ms ramp to 2.0 V, RST_N rose through
+  VDD/2 at VDD = 0.41 and 0.32 V, where the devices are below threshold, so
+  the bench read the rising trip there. The same crossings on the ramp to
+  1.45 V gave 1.31 and 1.23 V.
+* At -40 C on the 100 us ramp, RST_N never fell through VDD/2 during the
+  fall, at every crossing with the 2.0 V rail and at the wcs ones with 1.45
+  V, so those runs are void. The fall is too fast for the detector and too
+  slow for the fast-fall path (design review, D2).
+* At -40 C after the brown-out dip, RST_N was released on the return edge
+  before VDD reached 1.0 V at six crossings with the 2.0 V rail (widths of
+  -3.3 to -0.05 us), and at four crossings with 1.45 V no release was found.
+* trip_fall kept 39.8 mV of margin (ff, -40 C, wcs, 2.0 V) and iq 87 nA (ss,
+  125 C, bcs, 2.0 V).
 
 .. include:: por_crossings_extracted.rst
 
@@ -336,4 +355,6 @@ with ``--netlist`` set to the netlists/por.spice of that run's folder.
   brown-out row holds.
 * The rectifier's own rows were not rerun with the power-on reset on its
   rail (the rect bench reads the rectifier cell only).
+* The crossings of section 4 miss at 125 C with bcs passives on a 2.0 V
+  rail and at -40 C on 100 us ramps and brown-out returns.
 * iq_low, the stretch row, is missed at tt and ss_hot.
