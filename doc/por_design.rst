@@ -54,7 +54,7 @@ section 10.1, with the detector changed before the trial recorded in
      - beta multiplier, I = n Ut ln 8 / R1, PTAT and set by the rhigh sheet
    * - detector
      - MG1, MG2, MGS, R2, MDET, ML, MBAD
-     - MDET (1/12 um) from VDD against a sink of I, gate on gd = Ig R2
+     - MDET (0.84/10 um) from VDD against a sink of I, gate on gd = Ig R2
    * - Schmitt trigger
      - P11 to N13, inverter P14, N14
      - squares the detector output d into db and dg; dg switches MGS
