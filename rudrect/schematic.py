@@ -186,10 +186,7 @@ def rectifier_schematic(name, devices=None):
     devices = devices or sizing.load()
     store = devices["Cstore"]
     array = capacitor.plan(capacitor.CapacitorParams(store["farads"], store["units"]))
-    body = ["C {active_diode.sym} 0 0 0 0 {name=x1}"]
-    for index, port in enumerate(BLOCK_PORTS):
-        body.append(f"N -80 {20 * index} -60 {20 * index} {{lab={port}}}")
-        body.append(f"C {{lab_pin.sym}} -80 {20 * index} 0 0 {{name=l_x1_{port} sig_type=std_logic lab={port}}}")
+    body = symbol_instance("active_diode", "x1", 0, {port: port for port in BLOCK_PORTS})
     for index in range(array.units):
         body += cap_instance(f"C{index + 1}", array.side, array.side, 200 + 120 * index, 0,
                              "OUT", "GND")
@@ -222,18 +219,22 @@ def por_schematic(name, devices=None):
     return schematic_text(body)
 
 
+def symbol_instance(symbol, instance, y, nets):
+    """An instance of one of the project's box symbols, its pins on nets
+    (port: net, in the symbol's pin order)."""
+    body = [f"C {{{symbol}.sym}} 0 {y} 0 0 {{name={instance}}}"]
+    for index, (port, net) in enumerate(nets.items()):
+        pin_y = y + 20 * index
+        body.append(f"N -80 {pin_y} -60 {pin_y} {{lab={net}}}")
+        body.append(f"C {{lab_pin.sym}} -80 {pin_y} 0 0 "
+                    f"{{name=l_{instance}_{port} sig_type=std_logic lab={net}}}")
+    return body
+
+
 def tag_supply_schematic(name):
     """The rectifier and por as instances of their own symbols."""
-    body = []
-    for instance, symbol, ports, y in (("x1", "rectifier", BLOCK_PORTS, 0),
-                                       ("x2", "por", por.PORTS, 200)):
-        body.append(f"C {{{symbol}.sym}} 0 {y} 0 0 {{name={instance}}}")
-        for index, port in enumerate(ports):
-            net = "OUT" if (symbol, port) == ("por", "VDD") else port
-            pin_y = y + 20 * index
-            body.append(f"N -80 {pin_y} -60 {pin_y} {{lab={net}}}")
-            body.append(f"C {{lab_pin.sym}} -80 {pin_y} 0 0 "
-                        f"{{name=l_{instance}_{port} sig_type=std_logic lab={net}}}")
+    body = symbol_instance("rectifier", "x1", 0, {port: port for port in BLOCK_PORTS})
+    body += symbol_instance("por", "x2", 200, {"VDD": "OUT", "RST_N": "RST_N", "GND": "GND"})
     body += port_pins(tag_supply.PORTS, -260, -200)
     return schematic_text(body)
 

@@ -24,12 +24,13 @@ class Pin:
     """A device terminal to bring to its net's track.
 
     The landing is a via stack from metal up to Metal3 at (x, y). A pin on
-    Metal3 gets none, because its owner draws the landing at the chosen x. A pin on Metal1 or Metal2 may move along x
-    on a Metal2 jog from anchor, where it meets its terminal, to any x in span.
+    Metal3 gets none, because its owner draws the landing at the chosen x. A
+    pin on Metal1 or Metal2 may move along x on a Metal2 jog from anchor,
+    where it meets its terminal, to any x in span.
     """
     name: str
     net: str
-    metal: str               # Metal1 or Metal2
+    metal: str               # Metal1, Metal2 or Metal3
     y: float
     anchor: float            # x where the terminal is reached
     span: tuple              # least and greatest x of the landing
@@ -74,13 +75,14 @@ def clash(first, second):
     return not apart and first[1] < second[2] + SPACE and second[1] < first[2] + SPACE
 
 
-def place(pins, tracks, fixed=()):
-    """x of each pin's stub; fixed pins go first, then the longest stubs."""
-    stubs = list(fixed)
+def place(pins, tracks):
+    """x of each pin's stub; pins of one position go first, then the longest stubs."""
+    stubs = []
     chosen = {}
     for pin in pins:
         if pin.net not in tracks:
             raise RouteError(f"pin {pin.name}: no track for net {pin.net}")
+
     def length(pin):
         low, high = extent(pin.y, tracks[pin.net])
         return high - low
@@ -99,15 +101,13 @@ def place(pins, tracks, fixed=()):
     return chosen
 
 
-def draw(cell, pins, tracks, chosen, reach=()):
-    """Jogs, landings, stubs and tracks; reach adds x that a track must cover."""
+def draw(cell, pins, tracks, chosen):
+    """Jogs, landings, stubs and tracks."""
     spans = {net: [] for net in tracks}
     for pin in pins:
         x = chosen[pin.name]
         track = tracks[pin.net]
-        if pin.metal == "Metal3":
-            pass
-        elif abs(x - pin.anchor) > 1e-9 and not pin.along:
+        if pin.metal != "Metal3" and abs(x - pin.anchor) > 1e-9 and not pin.along:
             anchor = tech.snap(pin.anchor)
             if pin.metal == "Metal1":
                 via(cell, anchor, pin.y, "Metal1", "Metal2")
@@ -116,13 +116,11 @@ def draw(cell, pins, tracks, chosen, reach=()):
                 low, high = (low + high) / 2 - JOG_MIN / 2, (low + high) / 2 + JOG_MIN / 2
             wire(cell, "Metal2", tech.snap(low), pin.y, tech.snap(high), pin.y, STUB_W)
             via(cell, x, pin.y, "Metal2", "Metal3")
-        else:
+        elif pin.metal != "Metal3":
             via(cell, x, pin.y, pin.metal, "Metal3")
         wire(cell, "Metal3", x, pin.y, x, track.y, STUB_W)
         via(cell, x, track.y, "Metal3", "Metal4")
         spans[pin.net].append(x)
-    for net, x in reach:
-        spans[net].append(x)
     for net, xs in spans.items():
         if not xs:
             raise RouteError(f"track {net} holds no pin")

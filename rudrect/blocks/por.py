@@ -3,6 +3,13 @@
 # ============================================================================
 from dataclasses import dataclass
 
+from rudrect import sizing, tech
+from rudrect.blocks import channel
+from rudrect.blocks.active_diode import resistor_rects, side, switch_params, switch_rects
+from rudrect.blocks.wiring import PAD, TOP_W, center, put, shift, top_via, union, via, wire
+from rudrect.layout import capacitor, guard, resistor, switch
+from rudrect.layout.common import box, label, write_cell
+
 PORTS = ["VDD", "RST_N", "GND"]
 
 # role: nets of its pins, MOS (D, G, S, B), resistor (P, M, B), cap (P, M)
@@ -110,25 +117,11 @@ def unit_names(devices):
 
 def check_layout(devices):
     """The record's por part, with the unit counts that the floor plan holds."""
-    from rudrect import sizing
     sizing.check_por(devices)
     expected = {"R1": 2, "R2": 3, "RM": 2}
     drawn = {role: devices[role]["units"] for role in RESISTORS}
     if drawn != expected:
         raise ValueError(f"the por floor plan holds rhigh units {expected}, the record has {drawn}")
-
-
-def switch_params(size):
-    from rudrect.layout import switch
-    return switch.SwitchParams(size["model"], size["w"], size["ng"], size["l"])
-
-
-def ring_side(ring, which):
-    from rudrect.layout import guard
-    x1, y1, x2, y2 = ring
-    width = guard.RING_W
-    return {"bottom": (x1, y1, x2, y1 + width), "top": (x1, y2 - width, x2, y2),
-            "left": (x1, y1, x1 + width, y2), "right": (x2 - width, y1, x2, y2)}[which]
 
 
 def inside(ring, pad):
@@ -146,21 +139,11 @@ class PorGeometry:
 
 
 def build(layout, name, devices=None, ports=True):
-    from rudrect import sizing, tech
-    from rudrect.blocks import channel
-    from rudrect.blocks.wiring import PAD, TOP_CUT, TOP_W, center, put, shift, union, via, wire
-    from rudrect.layout import capacitor, guard, resistor, switch
-    from rudrect.layout.common import box, label
-
     devices = sizing.load_por() if devices is None else devices
     check_layout(devices)
     cell = layout.create_cell(name)
     ring_w = guard.RING_W
     pins = []
-
-    def mos_rects(drawn):
-        return {"gate": drawn.gate, "source": drawn.source, "drain": drawn.drain,
-                "ring": drawn.ring, "extent": drawn.extent}
 
     drawn = {role: switch.build(layout, f"{name}_{role.lower()}", switch_params(devices[role]),
                                 ports=False)
@@ -174,12 +157,6 @@ def build(layout, name, devices=None, ports=True):
         params = resistor.ResistorParams(size["model"], size["ohms"] / size["units"], size["w"])
         for unit in names[role]:
             units[unit] = resistor.build(layout, f"{name}_{unit.lower()}", params, ports=False)
-
-    def unit_rects(unit):
-        drawn_unit = units[unit]
-        extent = drawn_unit.cell.dbbox()
-        return {"P": drawn_unit.heads[0], "M": drawn_unit.heads[1], "ring": drawn_unit.ring,
-                "extent": (extent.left, extent.bottom, extent.right, extent.top)}
 
     width = max(sum(units[unit].ring[2] - units[unit].ring[0] for unit in row)
                 + UNIT_GAP * (len(row) - 1) for row in RESISTOR_ROWS)
@@ -197,7 +174,7 @@ def build(layout, name, devices=None, ports=True):
         if role == "MFP":
             cursor += max(WELL_SPACE, gap) - gap
         placed[role] = put(cell, mos.cell, shift(cursor - mos.ring[0], -mos.ring[1]),
-                           mos_rects(mos))
+                           switch_rects(mos))
         cursor = placed[role]["ring"][2] + gap
     pmos_base = 0.0
 
@@ -219,7 +196,7 @@ def build(layout, name, devices=None, ports=True):
     for role in NMOS_ROW:
         mos = drawn[role]
         placed[role] = put(cell, mos.cell, shift(cursor - mos.ring[0], nmos_top + mos.ring[1], "y"),
-                           mos_rects(mos))
+                           switch_rects(mos))
         cursor = placed[role]["ring"][2] + gap
 
     # one oxide over both rows and the channel
@@ -254,9 +231,9 @@ def build(layout, name, devices=None, ports=True):
             pins.append(channel.Pin(f"{role}.{pin}", nets[pin], metal, y, x, span))
 
     # body stubs along the joined ring sides, one in each quarter of a row
-    for row, side, net in ((PMOS_ROW[:-1], "bottom", "VDD"), (NMOS_ROW, "top", "GND")):
+    for row, which, net in ((PMOS_ROW[:-1], "bottom", "VDD"), (NMOS_ROW, "top", "GND")):
         x1, x2 = placed[row[0]]["ring"][0] + PAD, placed[row[-1]]["ring"][2] - PAD
-        y = center(ring_side(placed[row[0]]["ring"], side))[1]
+        y = center(side(placed[row[0]]["ring"], which))[1]
         quarter = (x2 - x1) / BODY_STUBS
         for index in range(BODY_STUBS):
             low = x1 + index * quarter
@@ -265,7 +242,7 @@ def build(layout, name, devices=None, ports=True):
                                     along=True))
     mfp_ring = placed["MFP"]["ring"]
     pins.append(channel.Pin("MFP.B", NETS["MFP"]["B"], "Metal1",
-                            center(ring_side(mfp_ring, "bottom"))[1], center(mfp_ring)[0],
+                            center(side(mfp_ring, "bottom"))[1], center(mfp_ring)[0],
                             (mfp_ring[0] + ring_w + PAD / 2, mfp_ring[2] - ring_w - PAD / 2),
                             along=True))
 
@@ -275,7 +252,7 @@ def build(layout, name, devices=None, ports=True):
         for unit in row:
             ring = units[unit].ring
             placed[unit] = put(cell, units[unit].cell, shift(cursor - ring[0], top + ring[1], "y"),
-                               unit_rects(unit))
+                               resistor_rects(units[unit]))
             cursor = placed[unit]["ring"][2] + UNIT_GAP
         bridge(row, top - ring_w, top)
         bottom = min(placed[unit]["ring"][1] for unit in row)
@@ -286,7 +263,7 @@ def build(layout, name, devices=None, ports=True):
     ring = units[last].ring
     right = placed[names["RM"][0]]["ring"][2]
     placed[last] = put(cell, units[last].cell,
-                       shift(right - ring[2], top + ring[1], "y"), unit_rects(last))
+                       shift(right - ring[2], top + ring[1], "y"), resistor_rects(units[last]))
     caps = {}
     cursor = placed[last]["ring"][0] - CAP_GAP
     for role in reversed(CAPS):
@@ -350,51 +327,46 @@ def build(layout, name, devices=None, ports=True):
                      if placed[unit]["ring"][0] + BRIDGE < x < placed[unit]["ring"][2] - BRIDGE)
         box(cell, "Metal1", x - BRIDGE / 2, ring[3] - ring_w, x + BRIDGE / 2, above + ring_w)
     ring = placed[rows[0][0]]["ring"]
-    y = center(ring_side(ring, "top"))[1]
+    y = center(side(ring, "top"))[1]
     pins.append(channel.Pin(f"{rows[0][0]}.B", "GND", "Metal1", y, center(ring)[0],
                             (ring[0] + ring_w + PAD, ring[2] - ring_w - PAD), along=True))
 
     # cap tabs: Metal5 for the bottom plate, TopMetal1 down to an island for the top
-    plates = {role: (NETS[role]["P"], NETS[role]["M"]) for role in CAPS}
-    for role, (plus, minus) in plates.items():
+    tabs = {}
+    for role in CAPS:
         bottom_plate = caps[role]["bottom"]
         edge = bottom_plate[3]
         middle_x = (bottom_plate[0] + bottom_plate[2]) / 2
-        y_minus = tech.snap(edge + TAB / 2)
-        y_plus = tech.snap(edge + ISLAND_GAP + ISLAND / 2)
-        pins.append(channel.Pin(f"{role}.MINUS", minus, "Metal3", y_minus, bottom_plate[0] + 1.0,
-                                (bottom_plate[0] + 1.0, middle_x - 1.2)))
-        pins.append(channel.Pin(f"{role}.PLUS", plus, "Metal3", y_plus, bottom_plate[2] - 1.5,
-                                (middle_x + 1.2, bottom_plate[2] - 1.5)))
+        tabs[role] = (tech.snap(edge + TAB / 2), tech.snap(edge + ISLAND_GAP + ISLAND / 2))
+        y_minus, y_plus = tabs[role]
+        pins.append(channel.Pin(f"{role}.MINUS", NETS[role]["M"], "Metal3", y_minus,
+                                bottom_plate[0] + 1.0, (bottom_plate[0] + 1.0, middle_x - 1.2)))
+        pins.append(channel.Pin(f"{role}.PLUS", NETS[role]["P"], "Metal3", y_plus,
+                                bottom_plate[2] - 1.5, (middle_x + 1.2, bottom_plate[2] - 1.5)))
 
     # stubs and tracks
     chosen = channel.place(pins, tracks)
     channel.draw(cell, pins, tracks, chosen)
     for role in CAPS:
-        top_plate, bottom_plate = caps[role]["top"], caps[role]["bottom"]
-        edge = bottom_plate[3]
+        top_plate, edge = caps[role]["top"], caps[role]["bottom"][3]
+        y_minus, y_plus = tabs[role]
         x_minus = chosen[f"{role}.MINUS"]
-        y_minus = tech.snap(edge + TAB / 2)
         box(cell, "Metal5", x_minus - TAB / 2, edge - 0.1, x_minus + TAB / 2, edge + TAB)
         via(cell, x_minus, y_minus, "Metal3", "Metal5")
         x_plus = chosen[f"{role}.PLUS"]
-        y_plus = tech.snap(edge + ISLAND_GAP + ISLAND / 2)
-        half = TOP_W / 2
-        box(cell, "TopMetal1", x_plus - half, top_plate[3] - 0.1, x_plus + half, y_plus + half)
-        box(cell, "TopVia1", x_plus - TOP_CUT / 2, y_plus - TOP_CUT / 2, x_plus + TOP_CUT / 2,
-            y_plus + TOP_CUT / 2)
-        box(cell, "Metal5", x_plus - ISLAND / 2, y_plus - ISLAND / 2, x_plus + ISLAND / 2,
-            y_plus + ISLAND / 2)
+        box(cell, "TopMetal1", x_plus - TOP_W / 2, top_plate[3] - 0.1, x_plus + TOP_W / 2,
+            y_plus + TOP_W / 2)
+        top_via(cell, x_plus, y_plus, ISLAND)
         via(cell, x_plus, y_plus, "Metal3", "Metal5")
 
     # ports
     xs = [chosen[pin.name] for pin in pins if pin.net == "RST_N"]
     track = tracks["RST_N"]
     found = {
-        "VDD":   ("Metal1", ring_side(placed["MPD"]["ring"], "top")),
+        "VDD":   ("Metal1", side(placed["MPD"]["ring"], "top")),
         "RST_N": ("Metal4", (min(xs) - 0.15, track.y - track.width / 2, min(xs) + 0.15,
                              track.y + track.width / 2)),
-        "GND":   ("Metal1", ring_side(placed["MNA"]["ring"], "bottom")),
+        "GND":   ("Metal1", side(placed["MNA"]["ring"], "bottom")),
     }
     if ports:
         for port, (metal, rect) in found.items():
@@ -403,7 +375,7 @@ def build(layout, name, devices=None, ports=True):
     vdd_xs = [chosen[pin.name] for pin in pins if pin.net == "VDD"]
     vdd_track = (min(vdd_xs) - vdd.width / 2, vdd.y - vdd.width / 2,
                  max(vdd_xs) + vdd.width / 2, vdd.y + vdd.width / 2)
-    gnd_rings = tuple(ring_side(placed[row[0]]["ring"], "left") for row in rows)
+    gnd_rings = tuple(side(placed[row[0]]["ring"], "left") for row in rows)
     return PorGeometry(cell, found, vdd_track, gnd_rings)
 
 
@@ -412,8 +384,6 @@ def draw(layout, name, devices=None):
 
 
 def write(path, name, devices=None):
-    from rudrect import sizing
-    from rudrect.layout.common import write_cell
     devices = sizing.load_por() if devices is None else devices
     check_layout(devices)
     write_cell(path, draw, name, devices)

@@ -3,13 +3,12 @@
 # ============================================================================
 from rudrect import sizing, tech
 from rudrect.blocks import por, rectifier
-from rudrect.blocks.wiring import CUT, TOP_CUT, TOP_W, center, put, shift, wire
+from rudrect.blocks.wiring import CUT, TOP_W, center, put, shift, top_via, wire
 from rudrect.layout.common import box, label, write_cell
 
 PORTS   = ["IN", "OUT", "RST_N", "GND"]
 GAP     = 3.00   # rectifier ring to the power-on reset
 STRAP   = 0.50   # Metal1 from the rectifier ring to an rhigh ring
-ISLAND  = 0.80   # Metal5 under the TopVia1 of the OUT landing
 
 
 def check(devices, por_devices):
@@ -52,14 +51,11 @@ def draw(layout, name, records=None):
     land_y = tech.snap((y1 + y2) / 2)
     if not rect.top_plate[1] + TOP_W < land_y < rect.top_plate[3] - TOP_W:
         raise AssertionError("the por VDD track misses the Cstore top plate")
-    box(cell, "Metal4", land_x - ISLAND / 2, y1, x1 + 0.3, y2)
+    box(cell, "Metal4", land_x - por.ISLAND / 2, y1, x1 + 0.3, y2)
     for offset in (-0.21, 0.21):
         box(cell, "Via4", land_x + offset - CUT / 2, land_y - CUT / 2,
             land_x + offset + CUT / 2, land_y + CUT / 2)
-    box(cell, "Metal5", land_x - ISLAND / 2, land_y - ISLAND / 2, land_x + ISLAND / 2,
-        land_y + ISLAND / 2)
-    box(cell, "TopVia1", land_x - TOP_CUT / 2, land_y - TOP_CUT / 2, land_x + TOP_CUT / 2,
-        land_y + TOP_CUT / 2)
+    top_via(cell, land_x, land_y, por.ISLAND)
     wire(cell, "TopMetal1", rect.top_plate[2] - TOP_W, land_y, land_x, land_y, TOP_W)
 
     # ports on the top cell

@@ -121,3 +121,11 @@ def array(cell, cut, rect, size, space, margin):
             x = x0 + column * pitch
             y = y0 + row * pitch
             box(cell, cut, x, y, x + size, y + size)
+
+
+def top_via(cell, x, y, pad):
+    """One TopVia1 at x, y on a square Metal5 pad of a side; the TopMetal1
+    over it is the caller's."""
+    half = TOP_CUT / 2
+    box(cell, "TopVia1", x - half, y - half, x + half, y + half)
+    box(cell, "Metal5", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)

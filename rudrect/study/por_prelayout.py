@@ -207,11 +207,11 @@ def main(argv=None):
     except (StudyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"por_prelayout: {error}", file=sys.stderr)
         return 1
-    todo = jobs(rows, corners)
-    print(f"por_prelayout: {len(todo)} runs on {args.netlist} with pre_layout=1 on "
+    planned = jobs(rows, corners)
+    print(f"por_prelayout: {len(planned)} runs on {args.netlist} with pre_layout=1 on "
           f"{changed} transistors, {args.workers} at a time", flush=True)
 
-    results = por_crossings.run_jobs(todo, args.folder, netlist, args.workers)
+    results = por_crossings.run_jobs(planned, args.folder, netlist, args.workers)
     failed = [error for error in results.values() if not isinstance(error, dict)]
     found = margins(rows, results, corners)
 

@@ -2,7 +2,6 @@
 # por_waves.py    ramp and brown-out waveforms for the datasheet
 # ============================================================================
 import argparse
-import dataclasses
 import pathlib
 import sys
 
@@ -10,12 +9,11 @@ import matplotlib
 import numpy as np
 from matplotlib import pyplot
 
-from rudrect.study import point, por_crossings
+from rudrect.study import por_crossings, por_prelayout
 
 COMMAND = "python3 -m rudrect.study.por_waves"
 SVG_RC  = {"svg.hashsalt": "rudrect", "svg.fonttype": "none"}
-CORNERS = {name: dataclasses.replace(point.LOCKED[name], vdd=1.7)
-           for name in ("tt", "ss_hot", "ff_cold")}
+CORNERS = por_prelayout.load_corners()
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
 # bench, its parameters, the window shown in us
