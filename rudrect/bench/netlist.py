@@ -350,23 +350,29 @@ def base(net):
     return net.split("__", 1)[0]
 
 
-def find_roles(devices, ports=("IN", "OUT", "GND"), storage=True):
+def find_roles(devices, ports=("IN", "OUT", "GND"), storage=True, load=None):
     """Sort the kit devices into the roles of the reference circuit.
 
     Every device must fall in exactly one role, and the nets IN, OUT, GND,
     G1, X and S4 must all differ. storage says whether Cstore must be there.
     Roles are found on whole nets, and the devices keep their own pieces.
+
+    load names one more role for a circuit hung on OUT (such as the power-on
+    reset of tag_supply). Where it is given, the devices that fit no role
+    above go into it, as long as none of them touches IN, G1, X or S4.
     """
     proxies = [Device(device.name, device.model, tuple(base(net) for net in device.nets),
                       device.params) for device in devices]
-    roles = _find_roles(proxies, ports, storage)
+    roles = _find_roles(proxies, ports, storage, load)
     originals = {proxy.name: device for proxy, device in zip(proxies, devices)}
     found = {role: [originals[proxy.name] for proxy in members]
              for role, members in roles.devices.items()}
     return Roles(found, roles.nets)
 
 
-def _find_roles(devices, ports, storage):
+def _find_roles(devices, ports, storage, load=None):
+    if load is not None and load in ROLES:
+        raise NetlistError(f"load role '{load}' is already a role of the rectifier")
     net_in, net_out, net_gnd = ports
     nets = {"IN": net_in, "OUT": net_out, "GND": net_gnd}
     found = {role: [] for role in ROLES}
@@ -440,9 +446,20 @@ def _find_roles(devices, ports, storage):
 
     # leftovers
     mapped = {id(device) for members in found.values() for device in members}
-    stray = [device.name for device in devices if id(device) not in mapped]
-    if stray:
-        raise NetlistError(f"devices that fit no role: {', '.join(stray)}")
+    stray = [device for device in devices if id(device) not in mapped]
+    if stray and load is None:
+        names = ", ".join(device.name for device in stray)
+        raise NetlistError(f"devices that fit no role: {names}")
+
+    # load on OUT
+    if load is not None:
+        inner = {nets[name]: name for name in ("IN", "G1", "X", "S4")}
+        touching = [f"{device.name} on {inner[net]}" for device in stray
+                    for net in dict.fromkeys(device.nets) if net in inner]
+        if touching:
+            raise NetlistError(f"devices that fit no role: {', '.join(touching)}; "
+                               f"a {load} device must stay off IN, G1, X and S4")
+        found[load] = stray
 
     for role in found:
         found[role].sort(key=lambda device: device.name)

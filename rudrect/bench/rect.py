@@ -24,7 +24,13 @@ HELD        = 1e-3       # V, largest miss of OUT's start at the first sample
 STEPS       = 400        # time steps per period (T/300 to T/500)
 SWING       = 0.1        # V, least G1 swing that counts as switching
 AGREE       = 0.1        # forward charge, channel against terminal probe
-TOP         = "rectifier"
+TOP         = "rectifier"  # RECT_TOP overrides, one of TOPS
+
+# cell, its load role and the bench's own elements on its other ports
+TOPS = {
+    "rectifier":  (None,  ()),
+    "tag_supply": ("POR", ("Cload RST_N 0 50f",)),
+}
 
 
 class BenchError(Exception):
@@ -56,7 +62,11 @@ def environment():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     if not header.is_file():
         raise BenchError(f"SIGNOFF_HEADER {header} is not a file")
+    top = os.environ.get("RECT_TOP", TOP)
+    if top not in TOPS:
+        raise BenchError(f"RECT_TOP is '{top}', it must be one of {', '.join(TOPS)}")
     return {
+        "top": top,
         "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
         "header": header.resolve(),
         "folder": folder,
@@ -85,15 +95,22 @@ def read_netlist(path):
 class Circuit:
     """Flat rectifier with its roles and the probed copy."""
 
-    def __init__(self, text, gate_net=None, alone=False):
+    def __init__(self, text, gate_net=None, alone=False, top=TOP):
+        if top not in TOPS:
+            raise BenchError(f"cell '{top}' is not one of {', '.join(TOPS)}")
         self.gate_net = gate_net
         self.alone = alone
+        self.load, self.extra = TOPS[top]
         parsed = netlist.parse(text)
-        self.flat = netlist.flatten(parsed, TOP)
-        self.roles = netlist.find_roles(self.flat.devices, storage=True)
+        self.flat = netlist.flatten(parsed, top)
+        self.roles = netlist.find_roles(self.flat.devices, storage=True, load=self.load)
+        if self.load and not self.roles.devices[self.load]:
+            raise BenchError(f"'{top}' holds no {self.load} device beyond the rectifier")
         if alone:
             if gate_net is None:
                 raise BenchError("M1 alone needs its gate driven from outside")
+            if self.load:
+                raise BenchError(f"M1 alone is not run on '{top}'")
             self.flat, self.roles = netlist.m1_alone(self.flat, self.roles)
         self.listing = netlist.probes(self.roles)
         self.body = netlist.probe_copy(self.flat, self.roles, gate_net=gate_net)
@@ -407,6 +424,8 @@ def figures(time, signals, circuit, vdd, freq, load=LOAD, linear=True):
     for role, value in losses.items():
         result[f"loss_{role.lower()}_pct"] = value / lost * 100
     result["loss_m1_uw"] = losses["M1"] * 1e6
+    if circuit.load:
+        result[f"loss_{circuit.load.lower()}_uw"] = losses[circuit.load] * 1e6
     conducting = np.where(channel > 0, (v_in - v_out) * channel, 0.0)
     result["loss_m1_conduction_uw"] = mean(conducting) * 1e6
     return result
@@ -493,15 +512,16 @@ def report(result, found):
 
 def main():
     env = environment()
-    circuit = Circuit(read_netlist(env["netlist"]))
+    circuit = Circuit(read_netlist(env["netlist"]), top=env["top"])
     folder, header, vdd, freq = env["folder"], env["header"], env["vdd"], env["freq"]
     period = 1 / freq
 
     load, rsource = env["load"], env["rsource"]
-    cycles, out_start = settle(folder, header, circuit.body, [], vdd, freq,
+    extra = list(circuit.extra)
+    cycles, out_start = settle(folder, header, circuit.body, extra, vdd, freq,
                                settled=env["settled"], load=load, rsource=rsource)
     signals = circuit.measured_signals()
-    time, values = measure(folder, header, circuit.body, [], vdd, freq, out_start, signals,
+    time, values = measure(folder, header, circuit.body, extra, vdd, freq, out_start, signals,
                            load, rsource)
     result = figures(time, values, circuit, vdd, freq, load)
     mask = time >= LEAD * period - 1e-15
