@@ -208,6 +208,79 @@ def test_broken_circuits_fail(name, top, storage, message):
 
 
 # ----------------------------------------------------------------------------
+# Load role on OUT
+# ----------------------------------------------------------------------------
+def supply(text=None, load=None):
+    text = text or (CASES / "tag_supply_schematic.spice").read_text()
+    flat = netlist.flatten(netlist.parse(text), "tag_supply")
+    return flat, netlist.find_roles(flat.devices, load=load)
+
+
+def with_device(line):
+    """tag_supply with one more device in its top subcircuit."""
+    text = (CASES / "tag_supply_schematic.spice").read_text()
+    return text.replace("x2 OUT RST_N GND por\n", f"x2 OUT RST_N GND por\n{line}\n", 1)
+
+
+def test_leftovers_fail_without_a_load_role():
+    with pytest.raises(NetlistError, match="fit no role: Xx2_XM1"):
+        supply()
+
+
+def test_load_role_takes_the_leftovers():
+    flat, roles = supply(load="POR")
+    _, alone = load("rectifier_schematic.spice", "rectifier")
+
+    assert sorted(device.name for device in roles.devices["POR"]) == [
+        "Xx2_XC1", "Xx2_XM1", "Xx2_XM2", "Xx2_XM3", "Xx2_XM4", "Xx2_XM5", "Xx2_XR1"]
+    assert {net for device in roles.devices["POR"] for net in device.nets} == {
+        "OUT", "RST_N", "GND", "x2_BIAS", "x2_TAIL", "x2_HOLD"}
+    assert roles.nets == {"IN": "IN", "OUT": "OUT", "GND": "GND",
+                          "G1": "x1_x1_G1", "X": "x1_x1_X", "S4": "x1_x1_S4"}
+    found = signature(roles)
+    assert found.pop("POR")
+    assert found == signature(alone)
+
+
+def test_load_role_devices_are_probed():
+    flat, roles = supply(load="POR")
+    text = netlist.probe_copy(flat, roles)
+    listing = netlist.probes(roles)
+
+    assert len(listing["POR"]) == 7
+    assert "Vp_POR_0_PLUS" in text
+    _, devices, _ = copy_lines(text)
+    assert set(devices) == {device.name for device in flat.devices}
+
+
+@pytest.mark.parametrize("line, net", [
+    ("XM9 OUT IN GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1",        "IN"),
+    ("XM9 x1_x1_G1 OUT GND GND sg13_hv_nmos w=1u l=1u ng=1 m=1",  "G1"),
+    ("XR9 x1_x1_X OUT GND rhigh w=0.5u l=20u m=1 b=2",            "X"),
+    ("XC9 x1_x1_S4 GND cap_cmim w=10u l=10u m=1",                 "S4"),
+])
+def test_load_role_refuses_the_inner_nets(line, net):
+    with pytest.raises(NetlistError, match=f"fit no role: X.9 on {net}"):
+        supply(with_device(line), load="POR")
+
+
+def test_load_role_cannot_reuse_a_rectifier_role():
+    with pytest.raises(NetlistError, match="already a role"):
+        supply(load="M1")
+
+
+def test_load_role_is_empty_on_the_rectifier_alone():
+    _, roles = load("rectifier_schematic.spice", "rectifier")
+    flat = netlist.flatten(netlist.parse((CASES / "rectifier_schematic.spice").read_text()),
+                           "rectifier")
+    with_load = netlist.find_roles(flat.devices, load="POR")
+
+    assert with_load.devices["POR"] == []
+    assert {role: members for role, members in with_load.devices.items()
+            if role != "POR"} == roles.devices
+
+
+# ----------------------------------------------------------------------------
 # Probed copy
 # ----------------------------------------------------------------------------
 def copy_lines(text):

@@ -217,6 +217,29 @@ def test_load_and_source_resistance_are_read(signoff, monkeypatch):
     assert (env["load"], env["rsource"]) == (5e-6, 0.0)
 
 
+def test_tag_supply_is_read_where_asked(signoff, monkeypatch):
+    for name, value in signoff.items():
+        monkeypatch.setenv(name, value)
+    assert rect.environment()["top"] == "rectifier"
+    monkeypatch.setenv("RECT_TOP", "tag_supply")
+
+    env = rect.environment()
+    circuit = rect.Circuit((CASES / "tag_supply_schematic.spice").read_text(), top=env["top"])
+
+    assert env["top"] == "tag_supply"
+    assert circuit.load == "POR" and circuit.extra == ("Cload RST_N 0 50f",)
+    assert len(circuit.roles.devices["POR"]) == 7
+    assert "i(Vp_POR_6_P)" in circuit.measured_signals()
+    assert "POR_1" in {name for name, _, _ in circuit.mos()}
+
+
+def test_rectifier_is_not_taken_for_tag_supply():
+    with pytest.raises(rect.netlist.NetlistError, match="no subcircuit 'tag_supply'"):
+        rect.Circuit((CASES / "rectifier_schematic.spice").read_text(), top="tag_supply")
+    with pytest.raises(rect.BenchError, match="'nokit' is not one of"):
+        rect.Circuit((CASES / "rectifier_schematic.spice").read_text(), top="nokit")
+
+
 def test_source_resistance_keeps_the_sense_of_the_input_current():
     plain = rect.source_lines(2.0, FREQ, 0.0)
     series = rect.source_lines(2.0, FREQ, 50.0)
@@ -244,10 +267,11 @@ def test_source_resistance_keeps_the_sense_of_the_input_current():
     ("SIGNOFF_LOAD",    "0",                                  "SIGNOFF_LOAD is 0"),
     ("SIGNOFF_RSOURCE", "-1e-9",                              "SIGNOFF_RSOURCE is -1e-9"),
     ("SIGNOFF_RSOURCE", "nan",                                "SIGNOFF_RSOURCE is nan"),
+    ("RECT_TOP",        "nokit",                              "RECT_TOP is 'nokit'"),
 ], ids=["netlist missing", "netlist empty", "garbled text", "binary netlist",
         "freq abc", "freq 0", "vdd two", "vdd -2", "dir unset", "dir absent",
         "settled tight", "settled 0", "load with suffix", "load 0", "rsource just below 0",
-        "rsource nan"])
+        "rsource nan", "top nokit"])
 def test_bad_input_fails_in_one_line(signoff, tmp_path, name, value, message):
     environment = {key: text for key, text in os.environ.items()
                    if not key.startswith("SIGNOFF_")}

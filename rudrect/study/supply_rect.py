@@ -223,7 +223,7 @@ def value_text(found, figure, digits=2):
     if not isinstance(found, dict):
         return "failed"
     if figure not in found:
-        return ""
+        return "none"
     return f"{found[figure]:.{digits}f}"
 
 
