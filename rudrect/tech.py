@@ -83,6 +83,7 @@ RULES = {
 
     # pSD, 5.10
     "pSD.a":  0.31,    # width
+    "pSD.b":  0.31,    # space or notch
     "pSD.c":  0.18,    # enclosure of P+Activ in NWell
     "pSD.c1": 0.03,    # enclosure of P+Activ in PWell
     "pSD.d":  0.18,    # space to unrelated N+Activ in PWell

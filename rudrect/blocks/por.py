@@ -59,6 +59,7 @@ NETS = {
     "MFD":   {"D": "d",     "G": "f",   "S": "GND", "B": "GND"},
     "MFH":   {"D": "h",     "G": "f",   "S": "GND", "B": "GND"},
     "MFR":   {"D": "RST_N", "G": "f",   "S": "GND", "B": "GND"},
+    "MFB":   {"D": "VDD",   "G": "f",   "S": "hb",  "B": "GND"},
 
     # output Schmitt trigger and driver
     "P21":   {"D": "y1",    "G": "h",   "S": "VDD", "B": "VDD"},
@@ -88,7 +89,7 @@ def kind(role):
 PMOS_ROW = ["MHC", "MG1", "MPD", "MPA", "MG2", "MGS", "MDET", "P11", "P12", "P13", "P14",
             "MHG", "MCL", "P21", "P22", "P23", "P24", "MFP"]
 NMOS_ROW = ["MNS", "MK", "MNA", "ML", "MNB", "MBAD", "N11", "N12", "N13", "N14", "MDIS",
-            "MFN", "MFD", "MFH", "MFR", "N21", "N22", "N23", "N24"]
+            "MFN", "MFD", "MFH", "MFR", "MFB", "N21", "N22", "N23", "N24"]
 RESISTOR_ROWS = [["R2_1", "R2_2", "R2_3"], ["R1_1", "R1_2", "RM_1"]]
 RESISTORS = ("R1", "R2", "RM")
 CAPS = ("CB", "CP", "CS", "CH", "CM")
@@ -122,6 +123,16 @@ def check_layout(devices):
     drawn = {role: devices[role]["units"] for role in RESISTORS}
     if drawn != expected:
         raise ValueError(f"the por floor plan holds rhigh units {expected}, the record has {drawn}")
+
+
+def tie_gap(gap):
+    """Space between the substrate tie rings of the NMOS row. The pSD of two
+    rings closer than a pSD space must merge, so a spread that lands between
+    the two is pulled in until they touch."""
+    merged = 2 * guard.PSD_GROW
+    if merged < gap < merged + tech.RULES["pSD.b"]:
+        return merged
+    return gap
 
 
 def inside(ring, pad):
@@ -192,7 +203,7 @@ def build(layout, name, devices=None, ports=True):
 
     # NMOS row turned over, ring tops on one line
     cursor = 0.0
-    gap = tech.snap(spread(NMOS_ROW, 0.0))
+    gap = tie_gap(tech.snap(spread(NMOS_ROW, 0.0)))
     for role in NMOS_ROW:
         mos = drawn[role]
         placed[role] = put(cell, mos.cell, shift(cursor - mos.ring[0], nmos_top + mos.ring[1], "y"),
