@@ -57,3 +57,11 @@ def test_a_record_without_a_role_is_refused():
     del devices["MDIS"]
     with pytest.raises(sizing.RecordError, match="MDIS"):
         por.draw(new_layout(), "por", devices)
+
+
+# pSD of neighbouring substrate ties: merged at 0.36 um or 0.31 um apart
+@pytest.mark.parametrize("gap, drawn", [
+    (0.30, 0.30), (0.36, 0.36), (0.37, 0.36), (0.66, 0.36), (0.67, 0.67), (1.20, 1.20),
+])
+def test_tie_rings_keep_their_psd_merged_or_apart(gap, drawn):
+    assert por.tie_gap(gap) == pytest.approx(drawn, abs=1e-9)

@@ -15,27 +15,27 @@ from rudrect.blocks import por
 # Design equations against hand figures
 # ----------------------------------------------------------------------------
 def test_reference_against_hand_calculation():
-    # I = 53.8 nA / 7 = 7.686 nA; R1 = 1.073 x 25.85 mV x ln 8 / I = 7.505 MOhm
+    # I = 76.86 nA / 10 = 7.686 nA; R1 = 1.073 x 25.85 mV x ln 8 / I = 7.505 MOhm
     design = por_sizing.size()
     assert design.reference_a * 1e9 == pytest.approx(7.686, abs=0.001)
     assert design.r1 / 1e6 == pytest.approx(7.505, rel=1e-3)
 
 
 def test_trips_against_hand_calculation():
-    # rising: 0.695 + 5.5 I R2 x 0.963 = 1.190 V; falling: 0.695 + 4 I R2 x
-    # 0.963 = 0.695 + 0.495 x 4 / 5.5 = 1.055 V
+    # rising: 0.748 + 5.5 I R2 x 0.963 = 1.190 V; falling: 0.748 + 4 I R2 x
+    # 0.963 = 0.748 + 0.442 x 4 / 5.5 = 1.069 V
     design = por_sizing.size()
-    rise, fall = por_sizing.trips(design, 0.695)
+    rise, fall = por_sizing.trips(design, 0.748)
     assert rise == pytest.approx(1.190, abs=1e-3)
-    assert fall == pytest.approx(1.055, abs=1e-3)
+    assert fall == pytest.approx(1.069, abs=1e-3)
     assert design.hysteresis == pytest.approx(rise - fall, abs=1e-6)
 
 
 def test_hold_cap_against_hand_calculation():
-    # C = 4 x 7.686 nA x 12.5 us / 1.13 V = 340 fF, a 15.06 um square
+    # C = 4 x 7.686 nA x 10.6 us / 1.13 V = 288 fF, a 13.87 um square
     design = por_sizing.size()
-    assert design.hold_f * 1e15 == pytest.approx(340.1, abs=0.5)
-    assert design.devices["CH"]["w"] == pytest.approx(math.sqrt(340.1 / 1.5), abs=0.01)
+    assert design.hold_f * 1e15 == pytest.approx(288.4, abs=0.5)
+    assert design.devices["CH"]["w"] == pytest.approx(math.sqrt(288.4 / 1.5), abs=0.01)
 
 
 def test_resistors_split_below_the_unit_limit():
