@@ -54,12 +54,13 @@ section 10.1, with the detector changed before the trial recorded in
      - beta multiplier, I = n Ut ln 8 / R1, PTAT and set by the rhigh sheet
    * - detector
      - MG1, MG2, MGS, R2, MDET, ML, MBAD
-     - MDET (0.84/10 um) from VDD against a sink of I, gate on gd = Ig R2
+     - MDET (1.68/10 um) from VDD against a sink of 4 I, gate on gd = Ig R2
    * - Schmitt trigger
      - P11 to N13, inverter P14, N14
      - squares the detector output d into db and dg; dg switches MGS
    * - hold
-     - MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH, MFR
+     - MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH, MFR,
+       MFB
      - CH charged from a 4 I mirror after the rail is good, emptied on a low
        rail
    * - output
@@ -68,30 +69,39 @@ section 10.1, with the detector changed before the trial recorded in
 
 MG1 feeds 4 I into R2, and while RST_N is asserted MG2 adds 1.5 I through
 MGS, so gd sits at 5.5 I R2 during power-up and at 4 I R2 after release. d
-rises once VDD exceeds VSG of MDET at I above gd. The rising trip is
+rises once VDD exceeds VSG of MDET at 4 I above gd. The rising trip is
 therefore
 
-    trip_rise = VSG(MDET, I) + 5.5 I R2,  trip_fall = VSG(MDET, I) + 4 I R2
+    trip_rise = VSG(MDET, 4 I) + 5.5 I R2,  trip_fall = VSG(MDET, 4 I) + 4 I R2
 
 VSG falls with temperature while I R2 rises, because I is PTAT, and I R2
 depends on the ratio of R2 to R1 only, so the rhigh sheet corner moves it
 little. No resistor sees the rail, so the branch currents are set by the
 mirrors and change by less than 1 mV of trip between a 1.7 V and a 2.0 V
-rail. After release the supply current is that of MPD, MPA, ML (I each)
-and MG1 (4 I), 7 I in all.
+rail. After release the supply current is that of MPD and MPA (I each), ML
+and MG1 (4 I each), 10 I in all. The detector sinks 4 I so that d falls
+within a few microseconds of a rail drop at -40 C, where I is about 2.5 nA.
+With a sink of I, d fell so late on a 100 us fall that the triggers, at
+0.6 to 0.7 V of rail, could no longer drive db and hb.
 
 The start-up is capacitive and draws no static current. On a fast ramp CS
 lifts s, which turns on MK to pull p down and start the loop, and MBAD to
 hold d low. MNS clears s once n carries current. On slow ramps the loop
-starts from leakage, at about 0.5 V at tt.
+starts from leakage, at about 0.5 V at tt and 0.42 V at 125 C. Below that
+s sits near half the rail, and MBAD (8/1 um) must outweigh MDET, whose gate
+is still near ground, or the detector reports a good rail at 0.3 V and the
+hold node charges.
 
 CH is charged through MHG from MHC, a 4 I mirror of the reference, while db
 reports a good rail, and emptied by MDIS otherwise. The hold time is C V / 4 I
 to the upper threshold of the output trigger (1.13 V at 1.7 V, tt). On a
-fast fall, m stays near the old rail on CM (RM CM about 10 us). Once m is a
+fast fall, m stays near the old rail on CM (RM CM about 20 us). Once m is a
 threshold above VDD, MFP drives f up to m, and f turns on MFD, MFH and MFR,
-which clear d, the hold node and RST_N from the charge on CM. On a 100 us
-or 10 ms fall, m lags VDD by less than a threshold and the path stays off.
+which clear d, the hold node and RST_N from the charge on CM, and MFB, which
+lifts hb towards VDD against CB, so that P24 stays off once f decays. On a
+10 ms fall m lags VDD by 4 mV and the path stays off. On a 100 us fall from
+2.0 V it lags by about 0.4 V, and at -40 C with slow PMOS the path can fire
+late in the fall, below the falling trip.
 
 
 2. Sizing
@@ -110,35 +120,38 @@ against a full run (section 5).
      - Equation or input
      - Record
    * - I
-     - iq target 53.8 nA / 7
+     - iq target 76.86 nA / 10
      - 7.69 nA at tt
    * - R1
      - 1.073 Ut ln 8 / I
      - 7.509 MOhm, two rhigh serpentines
    * - R2
-     - (1.19 V - 0.695 V) / (5.5 I x 0.963)
-     - 12.16 MOhm, three rhigh serpentines
+     - (1.19 V - 0.748 V) / (5.5 I x 0.963)
+     - 10.86 MOhm, three rhigh serpentines
    * - hysteresis
      - 1.5 I R2 x 0.963
-     - 135 mV at tt
+     - 121 mV at tt
    * - CH
-     - 4 I x 12.5 us / 1.13 V
-     - 340 fF, 15.055 um square
+     - 4 I x 10.6 us / 1.13 V
+     - 288 fF, 13.865 um square
    * - RM, CM
-     - 10 us lag
-     - 10 MOhm, 1 pF (25.82 um square)
+     - 20 us lag
+     - 10 MOhm, 2 pF (36.515 um square)
 
 Each rhigh resistor is a string of serpentines of at most 5 MOhm, because one
 serpentine of 0.5 um rhigh holds at most 6.77 MOhm within the kit's 100
-bends. MNA, MNB and ML are drawn at 4/8, 32/8 and 4/8 um, four times the
+bends. MNA, MNB and ML are drawn at 4/8, 32/8 and 16/8 um, four times the
 area that their W/L needs, because in weak inversion a threshold offset
 moves the current by 1/(n Ut) per volt, and with 1/2 um devices 16 mismatch
 samples at ff_cold fell to 0.935 V (design review, D1). Larger PMOS mirrors
 were tried as well and dropped, because their gate capacitance on p made the
 simulator's step stall at the trips. Every gate that sees the rail has L of
-at least 1 um. MDET is drawn at 0.84/10 um, the W/L of 1/12 um at the
-longest gate of the kit's HV devices (10 um), and MNB in four fingers of
-8 um, the widest finger drawn.
+at least 1 um. MDET is drawn at 1.68/10 um, twice the W/L of 1/12 um at
+the longest gate of the kit's HV devices (10 um), and MNB and ML in fingers
+of at most 8 um, the widest finger drawn. VSG of MDET at 4 I on 2/12 um is
+the 0.695 V of the trial run at I on 1/12 um plus 53 mV, the step that a
+diode-connected MDET shows between the two at tt. MFP is 4/1 um, so that it
+outweighs MFN once m is a threshold above the rail.
 
 
 3. RST_N below the thresholds

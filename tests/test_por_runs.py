@@ -65,12 +65,14 @@ def test_width_against_the_hold_time(tmp_path):
 
 
 def test_iq_against_the_branch_currents(tmp_path):
-    # after release MPD, MPA, ML (I each) and MG1 (4 I) draw, 7 I in all
+    # after release MPD and MPA (I each), ML and MG1 (4 I each) draw, 10 I in all
     inputs = por_sizing.Inputs()
     design = por_sizing.size()
+    branches = 2 + por_sizing.BIAS_GATE + por_sizing.BIAS_SINK
     code, figures, output = run_bench(tmp_path, "por_iq.sp")
     assert code == 0, output[-2000:]
-    assert figures["iq_na"] == pytest.approx(7 * design.reference_a * 1e9, rel=0.15)
+    assert branches == 10
+    assert figures["iq_na"] == pytest.approx(branches * design.reference_a * 1e9, rel=0.15)
     assert figures["iq_na"] == pytest.approx(inputs.iq_na, rel=0.15)
 
 
