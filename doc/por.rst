@@ -10,22 +10,22 @@ The cell ``por`` watches the rectified rail and holds the tag's logic in
 reset while the rail is too low. RST_N stays low until VDD has passed the
 rising trip and a hold time has run out, and falls again once VDD drops below
 the falling trip. A PTAT reference sets a current I, and a long PMOS (MDET)
-compares the rail with a gate bias Ig R2, so the trip combines a threshold
-that falls with temperature and a resistor drop that rises with it. A Schmitt
-trigger squares the detector output and switches the gate bias between 5.5 I
-and 4 I for the hysteresis. A hold capacitor charged from a 4 I mirror sets
-the reset width, a fast-fall path clears it on a sudden drop, and a second
-Schmitt trigger drives RST_N. The cell holds no reference other than device
+against a sink of 4 I compares the rail with a gate bias Ig R2, so the trip
+combines a threshold that falls with temperature and a resistor drop that
+rises with it. A Schmitt trigger squares the detector output and switches
+the gate bias between 5.5 I and 4 I for the hysteresis. A hold capacitor
+charged from a 4 I mirror sets the reset width, a fast-fall path clears it
+and lifts the output trigger on a sudden drop, and a second Schmitt trigger
+drives RST_N. The cell holds no reference other than device
 thresholds and resistor ratios, and no ideal element. Its equations, sizing
 and behaviour below the device thresholds are given in *rudrect-primitives:
 power-on reset design note*. The top cell ``tag_supply`` places it on OUT
 of the signed-off rectifier.
 
-``signoff run signoff/por.toml`` at commit 55e1ed5 met every binding row on
-the extracted netlists at tt, ss_hot and ff_cold and under mismatch, passed
-DRC, LVS and extraction on both cells and caught both planted faults. It
-failed only on the pending rows that it asked to be removed, which commit
-e82f99d removed. The stretch row iq_low is missed.
+``signoff run signoff/por.toml`` at commit fd68235 ended in SIGNOFF PASS on
+both cells: every binding row met on the extracted netlists at tt, ss_hot
+and ff_cold and under mismatch, DRC, LVS and extraction passed, and both
+planted faults were caught. The stretch row iq_low is missed.
 
 
 1. Ports
@@ -67,7 +67,7 @@ The ports of both cells are listed below.
 ================
 
 The figures below are the extracted netlists' at the three locked corners, as
-``signoff run signoff/por.toml`` at commit 55e1ed5 wrote them to its
+``signoff run signoff/por.toml`` at commit fd68235 wrote them to its
 spec/values.csv, from which they were copied. The ramp rows use the ramp time
 the row names (10 ms for the trips, the worst of 1 us and 100 us for width
 and low level), the iq row the worse of 1.7 and 2.0 V, and the rail rows the
@@ -85,38 +85,38 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - Least margin
    * - trip_rise
      - 1.00 to 1.38 V
-     - 1.184 V
+     - 1.186 V
      - 1.298 V
-     - 1.085 V
+     - 1.092 V
      - 81.9 mV
    * - trip_fall
      - 0.85 to 1.33 V
-     - 1.027 V
-     - 1.096 V
-     - 0.960 V
-     - 110 mV
+     - 1.047 V
+     - 1.119 V
+     - 0.980 V
+     - 130 mV
    * - hysteresis
      - 50 to 300 mV
-     - 157 mV
-     - 202 mV
-     - 125 mV
-     - 75 mV
+     - 140 mV
+     - 179 mV
+     - 112 mV
+     - 62 mV
    * - width, 1 us ramp
      - 1 to 50 us
-     - 22.0 us
-     - 21.7 us
-     - 20.4 us
-     - 12.3 us (both ramps)
+     - 19.3 us
+     - 19.5 us
+     - 17.6 us
+     - 15.0 us (both ramps)
    * - width, 100 us ramp
      - 1 to 50 us
-     - 32.4 us
-     - 37.7 us
-     - 25.2 us
+     - 29.8 us
+     - 35.0 us
+     - 23.4 us
      -
    * - low_ramp
      - at most 0.2 V
-     - 30.6 mV
-     - 25.2 mV
+     - 31.9 mV
+     - 26.8 mV
      - 34.3 mV
      - 166 mV (all ramps)
    * - stall
@@ -127,16 +127,16 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 200 mV
    * - brownout
      - at most 0.2 V
-     - -0.8 mV
-     - -0.6 mV
-     - -6.1 mV
+     - -0.4 mV
+     - -0.4 mV
+     - -0.4 mV
      - 200 mV
    * - brownout_width
      - at least 1 us
-     - 22.5 us
-     - 22.1 us
-     - 20.9 us
-     - 19.9 us
+     - 19.8 us
+     - 20.0 us
+     - 18.1 us
+     - 17.1 us
    * - glitch
      - at least 0.8
      - 0.9999
@@ -145,40 +145,40 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 0.20
    * - power_cycle
      - at least 1 us
-     - 22.0 us
-     - 21.7 us
-     - 20.3 us
      - 19.3 us
+     - 19.5 us
+     - 17.6 us
+     - 16.6 us
    * - iq
      - at most 200 nA
-     - 52.3 nA
-     - 70.5 nA
-     - 46.6 nA
-     - 129.5 nA
+     - 76.9 nA
+     - 102.4 nA
+     - 69.6 nA
+     - 97.6 nA
    * - release_cycles, 2.0 V
      - at most 2000
-     - 297
-     - 298
-     - 275
-     - 1701
+     - 260
+     - 269
+     - 237
+     - 1731
    * - release_cycles_1v8
      - at most 2000
-     - 315
-     - 355
-     - 279
-     - 1645
+     - 282
+     - 330
+     - 245
+     - 1670
    * - rail_hold, 1.24 V
      - at most 0.2 V
-     - 0.25 mV
+     - 0.26 mV
      - 0.27 mV
-     - 0.23 mV
+     - 0.24 mV
      - 200 mV
    * - iq_low (stretch)
      - at most 50 nA
-     - 52.3 nA
-     - 70.5 nA
-     - 46.6 nA
-     - missed by 20.5 nA
+     - 76.9 nA
+     - 102.4 nA
+     - 69.6 nA
+     - missed by 52.4 nA
 
 The least margin of each row on the three netlists is listed below. The
 schematic column was made by ``python3 -m rudrect.study.por_prelayout`` on the
@@ -251,7 +251,7 @@ that study.
 
 The mismatch rows run 16 samples at tt and at ff_cold, the corner with the
 highest thresholds. The statistics of the extracted netlist in the sign-off
-run of section 2 are listed below. Sample 13 gives the lowest trips at both
+run of section 2 are listed below. Sample 16 gives the lowest trips at both
 corners.
 
 .. list-table::
@@ -266,28 +266,28 @@ corners.
      - Sigma
    * - trip_rise_mc
      - tt
-     - 1.139 V
-     - 1.244 V
-     - 1.196 V
-     - 30.8 mV
+     - 1.156 V
+     - 1.267 V
+     - 1.197 V
+     - 31.4 mV
    * - trip_rise_mc
      - ff_cold
-     - 1.040 V
-     - 1.146 V
-     - 1.098 V
-     - 31.2 mV
+     - 1.061 V
+     - 1.175 V
+     - 1.103 V
+     - 32.3 mV
    * - trip_fall_mc
      - tt
-     - 0.989 V
-     - 1.068 V
-     - 1.036 V
-     - 22.6 mV
+     - 1.022 V
+     - 1.102 V
+     - 1.055 V
+     - 24.0 mV
    * - trip_fall_mc
      - ff_cold
-     - 0.922 V
-     - 1.002 V
-     - 0.969 V
-     - 22.8 mV
+     - 0.955 V
+     - 1.038 V
+     - 0.988 V
+     - 24.6 mV
 
 
 4. Crossings
@@ -326,12 +326,14 @@ misses are listed below.
 5. Current and area
 ===================
 
-After release the cell draws the current of MPD, MPA, ML and MG1, 7 I in
-all, and the rail moves it by less than 0.3 nA between 1.7 and 2.0 V (section
-2). The cell ``por`` is 135.9 by 117.3 um (15934 um2, against the
-specification's 20000 um2), about half of it the rhigh serpentines of R1,
-R2 and RM. ``tag_supply`` is 110050 um2, most of it the rectifier's
-store.
+After release the cell draws the current of MPD and MPA (I each), ML and MG1
+(4 I each), 10 I in all, and the rail moves it by less than 0.4 nA between
+1.7 and 2.0 V (section 2). The cell ``por`` is 18336 um2 (its bounding box,
+against the specification's 20000 um2), about half of it the rhigh
+serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
+111800 um2, most of it the rectifier's store. With the power-on reset on
+OUT the rectifier's PCE is lower by 0.17 to 0.26 points at its three locked
+corners (*rudrect-primitives: rectifier with the power-on reset on OUT*).
 
 
 6. Waveforms

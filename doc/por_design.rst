@@ -189,7 +189,7 @@ still finds a reset width of at least 1 us after 10 us at 0 V
 4. Layout
 =========
 
-The cell is 135.9 by 117.3 um (15934 um2). The PMOS devices stand in one row
+The cell is 143.5 by 127.8 um (18336 um2). The PMOS devices stand in one row
 at the top, the NMOS devices in a row turned over below it, so that every
 gate strap faces the channel between the rows. Each device keeps its own
 tie ring, and the rings of a row are joined on their channel side into one
@@ -197,9 +197,10 @@ VDD and one GND ring line. MFP, whose body is m, sits at the end of the
 PMOS row in a well of its own, 1.86 um from the VDD well. The rhigh units
 fill two rows under the NMOS row (R2 above R1 and the first RM unit), turned
 over so that their P heads face up, and the last row holds the second RM
-unit and the caps CS, CP, CH, CM and CB. Sources on their body net are
-strapped to their ring in Metal1, and the GND ends of R1 and R2 go to their
-own substrate rings.
+unit and the caps CS, CP, CH, CM and CB. The NMOS tie rings stand close
+enough for their pSD to merge, or a pSD space apart, never between.
+Sources on their body net are strapped to their ring in Metal1, and the GND
+ends of R1 and R2 go to their own substrate rings.
 
 Every other terminal is brought to its net's Metal4 track in the channel by
 a Metal3 stub, after a short Metal2 jog inside its own ring where needed.
@@ -258,7 +259,7 @@ One point of each figure kind was held to a hand figure at tt
 (tests/test_por_runs.py): the rising and falling trip against the equation
 of section 1 within 30 mV, the reset width on the 100 us ramp against the
 ramp time from 1.0 V to the trip plus the hold time within 30 %, iq
-against 7 I within 15 %, and the rail bench's release_cycles at 2.0 V input
+against 10 I within 15 %, and the rail bench's release_cycles at 2.0 V input
 against the reset width of the 1 us ramp times 13.56 MHz within 10 %.
 
 
