@@ -181,12 +181,12 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - missed by 52.4 nA
 
 The least margin of each row on the three netlists is listed below. The
-schematic column was made by ``python3 -m rudrect.study.por_prelayout`` on the
-schematic netlist of commit 55e1ed5 with pre_layout=0 marked on every
-transistor, which the study turns back to the models' default, and the
-pre-layout column by the same study on the sign-off's extracted por of
-commit 34ddb8d, whose layout is the same. The rail rows and area are not in
-that study.
+schematic column was made at commit e1dfd03 by ``python3 -m
+rudrect.study.por_prelayout`` on the schematic netlist of commit fd68235 with
+pre_layout=0 marked on every transistor, which the study turns back to the
+models' default, and the pre-layout column by the same study on the
+sign-off's extracted por of commit fd68235. The rail rows and area are not
+in that study.
 
 .. list-table::
    :header-rows: 1
@@ -197,53 +197,53 @@ that study.
      - Extracted
      - Extracted, pre_layout=1
    * - trip_rise
-     - 81.8 mV (ff_cold)
+     - 83.0 mV (ss_hot)
      - 81.9 mV (ss_hot)
-     - 80.8 mV (ss_hot)
+     - 79.7 mV (ss_hot)
    * - trip_fall
-     - 113 mV (ff_cold)
-     - 110 mV (ff_cold)
-     - 109 mV (ff_cold)
+     - 131 mV (ff_cold)
+     - 130 mV (ff_cold)
+     - 129 mV (ff_cold)
    * - hysteresis
-     - 68.6 mV (ff_cold)
-     - 75.0 mV (ff_cold)
-     - 76.6 mV (ff_cold)
+     - 58.4 mV (ff_cold)
+     - 61.9 mV (ff_cold)
+     - 64.7 mV (ff_cold)
    * - trip_rise_mc
-     - 24.5 mV (ff_cold, 13)
-     - 40.0 mV (ff_cold, 13)
-     - 40.7 mV (ff_cold, 13)
+     - 32.4 mV (ff_cold, 13)
+     - 61.0 mV (ff_cold, 16)
+     - 62.5 mV (ff_cold, 16)
    * - trip_fall_mc
-     - 68.0 mV (ff_cold, 13)
-     - 71.6 mV (ff_cold, 13)
-     - 71.0 mV (ff_cold, 13)
+     - 84.3 mV (ff_cold, 13)
+     - 105 mV (ff_cold, 16)
+     - 104 mV (ff_cold, 16)
    * - width
-     - 16.7 us (ff_cold)
-     - 12.3 us (ss_hot)
-     - 11.2 us (ss_hot)
+     - 14.1 us (ff_cold)
+     - 15.0 us (ss_hot)
+     - 13.9 us (ss_hot)
    * - low_ramp
      - 184 mV (ff_cold)
      - 166 mV (ff_cold)
-     - 162 mV (ff_cold)
+     - 161 mV (ff_cold)
    * - stall, brownout
      - 200 mV
      - 200 mV
      - 200 mV
    * - brownout_width
-     - 17.0 us (ff_cold)
-     - 19.9 us (ff_cold)
-     - 20.0 us (ff_cold)
+     - 14.5 us (ff_cold)
+     - 17.1 us (ff_cold)
+     - 17.2 us (ff_cold)
    * - glitch
      - 0.20
      - 0.20
      - 0.20
    * - power_cycle
+     - 14.0 us (ff_cold)
      - 16.6 us (ff_cold)
-     - 19.3 us (ff_cold)
-     - 19.5 us (ff_cold)
+     - 16.7 us (ff_cold)
    * - iq
-     - 129.5 nA (ss_hot, 2 V)
-     - 129.5 nA (ss_hot, 2 V)
-     - 129.5 nA (ss_hot, 2 V)
+     - 97.6 nA (ss_hot, 2 V)
+     - 97.6 nA (ss_hot, 2 V)
+     - 97.6 nA (ss_hot, 2 V)
 
 
 3. Mismatch

@@ -246,8 +246,8 @@ layout are in *rudrect-primitives: power-on reset*, section 4.
 The figures of the signed-off cell, on the schematic, on the extracted
 netlist and on the extracted netlist with pre_layout=1, are in
 *rudrect-primitives: power-on reset*, sections 2 and 3. The least margin in
-volts was 24.5 mV on the schematic, 40.0 mV extracted and 40.7 mV with
-pre_layout=1, each for trip_rise_mc at ff_cold, sample 13.
+volts was 32.4 mV on the schematic (sample 13), 61.0 mV extracted and
+62.5 mV with pre_layout=1 (sample 16), each for trip_rise_mc at ff_cold.
 
 The schematic brown-out trial at 200 nA or less, which the plan asks for
 before layout, was the brownout row of ``signoff run signoff/por.toml`` at

@@ -31,6 +31,7 @@ The studies run outside CI and write their own kit headers and `.spiceinit` into
 | `python3 -m rudrect.study.extracted --crossings` | the last sizing stage: the search run on candidate layouts, each extracted by `signoff extract` and scored on its extracted netlist; `python3 -m rudrect.study.search --report doc/sizing_points.rst TITLE=JSON ...` writes the appendix of every search |
 | `python3 -m rudrect.study.datasheet --schematic DIR ... --commit HASH --schematic-command CMD ...` | the figure tables of the datasheet, from the spec folders of a sign-off run and of `signoff sim --schematic` runs, with the verdict read from the sign-off's `report.json` |
 | `python3 -m rudrect.study.por_crossings --rst FILE` | the power-on reset's ramp, brown-out and iq benches on its schematic at ss, ff, sf and fs, at -40 and 125 C, with the passive corners at bcs and at wcs, and the least margin of each row; `--netlist build/signoff/por/netlists/por.spice` runs the extracted netlist, `--rails 1.45,1.7,2.0` several rails and `--sample N` one seeded mismatch sample |
+| `python3 -m rudrect.study.supply_rect --rectifier FILE --supply FILE --rst FILE` | the rect bench at the rectifier's locked corners on an extracted `rectifier` and an extracted `tag_supply`, with the cost of the power-on reset in PCE and VCE; the bench takes `tag_supply` with `RECT_TOP=tag_supply` |
 | `python3 -m rudrect.study.por_waves --netlist FILE --label TEXT` | the ramp and brown-out waveforms of the power-on reset at the three locked corners, as `doc/por_ramp.svg` and `doc/por_brownout.svg` |
 | `python3 -m rudrect.study.prelayout --rst FILE` | after `signoff run signoff/rectifier.toml`: the binding rows on the netlist that the sign-off extracted, as signed off and with the kit's pre-layout device capacitance (pre_layout=1); it fails where its run of the signed-off netlist differs from the sign-off's figure, or where a binding row misses on either netlist |
 | `python3 -m rudrect.study.por_prelayout --rst FILE` | after `signoff run signoff/por.toml`: the power-on reset's binding rows on the extracted netlist with pre_layout=1, with the least margin of each row and its corner and sample; `--netlist` takes another netlist, which must carry pre_layout=0 on its transistors |
