@@ -297,28 +297,23 @@ The ramp, brown-out and iq benches ran once outside CI on the extracted
 netlist of the sign-off run of section 2, at every skewed process and
 temperature end, with the passive corners at bcs and at wcs, on rails of
 1.45 and 2.0 V, and with the mismatch sample that gave the least trips in
-that run (sample 13). The runs were made at commit e82f99d by ``python3 -m
-rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 13
+that run (sample 16). The runs were made at commit e1dfd03 by ``python3 -m
+rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 16
 --workers 6``, whose CSV is committed beside the report. The same crossings
 at 1.7 V without mismatch ran on an earlier schematic (*rudrect-primitives:
 power-on reset design note*, section 5).
 
-The cell misses at these crossings, so its corners are not closed. The
-misses are listed below.
+The cell misses at three of the 192 runs, so its corners are not closed.
+The misses are listed below (*rudrect-primitives: design review table*,
+section 8, R1 and R3).
 
-* At ss and sf, 125 C, bcs, on the 10 ms ramp to 2.0 V, RST_N rose through
-  VDD/2 at VDD = 0.41 and 0.32 V, where the devices are below threshold, so
-  the bench read the rising trip there. The same crossings on the ramp to
-  1.45 V gave 1.31 and 1.23 V.
-* At -40 C on the 100 us ramp, RST_N never fell through VDD/2 during the
-  fall, at every crossing with the 2.0 V rail and at the wcs ones with 1.45
-  V, so those runs are void. The fall is too fast for the detector and too
-  slow for the fast-fall path (design review, D2).
-* At -40 C after the brown-out dip, RST_N was released on the return edge
-  before VDD reached 1.0 V at six crossings with the 2.0 V rail (widths of
-  -3.3 to -0.05 us), and at four crossings with 1.45 V no release was found.
-* trip_fall kept 39.8 mV of margin (ff, -40 C, wcs, 2.0 V) and iq 87 nA (ss,
-  125 C, bcs, 2.0 V).
+* At sf, -40 C, bcs, on the 10 ms ramp, RST_N rose through VDD/2 at VDD =
+  0.725 V (1.45 V rail) and 0.737 V (2.0 V rail) for about 13 us, before
+  the reference had started, so the bench read the rising trip there.
+* At ss, -40 C, bcs, 1.45 V, RST_N was released during the brown-out dip,
+  2.12 us before VDD reached 1.0 V on the return.
+* Every other run met its rows. The least margins were 27 mV on trip_rise
+  (ff, -40 C, wcs, 1.45 V) and 30 uA... (placeholder)
 
 .. include:: por_crossings_extracted.rst
 
@@ -332,8 +327,11 @@ After release the cell draws the current of MPD and MPA (I each), ML and MG1
 against the specification's 20000 um2), about half of it the rhigh
 serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
 111800 um2, most of it the rectifier's store. With the power-on reset on
-OUT the rectifier's PCE is lower by 0.17 to 0.26 points at its three locked
-corners (*rudrect-primitives: rectifier with the power-on reset on OUT*).
+OUT the rectifier's PCE is lower by 0.25 to 0.38 points and its VCE by at
+most 0.04 points at its three locked corners, on the extracted tag_supply
+of the sign-off of section 2 against the rectifier extracted by ``signoff
+extract signoff/rectifier.toml rectifier`` at the same layout
+(*rudrect-primitives: rectifier with the power-on reset on OUT*).
 
 
 6. Waveforms
