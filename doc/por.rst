@@ -297,23 +297,28 @@ The ramp, brown-out and iq benches ran once outside CI on the extracted
 netlist of the sign-off run of section 2, at every skewed process and
 temperature end, with the passive corners at bcs and at wcs, on rails of
 1.45 and 2.0 V, and with the mismatch sample that gave the least trips in
-that run (sample 16). The runs were made at commit e1dfd03 by ``python3 -m
+that run (sample 16). The runs were made at commit 42b6ae7 by ``python3 -m
 rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 16
 --workers 6``, whose CSV is committed beside the report. The same crossings
 at 1.7 V without mismatch ran on an earlier schematic (*rudrect-primitives:
-power-on reset design note*, section 5).
+power-on reset design note*, section 5), and those of the cell before its
+detector was resized are in *rudrect-primitives: design review table*,
+section 8.
 
 The cell misses at three of the 192 runs, so its corners are not closed.
-The misses are listed below (*rudrect-primitives: design review table*,
-section 8, R1 and R3).
+The misses are listed below (design review table, section 8, R1 and R3).
 
 * At sf, -40 C, bcs, on the 10 ms ramp, RST_N rose through VDD/2 at VDD =
-  0.725 V (1.45 V rail) and 0.737 V (2.0 V rail) for about 13 us, before
-  the reference had started, so the bench read the rising trip there.
+  0.725 V (1.45 V rail) and 0.737 V (2.0 V rail) and stayed up for about
+  13 us, before the reference had started, so the bench read the rising
+  trip there and low_max reached 0.772 and 0.777 V.
 * At ss, -40 C, bcs, 1.45 V, RST_N was released during the brown-out dip,
   2.12 us before VDD reached 1.0 V on the return.
-* Every other run met its rows. The least margins were 27 mV on trip_rise
-  (ff, -40 C, wcs, 1.45 V) and 30 uA... (placeholder)
+
+Every other run met its rows. The least margins there were 27 mV on
+trip_rise (ff, -40 C, wcs, 1.45 V), 68 mV on trip_fall (ff, -40 C, wcs,
+2.0 V), 4.6 us on the 100 us width (ss, -40 C, wcs, 1.45 V) and 30.3 nA on
+iq (ff, 125 C, bcs, 2.0 V).
 
 .. include:: por_crossings_extracted.rst
 
@@ -350,11 +355,11 @@ with ``--netlist`` set to the netlists/por.spice of that run's folder.
 7. Open items
 =============
 
+* The crossings of section 4 miss at sf, -40 C, bcs on the 10 ms ramp and
+  at ss, -40 C, bcs, 1.45 V after the brown-out dip (design review table,
+  section 8, R1 and R3). A 100 ms ramp at sf, -40 C, bcs releases RST_N at
+  0.64 V, in the cell before the resize too (R2), and no crossing runs it.
 * The detector does not settle within 1 us, so a 5 us dip to 100 mV below the
   falling trip leaves RST_N released (design review, D2). The locked
   brown-out row holds.
-* The rectifier's own rows were not rerun with the power-on reset on its
-  rail (the rect bench reads the rectifier cell only).
-* The crossings of section 4 miss at 125 C with bcs passives on a 2.0 V
-  rail and at -40 C on 100 us ramps and brown-out returns.
-* iq_low, the stretch row, is missed at tt and ss_hot.
+* iq_low, the stretch row, is missed at every locked corner.

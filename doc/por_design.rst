@@ -276,4 +276,14 @@ The following items are open.
 * db, the detector trigger's output, is pushed below ground on a fast
   falling edge as hb was, and nothing like CB holds it (design review
   table, section 7, E3).
-* The stretch row iq_low (50 nA) is missed at tt and ss_hot.
+* At sf, -40 C, bcs the start-up kick pulls p down before n rises, so MHC
+  charges the hold node while MDET, its gate still near ground, holds d
+  high, and RST_N is released for about 13 us at 0.73 V on a 10 ms ramp and
+  at 0.64 V on a 100 ms ramp (design review table, section 8, R1 and R2).
+* From a 1.45 V rail the brown-out dip to 0.7 V fires the fast-fall path only
+  for about 0.5 us at -40 C, which does not empty the hold node, so RST_N is
+  released in the dip at ss, -40 C, bcs (R3).
+* The falling trip on a 100 us ramp lies at 0.42 to 0.73 V at -40 C, below
+  the logic's 1.0 V (R4). No locked row reads it.
+* The stretch row iq_low (50 nA) is missed at every locked corner (102.4 nA
+  at ss_hot), because the detector now sinks 4 I.
