@@ -283,7 +283,8 @@ The following items are open.
 * From a 1.45 V rail the brown-out dip to 0.7 V fires the fast-fall path only
   for about 0.5 us at -40 C, which does not empty the hold node, so RST_N is
   released in the dip at ss, -40 C, bcs (R3).
-* The falling trip on a 100 us ramp lies at 0.42 to 0.73 V at -40 C, below
-  the logic's 1.0 V (R4). No locked row reads it.
+* The falling trip on a 100 us ramp lies at 0.40 to 0.93 V at the -40 C
+  crossings (0.40 V at ss, wcs, 2.0 V), in the runs of the datasheet's
+  section 4, below the logic's 1.0 V (R4). No locked row reads it.
 * The stretch row iq_low (50 nA) is missed at every locked corner (102.4 nA
   at ss_hot), because the detector now sinks 4 I.
