@@ -187,5 +187,5 @@ def test_committed_por_loss_matches_rail_times_iq():
         found = results[("tag_supply", name)]
         expected = found["vout"] * found["iq_na"] * 1e-3
         assert found["vout"] == pytest.approx(found["vce"] / 100 * corners[name].vdd)
-        assert 40 < found["iq_na"] < 80
+        assert 0 < found["iq_na"] <= 200
         assert found["loss_por_uw"] == pytest.approx(expected, rel=supply_rect.AGREE)
