@@ -10,22 +10,22 @@ The cell ``por`` watches the rectified rail and holds the tag's logic in
 reset while the rail is too low. RST_N stays low until VDD has passed the
 rising trip and a hold time has run out, and falls again once VDD drops below
 the falling trip. A PTAT reference sets a current I, and a long PMOS (MDET)
-compares the rail with a gate bias Ig R2, so the trip combines a threshold
-that falls with temperature and a resistor drop that rises with it. A Schmitt
-trigger squares the detector output and switches the gate bias between 5.5 I
-and 4 I for the hysteresis. A hold capacitor charged from a 4 I mirror sets
-the reset width, a fast-fall path clears it on a sudden drop, and a second
-Schmitt trigger drives RST_N. The cell holds no reference other than device
+against a sink of 4 I compares the rail with a gate bias Ig R2, so the trip
+combines a threshold that falls with temperature and a resistor drop that
+rises with it. A Schmitt trigger squares the detector output and switches
+the gate bias between 5.5 I and 4 I for the hysteresis. A hold capacitor
+charged from a 4 I mirror sets the reset width, a fast-fall path clears it
+and lifts the output trigger on a sudden drop, and a second Schmitt trigger
+drives RST_N. The cell holds no reference other than device
 thresholds and resistor ratios, and no ideal element. Its equations, sizing
 and behaviour below the device thresholds are given in *rudrect-primitives:
 power-on reset design note*. The top cell ``tag_supply`` places it on OUT
 of the signed-off rectifier.
 
-``signoff run signoff/por.toml`` at commit 55e1ed5 met every binding row on
-the extracted netlists at tt, ss_hot and ff_cold and under mismatch, passed
-DRC, LVS and extraction on both cells and caught both planted faults. It
-failed only on the pending rows that it asked to be removed, which commit
-e82f99d removed. The stretch row iq_low is missed.
+``signoff run signoff/por.toml`` at commit fd68235 ended in SIGNOFF PASS on
+both cells: every binding row met on the extracted netlists at tt, ss_hot
+and ff_cold and under mismatch, DRC, LVS and extraction passed, and both
+planted faults were caught. The stretch row iq_low is missed.
 
 
 1. Ports
@@ -67,7 +67,7 @@ The ports of both cells are listed below.
 ================
 
 The figures below are the extracted netlists' at the three locked corners, as
-``signoff run signoff/por.toml`` at commit 55e1ed5 wrote them to its
+``signoff run signoff/por.toml`` at commit fd68235 wrote them to its
 spec/values.csv, from which they were copied. The ramp rows use the ramp time
 the row names (10 ms for the trips, the worst of 1 us and 100 us for width
 and low level), the iq row the worse of 1.7 and 2.0 V, and the rail rows the
@@ -85,38 +85,38 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - Least margin
    * - trip_rise
      - 1.00 to 1.38 V
-     - 1.184 V
+     - 1.186 V
      - 1.298 V
-     - 1.085 V
+     - 1.092 V
      - 81.9 mV
    * - trip_fall
      - 0.85 to 1.33 V
-     - 1.027 V
-     - 1.096 V
-     - 0.960 V
-     - 110 mV
+     - 1.047 V
+     - 1.119 V
+     - 0.980 V
+     - 130 mV
    * - hysteresis
      - 50 to 300 mV
-     - 157 mV
-     - 202 mV
-     - 125 mV
-     - 75 mV
+     - 140 mV
+     - 179 mV
+     - 112 mV
+     - 62 mV
    * - width, 1 us ramp
      - 1 to 50 us
-     - 22.0 us
-     - 21.7 us
-     - 20.4 us
-     - 12.3 us (both ramps)
+     - 19.3 us
+     - 19.5 us
+     - 17.6 us
+     - 15.0 us (both ramps)
    * - width, 100 us ramp
      - 1 to 50 us
-     - 32.4 us
-     - 37.7 us
-     - 25.2 us
+     - 29.8 us
+     - 35.0 us
+     - 23.4 us
      -
    * - low_ramp
      - at most 0.2 V
-     - 30.6 mV
-     - 25.2 mV
+     - 31.9 mV
+     - 26.8 mV
      - 34.3 mV
      - 166 mV (all ramps)
    * - stall
@@ -127,16 +127,16 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 200 mV
    * - brownout
      - at most 0.2 V
-     - -0.8 mV
-     - -0.6 mV
-     - -6.1 mV
+     - -0.4 mV
+     - -0.4 mV
+     - -0.4 mV
      - 200 mV
    * - brownout_width
      - at least 1 us
-     - 22.5 us
-     - 22.1 us
-     - 20.9 us
-     - 19.9 us
+     - 19.8 us
+     - 20.0 us
+     - 18.1 us
+     - 17.1 us
    * - glitch
      - at least 0.8
      - 0.9999
@@ -145,48 +145,48 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 0.20
    * - power_cycle
      - at least 1 us
-     - 22.0 us
-     - 21.7 us
-     - 20.3 us
      - 19.3 us
+     - 19.5 us
+     - 17.6 us
+     - 16.6 us
    * - iq
      - at most 200 nA
-     - 52.3 nA
-     - 70.5 nA
-     - 46.6 nA
-     - 129.5 nA
+     - 76.9 nA
+     - 102.4 nA
+     - 69.6 nA
+     - 97.6 nA
    * - release_cycles, 2.0 V
      - at most 2000
-     - 297
-     - 298
-     - 275
-     - 1701
+     - 260
+     - 269
+     - 237
+     - 1731
    * - release_cycles_1v8
      - at most 2000
-     - 315
-     - 355
-     - 279
-     - 1645
+     - 282
+     - 330
+     - 245
+     - 1670
    * - rail_hold, 1.24 V
      - at most 0.2 V
-     - 0.25 mV
+     - 0.26 mV
      - 0.27 mV
-     - 0.23 mV
+     - 0.24 mV
      - 200 mV
    * - iq_low (stretch)
      - at most 50 nA
-     - 52.3 nA
-     - 70.5 nA
-     - 46.6 nA
-     - missed by 20.5 nA
+     - 76.9 nA
+     - 102.4 nA
+     - 69.6 nA
+     - missed by 52.4 nA
 
 The least margin of each row on the three netlists is listed below. The
-schematic column was made by ``python3 -m rudrect.study.por_prelayout`` on the
-schematic netlist of commit 55e1ed5 with pre_layout=0 marked on every
-transistor, which the study turns back to the models' default, and the
-pre-layout column by the same study on the sign-off's extracted por of
-commit 34ddb8d, whose layout is the same. The rail rows and area are not in
-that study.
+schematic column was made at commit e1dfd03 by ``python3 -m
+rudrect.study.por_prelayout`` on the schematic netlist of commit fd68235 with
+pre_layout=0 marked on every transistor, which the study turns back to the
+models' default, and the pre-layout column by the same study on the
+sign-off's extracted por of commit fd68235. The rail rows and area are not
+in that study.
 
 .. list-table::
    :header-rows: 1
@@ -197,53 +197,53 @@ that study.
      - Extracted
      - Extracted, pre_layout=1
    * - trip_rise
-     - 81.8 mV (ff_cold)
+     - 83.0 mV (ss_hot)
      - 81.9 mV (ss_hot)
-     - 80.8 mV (ss_hot)
+     - 79.7 mV (ss_hot)
    * - trip_fall
-     - 113 mV (ff_cold)
-     - 110 mV (ff_cold)
-     - 109 mV (ff_cold)
+     - 131 mV (ff_cold)
+     - 130 mV (ff_cold)
+     - 129 mV (ff_cold)
    * - hysteresis
-     - 68.6 mV (ff_cold)
-     - 75.0 mV (ff_cold)
-     - 76.6 mV (ff_cold)
+     - 58.4 mV (ff_cold)
+     - 61.9 mV (ff_cold)
+     - 64.7 mV (ff_cold)
    * - trip_rise_mc
-     - 24.5 mV (ff_cold, 13)
-     - 40.0 mV (ff_cold, 13)
-     - 40.7 mV (ff_cold, 13)
+     - 32.4 mV (ff_cold, 13)
+     - 61.0 mV (ff_cold, 16)
+     - 62.5 mV (ff_cold, 16)
    * - trip_fall_mc
-     - 68.0 mV (ff_cold, 13)
-     - 71.6 mV (ff_cold, 13)
-     - 71.0 mV (ff_cold, 13)
+     - 84.3 mV (ff_cold, 13)
+     - 105 mV (ff_cold, 16)
+     - 104 mV (ff_cold, 16)
    * - width
-     - 16.7 us (ff_cold)
-     - 12.3 us (ss_hot)
-     - 11.2 us (ss_hot)
+     - 14.1 us (ff_cold)
+     - 15.0 us (ss_hot)
+     - 13.9 us (ss_hot)
    * - low_ramp
      - 184 mV (ff_cold)
      - 166 mV (ff_cold)
-     - 162 mV (ff_cold)
+     - 161 mV (ff_cold)
    * - stall, brownout
      - 200 mV
      - 200 mV
      - 200 mV
    * - brownout_width
-     - 17.0 us (ff_cold)
-     - 19.9 us (ff_cold)
-     - 20.0 us (ff_cold)
+     - 14.5 us (ff_cold)
+     - 17.1 us (ff_cold)
+     - 17.2 us (ff_cold)
    * - glitch
      - 0.20
      - 0.20
      - 0.20
    * - power_cycle
+     - 14.0 us (ff_cold)
      - 16.6 us (ff_cold)
-     - 19.3 us (ff_cold)
-     - 19.5 us (ff_cold)
+     - 16.7 us (ff_cold)
    * - iq
-     - 129.5 nA (ss_hot, 2 V)
-     - 129.5 nA (ss_hot, 2 V)
-     - 129.5 nA (ss_hot, 2 V)
+     - 97.6 nA (ss_hot, 2 V)
+     - 97.6 nA (ss_hot, 2 V)
+     - 97.6 nA (ss_hot, 2 V)
 
 
 3. Mismatch
@@ -251,7 +251,7 @@ that study.
 
 The mismatch rows run 16 samples at tt and at ff_cold, the corner with the
 highest thresholds. The statistics of the extracted netlist in the sign-off
-run of section 2 are listed below. Sample 13 gives the lowest trips at both
+run of section 2 are listed below. Sample 16 gives the lowest trips at both
 corners.
 
 .. list-table::
@@ -266,28 +266,28 @@ corners.
      - Sigma
    * - trip_rise_mc
      - tt
-     - 1.139 V
-     - 1.244 V
-     - 1.196 V
-     - 30.8 mV
+     - 1.156 V
+     - 1.267 V
+     - 1.197 V
+     - 31.4 mV
    * - trip_rise_mc
      - ff_cold
-     - 1.040 V
-     - 1.146 V
-     - 1.098 V
-     - 31.2 mV
+     - 1.061 V
+     - 1.175 V
+     - 1.103 V
+     - 32.3 mV
    * - trip_fall_mc
      - tt
-     - 0.989 V
-     - 1.068 V
-     - 1.036 V
-     - 22.6 mV
+     - 1.022 V
+     - 1.102 V
+     - 1.055 V
+     - 24.0 mV
    * - trip_fall_mc
      - ff_cold
-     - 0.922 V
-     - 1.002 V
-     - 0.969 V
-     - 22.8 mV
+     - 0.955 V
+     - 1.038 V
+     - 0.988 V
+     - 24.6 mV
 
 
 4. Crossings
@@ -297,28 +297,28 @@ The ramp, brown-out and iq benches ran once outside CI on the extracted
 netlist of the sign-off run of section 2, at every skewed process and
 temperature end, with the passive corners at bcs and at wcs, on rails of
 1.45 and 2.0 V, and with the mismatch sample that gave the least trips in
-that run (sample 13). The runs were made at commit e82f99d by ``python3 -m
-rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 13
+that run (sample 16). The runs were made at commit 42b6ae7 by ``python3 -m
+rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 16
 --workers 6``, whose CSV is committed beside the report. The same crossings
 at 1.7 V without mismatch ran on an earlier schematic (*rudrect-primitives:
-power-on reset design note*, section 5).
+power-on reset design note*, section 5), and those of the cell before its
+detector was resized are in *rudrect-primitives: design review table*,
+section 8.
 
-The cell misses at these crossings, so its corners are not closed. The
-misses are listed below.
+The cell misses at three of the 192 runs, so its corners are not closed.
+The misses are listed below (design review table, section 8, R1 and R3).
 
-* At ss and sf, 125 C, bcs, on the 10 ms ramp to 2.0 V, RST_N rose through
-  VDD/2 at VDD = 0.41 and 0.32 V, where the devices are below threshold, so
-  the bench read the rising trip there. The same crossings on the ramp to
-  1.45 V gave 1.31 and 1.23 V.
-* At -40 C on the 100 us ramp, RST_N never fell through VDD/2 during the
-  fall, at every crossing with the 2.0 V rail and at the wcs ones with 1.45
-  V, so those runs are void. The fall is too fast for the detector and too
-  slow for the fast-fall path (design review, D2).
-* At -40 C after the brown-out dip, RST_N was released on the return edge
-  before VDD reached 1.0 V at six crossings with the 2.0 V rail (widths of
-  -3.3 to -0.05 us), and at four crossings with 1.45 V no release was found.
-* trip_fall kept 39.8 mV of margin (ff, -40 C, wcs, 2.0 V) and iq 87 nA (ss,
-  125 C, bcs, 2.0 V).
+* At sf, -40 C, bcs, on the 10 ms ramp, RST_N rose through VDD/2 at VDD =
+  0.725 V (1.45 V rail) and 0.737 V (2.0 V rail) and stayed up for about
+  13 us, before the reference had started, so the bench read the rising
+  trip there and low_max reached 0.772 and 0.777 V.
+* At ss, -40 C, bcs, 1.45 V, RST_N was released during the brown-out dip,
+  2.12 us before VDD reached 1.0 V on the return.
+
+Every other run met its rows. The least margins there were 27 mV on
+trip_rise (ff, -40 C, wcs, 1.45 V), 68 mV on trip_fall (ff, -40 C, wcs,
+2.0 V), 4.6 us on the 100 us width (ss, -40 C, wcs, 1.45 V) and 30.3 nA on
+iq (ff, 125 C, bcs, 2.0 V).
 
 .. include:: por_crossings_extracted.rst
 
@@ -326,12 +326,17 @@ misses are listed below.
 5. Current and area
 ===================
 
-After release the cell draws the current of MPD, MPA, ML and MG1, 7 I in
-all, and the rail moves it by less than 0.3 nA between 1.7 and 2.0 V (section
-2). The cell ``por`` is 135.9 by 117.3 um (15934 um2, against the
-specification's 20000 um2), about half of it the rhigh serpentines of R1,
-R2 and RM. ``tag_supply`` is 110050 um2, most of it the rectifier's
-store.
+After release the cell draws the current of MPD and MPA (I each), ML and MG1
+(4 I each), 10 I in all, and the rail moves it by less than 0.4 nA between
+1.7 and 2.0 V (section 2). The cell ``por`` is 18336 um2 (its bounding box,
+against the specification's 20000 um2), about half of it the rhigh
+serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
+111800 um2, most of it the rectifier's store. With the power-on reset on
+OUT the rectifier's PCE is lower by 0.25 to 0.38 points and its VCE by at
+most 0.04 points at its three locked corners, on the extracted tag_supply
+of the sign-off of section 2 against the rectifier extracted by ``signoff
+extract signoff/rectifier.toml rectifier`` at the same layout
+(*rudrect-primitives: rectifier with the power-on reset on OUT*).
 
 
 6. Waveforms
@@ -350,11 +355,11 @@ with ``--netlist`` set to the netlists/por.spice of that run's folder.
 7. Open items
 =============
 
+* The crossings of section 4 miss at sf, -40 C, bcs on the 10 ms ramp and
+  at ss, -40 C, bcs, 1.45 V after the brown-out dip (design review table,
+  section 8, R1 and R3). A 100 ms ramp at sf, -40 C, bcs releases RST_N at
+  0.64 V, in the cell before the resize too (R2), and no crossing runs it.
 * The detector does not settle within 1 us, so a 5 us dip to 100 mV below the
   falling trip leaves RST_N released (design review, D2). The locked
   brown-out row holds.
-* The rectifier's own rows were not rerun with the power-on reset on its
-  rail (the rect bench reads the rectifier cell only).
-* The crossings of section 4 miss at 125 C with bcs passives on a 2.0 V
-  rail and at -40 C on 100 us ramps and brown-out returns.
-* iq_low, the stretch row, is missed at tt and ss_hot.
+* iq_low, the stretch row, is missed at every locked corner.
