@@ -799,9 +799,10 @@ The main steps are listed below.
      - F2 and F3 mended; F1 at ff and fs still missed
    * - T10
      - T1, T8, ML at 4 I and MDET at twice its width
-     - every run passed, but trip_rise rose to 1.363 V at ss_hot and to
-       1.387 V at ss, 125 C, bcs, 2.0 V, and the 100 us width at ss, -40 C,
-       wcs, 2.0 V was 50.66 us
+     - every run of F1 to F3 passed, but trip_rise rose to 1.363 V at
+       ss_hot and to 1.387 V at ss, 125 C, bcs, 2.0 V, over its 1.38 V, and
+       the 100 us width at ss, -40 C, wcs, 2.0 V was 50.66 us, over its
+       50 us
    * - T12
      - T10 with MFB as an NMOS from VDD to hb with its gate on f, MFN back
        at 0.5/4 um, R2 10 % shorter and CH 15 % smaller
@@ -813,9 +814,9 @@ The main steps are listed below.
      - every run of F1 and F2 passed (least falling trip on the 100 us ramp
        0.419 V at ss, -40 C, wcs, 2.0 V)
 
-MDR was left out, because T13 needed it nowhere and with it the detector
-trigger would clear RST_N on a slow fall without MDIS, which would hide the
-no_discharge fault. T13 was given to a fresh reviewer before it was taken.
+MDR was left out, because T13 passed every run of F1 and F2 without it, and
+with it the detector trigger would clear RST_N on a slow fall without MDIS,
+which would hide the no_discharge fault.
 
 The proposal given to the reviewer was T12, with MDR, as a schematic netlist
 and as the extracted netlist with the change patched in. The reviewer was
