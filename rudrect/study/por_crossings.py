@@ -345,8 +345,11 @@ def read_csv(path, runs, conditions):
     return results
 
 
-def list_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def list_table(header, body, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
     for row in [header] + body:
         for index, value in enumerate(row):
             lines.append(("   * -" if index == 0 else "     -") + (f" {value}" if value else ""))

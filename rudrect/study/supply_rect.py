@@ -10,6 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from rudrect.study import point, por_prelayout
+from rudrect.study.por_crossings import list_table
 
 ROOT     = pathlib.Path(__file__).resolve().parents[2]
 COMMAND  = "python3 -m rudrect.study.supply_rect"
@@ -204,17 +205,6 @@ def hand_check(found):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-def list_table(header, body, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
-    for row in [header] + body:
-        for index, value in enumerate(row):
-            lines.append(("   * -" if index == 0 else "     -") + (f" {value}" if value else ""))
-    return lines + [""]
-
-
 def heading(text, rule="="):
     return [text, rule * len(text), ""]
 
@@ -292,9 +282,9 @@ def rst(results, corners, command, revision, paths, file_name, from_csv=None, iq
     else:
         lines += [f"The POR's probed loss is checked against the settled rail (VCE times "
                   f"2.0 V) times the reset's quiescent current. The current is the iq bench's "
-                  f"figure on the extracted reset at 1.7 and 2.0 V, as the reset's sign-off at "
-                  f"commit 55e1ed5 wrote it to {iq_path} (*rudrect-primitives: power-on "
-                  f"reset*, section 2), taken on the line through both rails at the settled "
+                  f"figure on the extracted reset at 1.7 and 2.0 V, as the reset's sign-off "
+                  f"wrote it to {iq_path} (*rudrect-primitives: power-on reset*, section 2, "
+                  f"names that run), taken on the line through both rails at the settled "
                   f"rail. The check passes where the ratio lies within "
                   f"{AGREE:.0%} of 1.", ""]
         lines += ["The hand check at each corner is listed below.", ""]
