@@ -899,17 +899,19 @@ ramps at ss_hot, ff_cold, sf, 125 C, bcs and ss, -40 C, wcs, hb at most
 did not run the rail benches, the area, mismatch at tt or the full 16
 samples, or the stall bench at the crossings.
 
-T13, the reviewed change without MDR, was taken, because it mends F1 to F3
-at every crossing where they were found and holds every locked row, while
-R1 and R3 stay open with the crossings row.
+T13, the reviewed T12 without MDR, was taken, because in the trials it passed
+every run of F1 and F2 that it was given (T13 itself did not run the F3
+crossings or the locked corners, which T12 passed), while R1 and R3 stay
+open with the crossings row.
 
 The taken change was signed off at commit fd68235 (``signoff run
 signoff/por.toml``: SIGNOFF PASS on por and tag_supply) and its crossings
 were run on that extraction with sample 16, the sample with the lowest
 trips in that sign-off (*rudrect-primitives: power-on reset*, section 4).
-F1 to F3 held at every crossing. R1 was found there at sf, -40 C, bcs on
-both rails (0.725 and 0.737 V), and R3 at ss, -40 C, bcs, 1.45 V (width
--2.12 us), where the reviewer's fs case held (10.75 us). R6 gave 1.027 V at
+F1 and F3 held at every crossing, and F2 at every crossing but ss, -40 C,
+bcs, 1.45 V, where RST_N was still released in the dip (R3, width
+-2.12 us) while the reviewer's fs case held (10.75 us). R1 was found there
+at sf, -40 C, bcs on both rails (0.725 and 0.737 V). R6 gave 1.027 V at
 ff, -40 C, wcs, 1.45 V.
 
 

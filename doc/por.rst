@@ -335,7 +335,8 @@ serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
 OUT the rectifier's PCE is lower by 0.25 to 0.38 points and its VCE by at
 most 0.04 points at its three locked corners, on the extracted tag_supply
 of the sign-off of section 2 against the rectifier extracted by ``signoff
-extract signoff/rectifier.toml rectifier`` at the same layout
+extract signoff/rectifier.toml rectifier`` at the same layout, in runs of
+``python3 -m rudrect.study.supply_rect`` at commit 3963e5a
 (*rudrect-primitives: rectifier with the power-on reset on OUT*).
 
 
