@@ -45,7 +45,8 @@ NETS = {
     "N14":   {"D": "dg",    "G": "db",  "S": "GND", "B": "GND"},
 
     # hold
-    "MHC":   {"D": "hc",    "G": "p",   "S": "VDD", "B": "VDD"},
+    "MHX":   {"D": "hx",    "G": "s",   "S": "VDD", "B": "VDD"},
+    "MHC":   {"D": "hc",    "G": "p",   "S": "hx",  "B": "VDD"},
     "MHG":   {"D": "h",     "G": "db",  "S": "hc",  "B": "VDD"},
     "CH":    {"P": "h",     "M": "GND"},
     "MDIS":  {"D": "h",     "G": "db",  "S": "GND", "B": "GND"},
@@ -86,7 +87,7 @@ def kind(role):
 # gate strap faces the channel. The rhigh units sit in rows under the NMOS
 # row, turned over so that their P heads face up, and the caps share the
 # last row with the second RM unit.
-PMOS_ROW = ["MHC", "MG1", "MPD", "MPA", "MG2", "MGS", "MDET", "P11", "P12", "P13", "P14",
+PMOS_ROW = ["MHX", "MHC", "MG1", "MPD", "MPA", "MG2", "MGS", "MDET", "P11", "P12", "P13", "P14",
             "MHG", "MCL", "P21", "P22", "P23", "P24", "MFP"]
 NMOS_ROW = ["MNS", "MK", "MNA", "ML", "MNB", "MBAD", "N11", "N12", "N13", "N14", "MDIS",
             "MFN", "MFD", "MFH", "MFR", "MFB", "N21", "N22", "N23", "N24"]
