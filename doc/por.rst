@@ -16,13 +16,14 @@ rises with it. A Schmitt trigger squares the detector output and switches
 the gate bias between 5.5 I and 4 I for the hysteresis. A hold capacitor
 charged from a 4 I mirror sets the reset width, a fast-fall path clears it
 and lifts the output trigger on a sudden drop, and a second Schmitt trigger
-drives RST_N. The cell holds no reference other than device
+drives RST_N. The hold source is cut while the start-up node is up, so the
+start-up kick of the reference cannot charge the hold capacitor. The cell holds no reference other than device
 thresholds and resistor ratios, and no ideal element. Its equations, sizing
 and behaviour below the device thresholds are given in *rudrect-primitives:
 power-on reset design note*. The top cell ``tag_supply`` places it on OUT
 of the signed-off rectifier.
 
-``signoff run signoff/por.toml`` at commit fd68235 ended in SIGNOFF PASS on
+``signoff run signoff/por.toml`` at commit f71602e ended in SIGNOFF PASS on
 both cells: every binding row met on the extracted netlists at tt, ss_hot
 and ff_cold and under mismatch, DRC, LVS and extraction passed, and both
 planted faults were caught. The stretch row iq_low is missed.
@@ -67,7 +68,7 @@ The ports of both cells are listed below.
 ================
 
 The figures below are the extracted netlists' at the three locked corners, as
-``signoff run signoff/por.toml`` at commit fd68235 wrote them to its
+``signoff run signoff/por.toml`` at commit f71602e wrote them to its
 spec/values.csv, from which they were copied. The ramp rows use the ramp time
 the row names (10 ms for the trips, the worst of 1 us and 100 us for width
 and low level), the iq row the worse of 1.7 and 2.0 V, and the rail rows the
@@ -86,9 +87,9 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
    * - trip_rise
      - 1.00 to 1.38 V
      - 1.186 V
-     - 1.298 V
+     - 1.299 V
      - 1.092 V
-     - 81.9 mV
+     - 81.4 mV
    * - trip_fall
      - 0.85 to 1.33 V
      - 1.047 V
@@ -98,27 +99,27 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
    * - hysteresis
      - 50 to 300 mV
      - 140 mV
-     - 179 mV
+     - 180 mV
      - 112 mV
      - 62 mV
    * - width, 1 us ramp
      - 1 to 50 us
-     - 19.3 us
-     - 19.5 us
-     - 17.6 us
-     - 15.0 us (both ramps)
+     - 19.7 us
+     - 19.9 us
+     - 18.0 us
+     - 14.7 us (both ramps)
    * - width, 100 us ramp
      - 1 to 50 us
-     - 29.8 us
-     - 35.0 us
-     - 23.4 us
+     - 30.2 us
+     - 35.3 us
+     - 23.6 us
      -
    * - low_ramp
      - at most 0.2 V
-     - 31.9 mV
-     - 26.8 mV
-     - 34.3 mV
-     - 166 mV (all ramps)
+     - 33.7 mV
+     - 27.3 mV
+     - 36.6 mV
+     - 163 mV (all ramps)
    * - stall
      - at most 0.2 V
      - 0.0 mV
@@ -127,16 +128,16 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 200 mV
    * - brownout
      - at most 0.2 V
-     - -0.4 mV
-     - -0.4 mV
-     - -0.4 mV
+     - -0.2 mV
+     - -0.2 mV
+     - -0.2 mV
      - 200 mV
    * - brownout_width
      - at least 1 us
-     - 19.8 us
-     - 20.0 us
-     - 18.1 us
-     - 17.1 us
+     - 20.2 us
+     - 20.4 us
+     - 18.5 us
+     - 17.5 us
    * - glitch
      - at least 0.8
      - 0.9999
@@ -145,10 +146,10 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 0.20
    * - power_cycle
      - at least 1 us
-     - 19.3 us
-     - 19.5 us
-     - 17.6 us
-     - 16.6 us
+     - 19.6 us
+     - 19.9 us
+     - 18.0 us
+     - 17.0 us
    * - iq
      - at most 200 nA
      - 76.9 nA
@@ -157,21 +158,21 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 97.6 nA
    * - release_cycles, 2.0 V
      - at most 2000
-     - 260
-     - 269
-     - 237
-     - 1731
+     - 265
+     - 275
+     - 242
+     - 1725
    * - release_cycles_1v8
      - at most 2000
-     - 282
-     - 330
-     - 245
-     - 1670
+     - 288
+     - 335
+     - 250
+     - 1665
    * - rail_hold, 1.24 V
      - at most 0.2 V
+     - 0.25 mV
      - 0.26 mV
-     - 0.27 mV
-     - 0.24 mV
+     - 0.23 mV
      - 200 mV
    * - iq_low (stretch)
      - at most 50 nA
@@ -251,8 +252,13 @@ in that study.
 
 The mismatch rows run 16 samples at tt and at ff_cold, the corner with the
 highest thresholds. The statistics of the extracted netlist in the sign-off
-run of section 2 are listed below. Sample 16 gives the lowest trips at both
-corners.
+run of section 2 are listed below. Samples 14 and 15 give the lowest trips
+at both corners, within 0.3 mV of each other on the rising trip and 1.4 mV on
+the falling trip, sample 14 the lower rising and sample 15 the lower falling
+trip. Each sample is drawn from its seed in the order of the netlist's
+instances, so with MHX added every sample holds other draws than in the cell
+before it (lowest rising trip 1.061 V at ff_cold, sample 16), while the trips
+without mismatch moved by at most 0.51 mV.
 
 .. list-table::
    :header-rows: 1
@@ -266,28 +272,28 @@ corners.
      - Sigma
    * - trip_rise_mc
      - tt
-     - 1.156 V
-     - 1.267 V
-     - 1.197 V
-     - 31.4 mV
+     - 1.132 V
+     - 1.282 V
+     - 1.180 V
+     - 36.3 mV
    * - trip_rise_mc
      - ff_cold
-     - 1.061 V
-     - 1.175 V
-     - 1.103 V
-     - 32.3 mV
+     - 1.037 V
+     - 1.190 V
+     - 1.086 V
+     - 37.0 mV
    * - trip_fall_mc
      - tt
-     - 1.022 V
-     - 1.102 V
-     - 1.055 V
-     - 24.0 mV
+     - 1.003 V
+     - 1.115 V
+     - 1.042 V
+     - 28.7 mV
    * - trip_fall_mc
      - ff_cold
-     - 0.955 V
-     - 1.038 V
-     - 0.988 V
-     - 24.6 mV
+     - 0.937 V
+     - 1.050 V
+     - 0.976 V
+     - 29.3 mV
 
 
 4. Crossings
@@ -328,7 +334,7 @@ iq (ff, 125 C, bcs, 2.0 V).
 
 After release the cell draws the current of MPD and MPA (I each), ML and MG1
 (4 I each), 10 I in all, and the rail moves it by less than 0.4 nA between
-1.7 and 2.0 V (section 2). The cell ``por`` is 18336 um2 (its bounding box,
+1.7 and 2.0 V (section 2). The cell ``por`` is 18422 um2 (its bounding box,
 against the specification's 20000 um2), about half of it the rhigh
 serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
 111800 um2, most of it the rectifier's store. With the power-on reset on

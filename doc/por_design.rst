@@ -59,8 +59,8 @@ section 10.1, with the detector changed before the trial recorded in
      - P11 to N13, inverter P14, N14
      - squares the detector output d into db and dg; dg switches MGS
    * - hold
-     - MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH, MFR,
-       MFB
+     - MHX, MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH,
+       MFR, MFB
      - CH charged from a 4 I mirror after the rail is good, emptied on a low
        rail
    * - output
@@ -90,16 +90,23 @@ hold d low. MNS clears s once n carries current. On slow ramps the loop
 starts from leakage, at about 0.5 V at tt and 0.42 V at 125 C. Below that
 s sits near half the rail, and MBAD (8/1 um) must outweigh MDET, whose gate
 is still near ground, or the detector reports a good rail at 0.3 V and the
-hold node charges.
+hold node charges. At sf, -40 C MBAD does not outweigh MDET, and d rises with
+the rail from about 0.55 V. The kick then pulls p to within 0.2 V of ground
+while the reference is still starting, and MHC would fill CH in under 100 us.
+MHX, a PMOS in series with MHC whose gate is on s, keeps the hold source off
+until MNS has cleared s, and by then ML holds d low.
 
 CH is charged through MHG from MHC, a 4 I mirror of the reference, while db
-reports a good rail, and emptied by MDIS otherwise. The hold time is C V / 4 I
+reports a good rail and s is low, and emptied by MDIS otherwise. The hold time is C V / 4 I
 to the upper threshold of the output trigger (1.13 V at 1.7 V, tt). On a
 fast fall, m stays near the old rail on CM (RM CM about 20 us). Once m is a
 threshold above VDD, MFP drives f up to m, and f turns on MFD, MFH and MFR,
 which clear d, the hold node and RST_N from the charge on CM, and MFB, which
 lifts hb towards VDD against CB, so that P24 stays off once f decays. On a
-10 ms fall m lags VDD by 4 mV and the path stays off. On a 100 us fall from
+10 ms fall m lags VDD by 4 mV and the path stays off. In a dip from 1.45
+to 0.7 V at ss, -40 C, f rises to only about 0.65 V for some 1.5 us, and at
+0.7 V the detector trigger drives db up too slowly for MDIS, so MFH (8/1 um)
+is drawn wide enough to empty CH within that pulse. On a 100 us fall from
 2.0 V it lags by about 0.4 V, and at -40 C with slow PMOS the path can fire
 late in the fall, below the falling trip.
 
@@ -159,13 +166,17 @@ outweighs MFN once m is a threshold above the rail.
 
 RST_N must stay low for VDD from 0.6 V up to the rising trip, including the
 range where the devices are below threshold. CH can only be charged by MHC,
-a mirror of the reference, so until the reference carries current the hold
+a mirror of the reference, through MHX, which is off while the start-up node
+s is up, so until the reference carries current and has cleared s the hold
 node stays at 0 V whatever the detector reports, and the output trigger and
 driver keep RST_N low. These are CMOS stages whose inputs sit at VDD or at
 0 V, so below threshold the conducting device still outweighs the other by
 about exp(VDD / n Ut), and RST_N follows GND down to a few hundred millivolts
 of VDD. On fast ramps CS also holds d low through MBAD. Once the reference
-runs, ML holds d low until the rising trip. The highest RST_N while VDD
+runs, ML holds d low until the rising trip. With MBAD left out of the
+schematic at tt, the 10 ms ramp released RST_N at 0.48 V without MHX and at
+the rising trip of 1.18 V with it (tests/test_por_runs.py, at commit
+f71602e). The highest RST_N while VDD
 rose from 0.6 to 1.0 V was 19 mV (1 us ramp, ff_cold) in the sign-off run of
 section 5.
 
@@ -180,7 +191,7 @@ takes over (*rudrect-primitives: design review table*, section 7).
 
 CH also empties without gate drive when VDD collapses. The drain of MCL (p+
 in a VDD-tied n-well, gate and source on VDD) forward-biases once h is a
-diode drop above VDD, and MHG and MHC conduct backwards into VDD, so h
+diode drop above VDD, and MHG, MHC and MHX conduct backwards into VDD, so h
 follows a falling VDD. With MDIS and MFH both removed, the power-cycle bench
 still finds a reset width of at least 1 us after 10 us at 0 V
 (tests/test_por_runs.py, review finding P4).
@@ -189,7 +200,7 @@ still finds a reset width of at least 1 us after 10 us at 0 V
 4. Layout
 =========
 
-The cell is 143.5 by 127.8 um (18336 um2). The PMOS devices stand in one row
+The cell is 143.5 by 128.4 um (18422 um2). The PMOS devices stand in one row
 at the top, the NMOS devices in a row turned over below it, so that every
 gate strap faces the channel between the rows. Each device keeps its own
 tie ring, and the rings of a row are joined on their channel side into one

@@ -141,10 +141,51 @@ def test_dip_just_below_the_falling_trip_asserts_reset(slow_ramp, tmp_path):
 
 def test_hold_cap_empties_without_gate_drive(tmp_path):
     # P4: with MDIS and MFH gone only the drain diode of MCL and the backward
-    # path through MHG and MHC empty CH while VDD sits at 0 V for 10 us
+    # path through MHG, MHC and MHX empty CH while VDD sits at 0 V for 10 us
     code, figures, output = run_bench(tmp_path, "por_cycle.sp", drop=["MDIS", "MFH"])
     assert code == 0, output[-2000:]
     assert figures["width_us"] >= 1
+
+
+# ----------------------------------------------------------------------------
+# Start-up kick and the hold source
+# ----------------------------------------------------------------------------
+def without_mhx(netlist):
+    """The cell with MHC's source back on VDD and MHX left out."""
+    lines = netlist.splitlines()
+    kept = [line for line in lines if not line.startswith("XMHX ")]
+    assert len(kept) == len(lines) - 1
+    mhc = [index for index, line in enumerate(kept) if line.startswith("XMHC ")]
+    assert len(mhc) == 1
+    pins = kept[mhc[0]].split()
+    assert pins[1:5] == ["hc", "p", "hx", "VDD"]
+    pins[3] = "VDD"
+    kept[mhc[0]] = " ".join(pins)
+    return "\n".join(kept) + "\n"
+
+
+def test_kick_cannot_charge_the_hold_node(tmp_path):
+    # With MBAD left out d reports a good rail from about 0.5 V, as MBAD
+    # losing to MDET does at sf, -40 C, and MHX must keep the kick of p off CH
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-2)], drop=["MBAD"])
+    assert code == 0, output[-2000:]
+    assert figures["trip_rise"] >= 1.0
+    assert figures["low_max"] <= 0.2
+
+
+def test_kick_charges_the_hold_node_without_mhx(tmp_path):
+    # the same run without MHX releases RST_N near 0.5 V, so the case above
+    # depends on MHX
+    assert NETLIST.is_file(), "run make netlists first"
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-2)],
+                                      netlist=without_mhx(NETLIST.read_text()), drop=["MBAD"])
+    assert code == 0, output[-2000:]
+    assert figures["trip_rise"] < 0.8
+
+
+def test_without_mhx_refuses_a_cell_without_it():
+    with pytest.raises(AssertionError):
+        without_mhx(".subckt por VDD RST_N GND\nXMHC hc p VDD VDD sg13_hv_pmos w=8u l=4u\n.ends\n")
 
 
 # ----------------------------------------------------------------------------
