@@ -46,8 +46,9 @@ class Inputs:
 # MBAD holds d low while the start-up node s is up, against MDET whose gate
 # is still near ground before the reference has started.
 # MHX cuts the hold source while s is up, because the start-up kick pulls p
-# low and MHC would charge CH before the detector has settled. MFH is drawn
-# wide enough to empty CH within the short fast-fall pulse of a cold dip.
+# low and MHC would charge CH before the detector has settled. MFN is drawn at
+# the longest gate, so that in a dip to 0.7 V at -40 C, where its gate sits on
+# the low rail, MFP can still lift f well above the rail.
 # A device wider than the widest finger is drawn in equal fingers.
 MOS = {
     "MPD": (2, 4), "MPA": (2, 4), "MNA": (4, 8), "MNB": (4 * MIRROR, 8),
@@ -57,7 +58,7 @@ MOS = {
     "P11": (1, 1), "P12": (1, 1), "P13": (1, 1), "N11": (1, 1), "N12": (1, 1), "N13": (1, 1),
     "P14": (1, 1), "N14": (1, 1),
     "MHX": (1, 1), "MHC": (8, 4), "MHG": (1, 1), "MDIS": (2, 1), "MCL": (2, 1),
-    "MFP": (4, 1), "MFN": (0.5, 4), "MFD": (1, 1), "MFH": (8, 1), "MFR": (2, 1), "MFB": (1, 1),
+    "MFP": (4, 1), "MFN": (0.5, 10), "MFD": (1, 1), "MFH": (2, 1), "MFR": (2, 1), "MFB": (1, 1),
     "P21": (1, 1), "P22": (1, 1), "P23": (1, 1), "N21": (1, 1), "N22": (1, 1), "N23": (1, 1),
     "P24": (2, 1), "N24": (2, 1),
 }
