@@ -35,7 +35,10 @@ if first < 0 or first > 300e-6
 end
 
 * dip and recovery
-meas tran low_min min v(RST_N) from = 300e-6 to = 307e-6
+* lowest RST_N while VDD sits at vdip; the return edge is left out,
+* because RST_N pulled down there only would pass a reset never asserted
+* in the dip
+meas tran low_min min v(RST_N) from = 301e-6 to = 306e-6
 let t10 = -1
 let release = -1
 meas tran t10 when v(VDD) = 1.0 rise = 1 from = 306e-6

@@ -101,6 +101,23 @@ def test_ramp_without_a_crossing_fails(tmp_path, netlist, why):
     assert why in output
 
 
+def pulled_down_from(start_us):
+    """A stand-in cell that follows VDD, released at 20 us, and pulls RST_N
+    down from start_us until 330 us."""
+    return (".subckt por VDD RST_N GND\n"
+            f"Bout RST_N GND V = (time > 20u && (time < {start_us}u || time > 330u)) ? v(VDD) : 0\n"
+            ".ends\n")
+
+
+@pytest.mark.parametrize("start_us, asserted", [(305.5, True), (306.5, False)])
+def test_brownout_low_reads_the_dip_only(tmp_path, start_us, asserted):
+    # the dip sits at vdip from 301 to 306 us, and the return edge ends at 307 us
+    code, figures, output = run_bench(tmp_path, "por_brownout.sp", netlist=pulled_down_from(start_us))
+    assert code == 0, output[-2000:]
+    assert (figures["low_min"] <= 0.2) == asserted
+    assert figures["width_us"] > 20
+
+
 @pytest.mark.parametrize("bench", ["por_brownout.sp", "por_cycle.sp", "por_iq.sp"])
 def test_bench_without_a_release_fails(tmp_path, bench):
     code, figures, _ = run_bench(tmp_path, bench, netlist=STUCK_LOW)
