@@ -915,8 +915,135 @@ at sf, -40 C, bcs on both rails (0.725 and 0.737 V). R6 gave 1.027 V at
 ff, -40 C, wcs, 1.45 V.
 
 
-9. Checked and found sound
-==========================
+9. Start-up kick and the cold dip
+==================================
+
+R1 and R3 of section 8, and R2, were read from node waveforms (d, db, h, hb,
+f, m, gd, p, n and s saved) of plain ngspice runs of the sign-off decks on the
+extracted por of commit fd68235 with mismatch sample 16, made through the
+crossings study's own runner at commit baf373e.
+
+* R1 and R2. At sf, -40 C, bcs on the 10 ms ramp, d rose with VDD from about
+  0.55 V, because gd sat at 0 V and MBAD, with s at about 0.75 VDD, did not
+  outweigh MDET, so db was low from 0.6 V. h stayed below 0.07 V until the
+  start-up kick pulled p to 0.20 V at VDD = 0.72 V. MHC then filled CH
+  within 100 us, and RST_N followed VDD until ML, once n was up, pulled d
+  low at about 0.8 V. On the 100 ms ramp the kick came at 0.65 V.
+* R3. At ss, -40 C, bcs, 1.45 V, f peaked at 0.68 V for about 1.5 us in the
+  dip to 0.7 V. MFH took h from 0.83 to 0.58 V, and d fell by 302 us, but db
+  reached only 0.42 V by 306 us, so MDIS never emptied h, and P24 lifted
+  RST_N through VDD/2 at about 304 us.
+
+The trials below were made on edited copies of that netlist, the new device
+without layout parasitics, through the same runner, with sample 16. The
+trial scripts were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Trial
+     - Change on the extracted netlist
+     - Result
+   * - T14
+     - MHX, a PMOS (1/1 um) from VDD to MHC's source with its gate on s
+     - R1 mended (trip_rise 1.089 V on a 2.0 V rail and 1.086 V on 1.45 V,
+       10 ms ramp) and R2 (1.079 V, 100 ms ramp, 1.45 V); R3 still missed
+       (width -2.17 us)
+   * - T15
+     - T14 with MFH at 8/1 um
+     - width 13.64 us at the R3 case; R1 and R2 as in T14; 15 further runs
+       met their rows (ramps at ss and sf, 125 C, bcs, 2.0 V, at ff, -40 C,
+       wcs, 1.45 V and at the locked corners, brown-outs at ss, fs and ff,
+       -40 C and ss, 125 C, power cycle, glitch, iq 169.8 nA at ff, 125 C,
+       bcs, 2.0 V)
+   * - T16
+     - T14 with P11 and P12 at 4/1 um
+     - R3 still missed (-2.30 us)
+   * - T17
+     - T14 with MDIS at 8/1 um
+     - R3 still missed (-2.18 us)
+
+T15 was given to a fresh reviewer with the plan of the power-on reset and
+its locked limits, and the reviewer ran the sign-off decks on the proposal
+and on the signed-off extraction. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 7 24 22
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R7
+     - T15 does not assert RST_N in the cold dip, and the brown-out bench
+       does not see it.
+     - ss, -40 C, bcs, 1.45 V, sample 16: RST_N stayed between 0.69 and
+       0.73 V from 301 to 306 us. The wider MFH loads f, whose peak fell
+       from 0.688 to 0.593 V, so MFR no longer pulled RST_N down, and db did
+       not rise at 0.7 V. RST_N fell only on the return edge at VDD near
+       1.1 V, inside the bench's window for low_min (300 to 307 us), so the
+       row read 16 uV and the width 13.64 us.
+     - serious
+     - MFH kept at 2/1 um and MFN drawn 0.5/10 um (T18, T19). The bench
+       reads low_min from 301 to 306 us, while VDD sits at the dip.
+     - T19 below; tests/test_por_runs.py, a stand-in cell pulled down from
+       305.5 us (asserted) and from 306.5 us (not asserted).
+   * - R8
+     - MHX holds only while d falls before s.
+     - Once MNS clears s, p is still near 0.1 V and MHC fully on, so CH would
+       fill if d were still high. d fell 99 us (1.45 V) and 144 us (2.0 V)
+       before s on the 10 ms ramp at sf, -40 C, bcs, and 18.7 to 36 us
+       before it on the 100 ms ramp over samples 1 to 16, where every
+       sample held (trip_rise 1.079 to 1.194 V).
+     - minor
+     - Accepted. Both follow n, MNS on s and ML on d.
+     - reviewer's runs; the 10 ms ramps of the crossings below.
+   * - R9
+     - The reset width grows by about 0.5 us.
+     - 45.88 against 45.36 us on the 100 us ramp at ss, -40 C, wcs, 1.45 V,
+       4.1 us from the 50 us limit. MHX opens only once MNS has cleared s.
+     - minor
+     - Accepted.
+     - the crossings below.
+
+The reviewer found no other figure moved by more than a few tenths of a
+microsecond in its runs of ramps at 1 us to 100 ms, brown-outs, glitches,
+power cycles, stall and iq at the cold and hot crossings, with s between
+-0.15 and 0.89 V throughout. It did not run ramps at fs, -40 C, at sf and
+ss, -40 C with wcs, or at 125 C with wcs, brown-outs at sf and fs, the
+locked corners other than their 10 ms ramps, area or layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Trial
+     - Change on the extracted netlist
+     - Result
+   * - T18
+     - T14 with MFN at 0.5/16 um
+     - highest RST_N from 301.5 to 306 us at most 0.16 mV at the R3 case
+       (f peak 1.18 V) and at eight further dips (ss, -40 C, bcs, 2.0 V;
+       fs, sf and ff, -40 C, bcs, ss, -40 C, wcs, ff, 125 C, bcs and ss,
+       125 C, wcs, all at 1.45 V; tt); the runs of T15 met their rows
+   * - T19
+     - T14 with MFN at 0.5/10 um, the kit's longest gate (the sizing check
+       refuses 16 um)
+     - highest RST_N in the dip at most 0.15 mV at eight dips at -40 C (ss,
+       bcs on both rails; fs, sf and ff, bcs, and ss, ff and fs, wcs, at
+       1.45 V), f peak 1.07 V at the R3 case
+
+T19 was taken. MFN is the only device whose gate sits on the rail in the
+fast-fall path, so in a dip its drive falls with VDD while MFP's rises with
+m - VDD, and the longer gate leaves f near m.
+
+
+10. Checked and found sound
+===========================
 
 *Design review of the first-release plan*, section 3, found the following
 sound by its trials, and none of them needs a row here: the pending rows for
