@@ -104,9 +104,11 @@ threshold above VDD, MFP drives f up to m, and f turns on MFD, MFH and MFR,
 which clear d, the hold node and RST_N from the charge on CM, and MFB, which
 lifts hb towards VDD against CB, so that P24 stays off once f decays. On a
 10 ms fall m lags VDD by 4 mV and the path stays off. In a dip from 1.45
-to 0.7 V at ss, -40 C, f rises to only about 0.65 V for some 1.5 us, and at
-0.7 V the detector trigger drives db up too slowly for MDIS, so MFH (8/1 um)
-is drawn wide enough to empty CH within that pulse. On a 100 us fall from
+to 0.7 V at ss, -40 C the detector trigger drives db up too slowly for MDIS,
+so the fast-fall path must hold h and RST_N low for the whole dip. MFN's
+gate sits on the low rail there, and with MFN at 0.5/4 um f rose to only
+0.69 V for about 1.5 us. Drawn 0.5/10 um, MFN leaves f above 1 V through the
+dip. On a 100 us fall from
 2.0 V it lags by about 0.4 V, and at -40 C with slow PMOS the path can fire
 late in the fall, below the falling trip.
 
@@ -157,8 +159,9 @@ at least 1 um. MDET is drawn at 1.68/10 um, twice the W/L of 1/12 um at
 the longest gate of the kit's HV devices (10 um), and MNB and ML in fingers
 of at most 8 um, the widest finger drawn. VSG of MDET at 4 I on 2/12 um is
 the 0.695 V of the trial run at I on 1/12 um plus 53 mV, the step that a
-diode-connected MDET shows between the two at tt. MFP is 4/1 um, so that it
-outweighs MFN once m is a threshold above the rail.
+diode-connected MDET shows between the two at tt. MFP is 4/1 um and MFN
+0.5/10 um, so that MFP outweighs MFN once m is a threshold above the rail,
+also in a dip where MFN's gate sits at 0.7 V.
 
 
 3. RST_N below the thresholds
