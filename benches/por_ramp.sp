@@ -14,10 +14,11 @@ Cload RST_N 0 50f
 Bramp nramp 0 V = {ramp}
 
 * the reference runs on nA, and with the default tolerances the step
-* stalls on its mirror gate near a trip in about one run in sixteen, and a
-* charge tolerance of 0.1 fC, a hundredth of the default, keeps the step off
-* that node (tt, sample 13, with MDET at 0.84/10 um)
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16
+* stalls on its mirror gate near a trip in about one run in sixteen. A
+* charge tolerance of 0.1 fC kept the step off that node at tt, sample 13,
+* with MDET at 0.84/10 um, but not at ff_cold, sample 13, with MFN at
+* 0.5/10 um, where 0.01 fC, a thousandth of the default, does
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran {ramp / 1000} {2 * ramp + hold + 50u} 0 {ramp / 1000}
 
 .control
