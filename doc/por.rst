@@ -23,7 +23,7 @@ and behaviour below the device thresholds are given in *rudrect-primitives:
 power-on reset design note*. The top cell ``tag_supply`` places it on OUT
 of the signed-off rectifier.
 
-``signoff run signoff/por.toml`` at commit f71602e ended in SIGNOFF PASS on
+``signoff run signoff/por.toml`` at commit 50cf204 ended in SIGNOFF PASS on
 both cells: every binding row met on the extracted netlists at tt, ss_hot
 and ff_cold and under mismatch, DRC, LVS and extraction passed, and both
 planted faults were caught. The stretch row iq_low is missed.
@@ -68,7 +68,7 @@ The ports of both cells are listed below.
 ================
 
 The figures below are the extracted netlists' at the three locked corners, as
-``signoff run signoff/por.toml`` at commit f71602e wrote them to its
+``signoff run signoff/por.toml`` at commit 50cf204 wrote them to its
 spec/values.csv, from which they were copied. The ramp rows use the ramp time
 the row names (10 ms for the trips, the worst of 1 us and 100 us for width
 and low level), the iq row the worse of 1.7 and 2.0 V, and the rail rows the
@@ -104,9 +104,9 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 62 mV
    * - width, 1 us ramp
      - 1 to 50 us
-     - 19.7 us
+     - 19.6 us
      - 19.9 us
-     - 18.0 us
+     - 17.9 us
      - 14.7 us (both ramps)
    * - width, 100 us ramp
      - 1 to 50 us
@@ -116,10 +116,10 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      -
    * - low_ramp
      - at most 0.2 V
-     - 33.7 mV
-     - 27.3 mV
-     - 36.6 mV
-     - 163 mV (all ramps)
+     - 36.4 mV
+     - 29.7 mV
+     - 39.0 mV
+     - 161 mV (all ramps)
    * - stall
      - at most 0.2 V
      - 0.0 mV
@@ -128,16 +128,16 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - 200 mV
    * - brownout
      - at most 0.2 V
-     - -0.2 mV
-     - -0.2 mV
-     - -0.2 mV
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV
      - 200 mV
    * - brownout_width
      - at least 1 us
-     - 20.2 us
-     - 20.4 us
-     - 18.5 us
-     - 17.5 us
+     - 20.1 us
+     - 20.3 us
+     - 18.4 us
+     - 17.4 us
    * - glitch
      - at least 0.8
      - 0.9999
@@ -148,8 +148,8 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - at least 1 us
      - 19.6 us
      - 19.9 us
-     - 18.0 us
-     - 17.0 us
+     - 17.9 us
+     - 16.9 us
    * - iq
      - at most 200 nA
      - 76.9 nA
@@ -159,20 +159,20 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
    * - release_cycles, 2.0 V
      - at most 2000
      - 265
-     - 275
-     - 242
-     - 1725
+     - 274
+     - 241
+     - 1726
    * - release_cycles_1v8
      - at most 2000
-     - 288
+     - 287
      - 335
-     - 250
+     - 249
      - 1665
    * - rail_hold, 1.24 V
      - at most 0.2 V
-     - 0.25 mV
      - 0.26 mV
-     - 0.23 mV
+     - 0.27 mV
+     - 0.24 mV
      - 200 mV
    * - iq_low (stretch)
      - at most 50 nA
@@ -252,13 +252,13 @@ in that study.
 
 The mismatch rows run 16 samples at tt and at ff_cold, the corner with the
 highest thresholds. The statistics of the extracted netlist in the sign-off
-run of section 2 are listed below. Samples 14 and 15 give the lowest trips
-at both corners, within 0.3 mV of each other on the rising trip and 1.4 mV on
-the falling trip, sample 14 the lower rising and sample 15 the lower falling
-trip. Each sample is drawn from its seed in the order of the netlist's
-instances, so with MHX added every sample holds other draws than in the cell
-before it (lowest rising trip 1.061 V at ff_cold, sample 16), while the trips
-without mismatch moved by at most 0.51 mV.
+run of section 2 are listed below. Sample 6 gives the lowest trips at both
+corners. Each sample is drawn from its seed in the order of the extracted
+netlist's instances, and the extraction orders them anew with each layout,
+so every change of layout gives each sample other draws. The lowest rising
+trip at ff_cold was 1.061 V (sample 16) in the sign-off at commit fd68235,
+1.037 V (sample 14) with MHX added at commit f71602e and 1.022 V (sample 6)
+here, while the trips without mismatch moved by at most 0.51 mV.
 
 .. list-table::
    :header-rows: 1
@@ -272,28 +272,28 @@ without mismatch moved by at most 0.51 mV.
      - Sigma
    * - trip_rise_mc
      - tt
-     - 1.132 V
-     - 1.282 V
-     - 1.180 V
-     - 36.3 mV
+     - 1.116 V
+     - 1.286 V
+     - 1.183 V
+     - 41.3 mV
    * - trip_rise_mc
      - ff_cold
-     - 1.037 V
-     - 1.190 V
-     - 1.086 V
-     - 37.0 mV
+     - 1.022 V
+     - 1.194 V
+     - 1.089 V
+     - 41.7 mV
    * - trip_fall_mc
      - tt
-     - 1.003 V
-     - 1.115 V
-     - 1.042 V
-     - 28.7 mV
+     - 0.992 V
+     - 1.129 V
+     - 1.045 V
+     - 33.0 mV
    * - trip_fall_mc
      - ff_cold
-     - 0.937 V
-     - 1.050 V
-     - 0.976 V
-     - 29.3 mV
+     - 0.926 V
+     - 1.065 V
+     - 0.979 V
+     - 33.6 mV
 
 
 4. Crossings
@@ -334,7 +334,7 @@ iq (ff, 125 C, bcs, 2.0 V).
 
 After release the cell draws the current of MPD and MPA (I each), ML and MG1
 (4 I each), 10 I in all, and the rail moves it by less than 0.4 nA between
-1.7 and 2.0 V (section 2). The cell ``por`` is 18422 um2 (its bounding box,
+1.7 and 2.0 V (section 2). The cell ``por`` is 19034 um2 (its bounding box,
 against the specification's 20000 um2), about half of it the rhigh
 serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
 111800 um2, most of it the rectifier's store. With the power-on reset on

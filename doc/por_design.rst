@@ -203,7 +203,7 @@ still finds a reset width of at least 1 us after 10 us at 0 V
 4. Layout
 =========
 
-The cell is 143.5 by 128.4 um (18422 um2). The PMOS devices stand in one row
+The cell is 148.3 by 128.4 um (19034 um2). The PMOS devices stand in one row
 at the top, the NMOS devices in a row turned over below it, so that every
 gate strap faces the channel between the rows. Each device keeps its own
 tie ring, and the rings of a row are joined on their channel side into one
