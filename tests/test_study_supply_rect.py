@@ -170,6 +170,26 @@ def test_iq_on_the_line_through_both_rails():
         supply_rect.iq_at(points[:1], 1.8)
 
 
+@pytest.mark.parametrize("share, good", [(0.69, False), (0.71, True), (1.29, True), (1.31, False)])
+def test_por_loss_just_inside_and_past_the_agreement(study, tmp_path, capsys, share, good):
+    # the loss is set at every corner to share times the rail times iq, one
+    # hundredth on either side of the 30 % agreement
+    assert supply_rect.AGREE == 0.3
+    table = tmp_path / "iq.csv"
+    table.write_text(IQ_TABLE)
+    iq = supply_rect.read_iq(table)
+
+    def run(devices, condition, freq, folder, netlist=None, extra=None, **rest):
+        if extra["RECT_TOP"] == "rectifier":
+            return printout(ALONE)
+        vout = SUPPLY["vce"] / 100 * condition.vdd
+        loss = share * vout * supply_rect.iq_at(iq[condition.name], vout) * 1e-3
+        return printout({**SUPPLY, "loss_por_uw": loss})
+
+    assert (study(run) == 0) == good
+    assert ("off the rail times iq" in capsys.readouterr().err) != good
+
+
 # ----------------------------------------------------------------------------
 # Hand check of the committed figures
 # ----------------------------------------------------------------------------
