@@ -1041,6 +1041,18 @@ T19 was taken. MFN is the only device whose gate sits on the rail in the
 fast-fall path, so in a dip its drive falls with VDD while MFP's rises with
 m - VDD, and the longer gate leaves f near m.
 
+The change was drawn at commit f665d39 (area 19034 um2). Its sign-off at
+commit ef8336a stalled at one mismatch run (ff_cold, sample 13, the time
+step on p at a trip), which the ramp bench's charge tolerance of 0.01 fC
+removed at commit 50cf204 (the same run gave trip_rise 1.1105 V with
+chgtol 1e-17, reltol 5e-5 or a halved step limit). ``signoff run
+signoff/por.toml`` at commit 50cf204 ended in SIGNOFF PASS on por and
+tag_supply. Its lowest trips came from sample 6, because the new layout
+listed its instances in another order, and the crossings with that sample
+(*rudrect-primitives: power-on reset*, section 4) held R1 and R3 at every
+crossing and missed the rising trip at ff, -40 C, wcs (0.989 and 0.993 V)
+and one run whose step stalled on p.
+
 
 10. Checked and found sound
 ===========================

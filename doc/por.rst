@@ -182,12 +182,13 @@ rectifier's input amplitude at 13.56 MHz with a 20 uA load.
      - missed by 52.4 nA
 
 The least margin of each row on the three netlists is listed below. The
-schematic column was made at commit e1dfd03 by ``python3 -m
-rudrect.study.por_prelayout`` on the schematic netlist of commit fd68235 with
-pre_layout=0 marked on every transistor, which the study turns back to the
-models' default, and the pre-layout column by the same study on the
-sign-off's extracted por of commit fd68235. The rail rows and area are not
-in that study.
+schematic and pre-layout columns were made at commit 35fc3e6 by ``python3 -m
+rudrect.study.por_prelayout``, the first on the schematic netlist of commit
+50cf204 with pre_layout=0 marked on every transistor, which the study turns
+back to the models' default, the second on the sign-off's extracted por of
+commit 50cf204. Each ran 59 runs, none of which failed. The rail rows and
+area are not in that study. The schematic lists its instances in an order
+of its own, and its lowest sample is 13.
 
 .. list-table::
    :header-rows: 1
@@ -198,49 +199,49 @@ in that study.
      - Extracted
      - Extracted, pre_layout=1
    * - trip_rise
-     - 83.0 mV (ss_hot)
-     - 81.9 mV (ss_hot)
+     - 83.2 mV (ss_hot)
+     - 81.4 mV (ss_hot)
      - 79.7 mV (ss_hot)
    * - trip_fall
      - 131 mV (ff_cold)
      - 130 mV (ff_cold)
      - 129 mV (ff_cold)
    * - hysteresis
-     - 58.4 mV (ff_cold)
-     - 61.9 mV (ff_cold)
-     - 64.7 mV (ff_cold)
+     - 59.2 mV (ff_cold)
+     - 61.7 mV (ff_cold)
+     - 64.0 mV (ff_cold)
    * - trip_rise_mc
-     - 32.4 mV (ff_cold, 13)
-     - 61.0 mV (ff_cold, 16)
-     - 62.5 mV (ff_cold, 16)
+     - 33.0 mV (ff_cold, 13)
+     - 22.0 mV (ff_cold, 6)
+     - 23.5 mV (ff_cold, 6)
    * - trip_fall_mc
      - 84.3 mV (ff_cold, 13)
-     - 105 mV (ff_cold, 16)
-     - 104 mV (ff_cold, 16)
+     - 75.6 mV (ff_cold, 6)
+     - 74.3 mV (ff_cold, 6)
    * - width
-     - 14.1 us (ff_cold)
-     - 15.0 us (ss_hot)
-     - 13.9 us (ss_hot)
+     - 14.3 us (ff_cold)
+     - 14.7 us (ss_hot)
+     - 13.6 us (ss_hot)
    * - low_ramp
-     - 184 mV (ff_cold)
-     - 166 mV (ff_cold)
+     - 183 mV (ff_cold)
      - 161 mV (ff_cold)
+     - 157 mV (ff_cold)
    * - stall, brownout
      - 200 mV
      - 200 mV
      - 200 mV
    * - brownout_width
-     - 14.5 us (ff_cold)
-     - 17.1 us (ff_cold)
-     - 17.2 us (ff_cold)
+     - 14.7 us (ff_cold)
+     - 17.4 us (ff_cold)
+     - 17.5 us (ff_cold)
    * - glitch
      - 0.20
      - 0.20
      - 0.20
    * - power_cycle
-     - 14.0 us (ff_cold)
-     - 16.6 us (ff_cold)
-     - 16.7 us (ff_cold)
+     - 14.2 us (ff_cold)
+     - 16.9 us (ff_cold)
+     - 17.0 us (ff_cold)
    * - iq
      - 97.6 nA (ss_hot, 2 V)
      - 97.6 nA (ss_hot, 2 V)
@@ -253,9 +254,10 @@ in that study.
 The mismatch rows run 16 samples at tt and at ff_cold, the corner with the
 highest thresholds. The statistics of the extracted netlist in the sign-off
 run of section 2 are listed below. Sample 6 gives the lowest trips at both
-corners. Each sample is drawn from its seed in the order of the extracted
-netlist's instances, and the extraction orders them anew with each layout,
-so every change of layout gives each sample other draws. The lowest rising
+corners. The same seed gave other trips after each change of layout, and
+the extracted netlists of those layouts list their instances in another
+order, so a sample is not the same set of device offsets from one layout to
+the next. The lowest rising
 trip at ff_cold was 1.061 V (sample 16) in the sign-off at commit fd68235,
 1.037 V (sample 14) with MHX added at commit f71602e and 1.022 V (sample 6)
 here, while the trips without mismatch moved by at most 0.51 mV.
@@ -303,28 +305,38 @@ The ramp, brown-out and iq benches ran once outside CI on the extracted
 netlist of the sign-off run of section 2, at every skewed process and
 temperature end, with the passive corners at bcs and at wcs, on rails of
 1.45 and 2.0 V, and with the mismatch sample that gave the least trips in
-that run (sample 16). The runs were made at commit 42b6ae7 by ``python3 -m
-rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 16
+that run (sample 6). The runs were made at commit 50cf204 by ``python3 -m
+rudrect.study.por_crossings --netlist NETLIST --rails 1.45,2.0 --sample 6
 --workers 6``, whose CSV is committed beside the report. The same crossings
 at 1.7 V without mismatch ran on an earlier schematic (*rudrect-primitives:
-power-on reset design note*, section 5), and those of the cell before its
-detector was resized are in *rudrect-primitives: design review table*,
-section 8.
+power-on reset design note*, section 5), and those of the cells before MHX
+and before the detector was resized are in *rudrect-primitives: design
+review table*, sections 8 and 9.
 
 The cell misses at three of the 192 runs, so its corners are not closed.
-The misses are listed below (design review table, section 8, R1 and R3).
+The misses are listed below.
 
-* At sf, -40 C, bcs, on the 10 ms ramp, RST_N rose through VDD/2 at VDD =
-  0.725 V (1.45 V rail) and 0.737 V (2.0 V rail) and stayed up for about
-  13 us, before the reference had started, so the bench read the rising
-  trip there and low_max reached 0.772 and 0.777 V.
-* At ss, -40 C, bcs, 1.45 V, RST_N was released during the brown-out dip,
-  2.12 us before VDD reached 1.0 V on the return.
+* At ff, -40 C, wcs the rising trip on the 10 ms ramp was 0.989 V (1.45 V
+  rail) and 0.993 V (2.0 V rail), under the 1.00 V limit, so RST_N also
+  rose before VDD reached 1.0 V (low_max 0.999 and 0.998 V). Sample 6 moved
+  the rising trip at ff_cold from 1.092 to 1.022 V in the sign-off run, and
+  the wcs passives lower it by about 30 mV more.
+* The 10 ms ramp at ff, -40 C, bcs, 2.0 V gave no value, because the time
+  step stalled on the mirror gate p on the falling ramp at 25.6 ms. The same
+  deck with reltol 5e-5, with a 5 us step limit or with chgtol 1e-18, run
+  outside the study, gave a rising trip of 1.023 V and a falling trip of
+  0.925 V.
 
-Every other run met its rows. The least margins there were 27 mV on
-trip_rise (ff, -40 C, wcs, 1.45 V), 68 mV on trip_fall (ff, -40 C, wcs,
-2.0 V), 4.6 us on the 100 us width (ss, -40 C, wcs, 1.45 V) and 30.3 nA on
-iq (ff, 125 C, bcs, 2.0 V).
+The cases that the cell before MHX missed held. At sf, -40 C, bcs the rising
+trip was 1.048 V (1.45 V rail) and 1.050 V (2.0 V rail), and at ss, -40 C,
+bcs, 1.45 V RST_N stayed below 0.2 V while VDD sat in the dip, with 14.8 us
+of reset after it. Every other run met its rows. The least margins there
+were 4.2 us on the 100 us width (ss, -40 C, wcs, 1.45 V), 8.95 us on
+brownout_width (fs, -40 C, bcs, 1.45 V) and 42.0 nA on iq (ff, 125 C, bcs,
+2.0 V). The 100 ms ramp is not among the crossings. On the same extracted
+netlist with sample 15 it gave a rising trip of 1.063 V (1.45 V rail) and
+1.064 V (2.0 V rail) at sf, -40 C, bcs, in runs of the crossings study's
+runner at commit ef8336a.
 
 .. include:: por_crossings_extracted.rst
 
@@ -337,13 +349,15 @@ After release the cell draws the current of MPD and MPA (I each), ML and MG1
 1.7 and 2.0 V (section 2). The cell ``por`` is 19034 um2 (its bounding box,
 against the specification's 20000 um2), about half of it the rhigh
 serpentines of R1, R2 and RM and a fifth the 2 pF of CM. ``tag_supply`` is
-111800 um2, most of it the rectifier's store. With the power-on reset on
-OUT the rectifier's PCE is lower by 0.25 to 0.38 points and its VCE by at
+112900 um2, most of it the rectifier's store. With the power-on reset on
+OUT the rectifier's PCE was lower by 0.25 to 0.38 points and its VCE by at
 most 0.04 points at its three locked corners, on the extracted tag_supply
-of the sign-off of section 2 against the rectifier extracted by ``signoff
-extract signoff/rectifier.toml rectifier`` at the same layout, in runs of
-``python3 -m rudrect.study.supply_rect`` at commit 3963e5a
-(*rudrect-primitives: rectifier with the power-on reset on OUT*).
+of the sign-off at commit fd68235 against the rectifier extracted by
+``signoff extract signoff/rectifier.toml rectifier`` at the same layout, in
+runs of ``python3 -m rudrect.study.supply_rect`` at commit 3963e5a
+(*rudrect-primitives: rectifier with the power-on reset on OUT*). That
+study was not run again on the cell of section 2, whose iq differs from
+the cell of commit fd68235 by less than 0.1 nA at every locked corner.
 
 
 6. Waveforms
@@ -362,11 +376,12 @@ with ``--netlist`` set to the netlists/por.spice of that run's folder.
 7. Open items
 =============
 
-* The crossings of section 4 miss at sf, -40 C, bcs on the 10 ms ramp and
-  at ss, -40 C, bcs, 1.45 V after the brown-out dip (design review table,
-  section 8, R1 and R3). A 100 ms ramp at sf, -40 C, bcs releases RST_N at
-  0.64 V, in the cell before the resize too (R2), and no crossing runs it.
+* The crossings of section 4 miss the rising trip at ff, -40 C, wcs with
+  mismatch sample 6 (0.989 V), and one run there gave no value because the
+  time step stalled on node p.
 * The detector does not settle within 1 us, so a 5 us dip to 100 mV below the
   falling trip leaves RST_N released (design review, D2). The locked
   brown-out row holds.
+* The falling trip on a 100 us ramp lies well below the 10 ms one at -40 C
+  (design review table, section 8, R4), and no locked row reads it.
 * iq_low, the stretch row, is missed at every locked corner.

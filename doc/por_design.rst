@@ -290,15 +290,17 @@ The following items are open.
 * db, the detector trigger's output, is pushed below ground on a fast
   falling edge as hb was, and nothing like CB holds it (design review
   table, section 7, E3).
-* At sf, -40 C, bcs the start-up kick pulls p down before n rises, so MHC
-  charges the hold node while MDET, its gate still near ground, holds d
-  high, and RST_N is released for about 13 us at 0.73 V on a 10 ms ramp and
-  at 0.64 V on a 100 ms ramp (design review table, section 8, R1 and R2).
-* From a 1.45 V rail the brown-out dip to 0.7 V fires the fast-fall path only
-  for about 0.5 us at -40 C, which does not empty the hold node, so RST_N is
-  released in the dip at ss, -40 C, bcs (R3).
-* The falling trip on a 100 us ramp lies at 0.40 to 0.93 V at the -40 C
-  crossings (0.40 V at ss, wcs, 2.0 V), in the runs of the datasheet's
-  section 4, below the logic's 1.0 V (R4). No locked row reads it.
+* With the worst mismatch sample of the sign-off at commit 50cf204, the
+  rising trip at ff, -40 C, wcs falls to 0.989 V, under the 1.00 V limit,
+  and the simulator's step stalled on p at a trip in one mismatch run of
+  the sign-off at commit ef8336a and in one crossing run at commit 50cf204
+  (*rudrect-primitives: power-on reset*, section 4).
+* MHX holds the hold node empty only while d falls before MNS clears s,
+  which it did by 18.7 us or more on 100 ms ramps at sf, -40 C, bcs
+  (design review table, section 9, R8).
+* The falling trip on a 100 us ramp lay at 0.40 to 0.93 V at the -40 C
+  crossings of the cell of commit fd68235 (0.40 V at ss, wcs, 2.0 V),
+  below the logic's 1.0 V (R4). No locked row reads it, and the crossings
+  of the present cell do not print it.
 * The stretch row iq_low (50 nA) is missed at every locked corner (102.4 nA
   at ss_hot), because the detector now sinks 4 I.
