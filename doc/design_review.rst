@@ -480,9 +480,9 @@ review's.
        signoff/por.toml`` on the schematic (lowest RST_N -0.3 mV, iq at most
        71.1 nA, commit 523ceb3). No resistor of the product's detector sees
        the rail, but its gate bias node gd settles over about 12 us, so the
-       1 us budget is not met; listed miss
-       test_dip_just_below_the_falling_trip_asserts_reset
-       (tests/test_por_runs.py), and section 6, D2.
+       1 us budget is not met; test_dip_just_below_the_falling_trip_asserts_reset
+       (tests/test_por_runs.py), a listed miss until MFN was drawn 0.5/10 um
+       at commit f665d39, and section 6, D2.
    * - P4
      - The hold capacitor kept its charge when VDD collapsed.
      - Fed from the first Schmitt output, it kept 0.54 to 0.59 V through
@@ -559,9 +559,11 @@ table.
      - A gd that settles within 1 us (a smaller R2 with more current, or a
        buffered gate bias), and a dip 100 mV below trip_fall in the
        brown-out bench.
-     - not fixed; listed miss
-       test_dip_just_below_the_falling_trip_asserts_reset
-       (tests/test_por_runs.py). The locked brownout row (dip to 0.7 V)
+     - not fixed in the detector; test_dip_just_below_the_falling_trip_asserts_reset
+       (tests/test_por_runs.py), which passes at tt since MFN is 0.5/10 um
+       (section 9), because the fast-fall path then asserts RST_N on the
+       0.75 V drop from 1.7 V; other corners and rails not run. The locked
+       brownout row (dip to 0.7 V)
        holds. A trial on the record with cap_cmim added on gd (up to
        2.4 pF) and on n (0.6 pF) asserted reset on the dip at all three
        corners, but released RST_N at 0.32 to 0.40 V on the 10 ms ramp at

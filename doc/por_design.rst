@@ -284,9 +284,10 @@ The following items are open.
 
 * The detector's gate bias node gd is pulled through its capacitance to VDD
   on a fast edge and recovers through R2 over about 20 us, so a dip of 5 us
-  to 100 mV below the falling trip leaves RST_N released (design review,
-  D2). The locked brown-out row (a dip to 0.7 V) holds through the
-  fast-fall path.
+  to 100 mV below the falling trip is caught only by the fast-fall path
+  (design review, D2), which since MFN is 0.5/10 um asserts RST_N on that
+  dip from 1.7 V at tt; no other corner or rail was run for it. The locked
+  brown-out row (a dip to 0.7 V) holds through the fast-fall path.
 * db, the detector trigger's output, is pushed below ground on a fast
   falling edge as hb was, and nothing like CB holds it (design review
   table, section 7, E3).

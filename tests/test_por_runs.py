@@ -145,11 +145,12 @@ def test_no_discharge_fails_the_brownout_row(tmp_path):
     assert code != 0 or figures["low_min"] > 0.2 or figures["width_us"] < 1
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "P3: gd is pulled down through its capacitance to VDD on a 1 us edge and "
-    "recovers through R2 over about 12 us, so a 5 us dip to 100 mV below the "
-    "falling trip leaves RST_N released"))
 def test_dip_just_below_the_falling_trip_asserts_reset(slow_ramp, tmp_path):
+    # P3: gd is pulled down through its capacitance to VDD on a 1 us edge and
+    # recovers through R2 over about 12 us, so the detector alone leaves
+    # RST_N released; since MFN is 0.5/10 um the fast-fall path asserts it
+    # on this 0.75 V drop from 1.7 V, where with MFN at 0.5/4 um low_min
+    # read 0.948 V
     vdip = slow_ramp["trip_fall"] - 0.1
     code, figures, output = run_bench(tmp_path, "por_brownout.sp", [("vdip", vdip)])
     assert code == 0, output[-2000:]
