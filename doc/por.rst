@@ -381,8 +381,8 @@ with ``--netlist`` set to the netlists/por.spice of that run's folder.
   time step stalled on node p.
 * The detector does not settle within 1 us (design review, D2). A 5 us dip
   from 1.7 V to 100 mV below the falling trip asserts RST_N at tt on the
-  schematic only through the fast-fall path, which needs a drop of about
-  0.7 V, and no other corner or rail was run for it.
+  schematic only through the fast-fall path, which fires on that 0.75 V
+  drop, and no other corner or rail was run for it.
 * The falling trip on a 100 us ramp lies well below the 10 ms one at -40 C
   (design review table, section 8, R4), and no locked row reads it.
 * iq_low, the stretch row, is missed at every locked corner.
