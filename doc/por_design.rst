@@ -59,8 +59,8 @@ section 10.1, with the detector changed before the trial recorded in
      - P11 to N13, inverter P14, N14
      - squares the detector output d into db and dg; dg switches MGS
    * - hold
-     - MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH, MFR,
-       MFB
+     - MHX, MHC, MHG, CH, MDIS, MCL; fast fall RM, CM, MFP, MFN, MFD, MFH,
+       MFR, MFB
      - CH charged from a 4 I mirror after the rail is good, emptied on a low
        rail
    * - output
@@ -90,16 +90,25 @@ hold d low. MNS clears s once n carries current. On slow ramps the loop
 starts from leakage, at about 0.5 V at tt and 0.42 V at 125 C. Below that
 s sits near half the rail, and MBAD (8/1 um) must outweigh MDET, whose gate
 is still near ground, or the detector reports a good rail at 0.3 V and the
-hold node charges.
+hold node charges. At sf, -40 C MBAD does not outweigh MDET, and d rises with
+the rail from about 0.55 V. The kick then pulls p to within 0.2 V of ground
+while the reference is still starting, and MHC would fill CH in under 100 us.
+MHX, a PMOS in series with MHC whose gate is on s, keeps the hold source off
+until MNS has cleared s, and by then ML holds d low.
 
 CH is charged through MHG from MHC, a 4 I mirror of the reference, while db
-reports a good rail, and emptied by MDIS otherwise. The hold time is C V / 4 I
+reports a good rail and s is low, and emptied by MDIS otherwise. The hold time is C V / 4 I
 to the upper threshold of the output trigger (1.13 V at 1.7 V, tt). On a
 fast fall, m stays near the old rail on CM (RM CM about 20 us). Once m is a
 threshold above VDD, MFP drives f up to m, and f turns on MFD, MFH and MFR,
 which clear d, the hold node and RST_N from the charge on CM, and MFB, which
 lifts hb towards VDD against CB, so that P24 stays off once f decays. On a
-10 ms fall m lags VDD by 4 mV and the path stays off. On a 100 us fall from
+10 ms fall m lags VDD by 4 mV and the path stays off. In a dip from 1.45
+to 0.7 V at ss, -40 C the detector trigger drives db up too slowly for MDIS,
+so the fast-fall path must hold h and RST_N low for the whole dip. MFN's
+gate sits on the low rail there, and with MFN at 0.5/4 um f rose to only
+0.69 V for about 1.5 us. Drawn 0.5/10 um, MFN leaves f above 1 V through the
+dip. On a 100 us fall from
 2.0 V it lags by about 0.4 V, and at -40 C with slow PMOS the path can fire
 late in the fall, below the falling trip.
 
@@ -150,8 +159,9 @@ at least 1 um. MDET is drawn at 1.68/10 um, twice the W/L of 1/12 um at
 the longest gate of the kit's HV devices (10 um), and MNB and ML in fingers
 of at most 8 um, the widest finger drawn. VSG of MDET at 4 I on 2/12 um is
 the 0.695 V of the trial run at I on 1/12 um plus 53 mV, the step that a
-diode-connected MDET shows between the two at tt. MFP is 4/1 um, so that it
-outweighs MFN once m is a threshold above the rail.
+diode-connected MDET shows between the two at tt. MFP is 4/1 um and MFN
+0.5/10 um, so that MFP outweighs MFN once m is a threshold above the rail,
+also in a dip where MFN's gate sits at 0.7 V.
 
 
 3. RST_N below the thresholds
@@ -159,13 +169,17 @@ outweighs MFN once m is a threshold above the rail.
 
 RST_N must stay low for VDD from 0.6 V up to the rising trip, including the
 range where the devices are below threshold. CH can only be charged by MHC,
-a mirror of the reference, so until the reference carries current the hold
+a mirror of the reference, through MHX, which is off while the start-up node
+s is up, so until the reference carries current and has cleared s the hold
 node stays at 0 V whatever the detector reports, and the output trigger and
 driver keep RST_N low. These are CMOS stages whose inputs sit at VDD or at
 0 V, so below threshold the conducting device still outweighs the other by
 about exp(VDD / n Ut), and RST_N follows GND down to a few hundred millivolts
 of VDD. On fast ramps CS also holds d low through MBAD. Once the reference
-runs, ML holds d low until the rising trip. The highest RST_N while VDD
+runs, ML holds d low until the rising trip. With MBAD left out of the
+schematic at tt, the 10 ms ramp released RST_N at 0.48 V without MHX and at
+the rising trip of 1.18 V with it (tests/test_por_runs.py, at commit
+f71602e). The highest RST_N while VDD
 rose from 0.6 to 1.0 V was 19 mV (1 us ramp, ff_cold) in the sign-off run of
 section 5.
 
@@ -180,7 +194,7 @@ takes over (*rudrect-primitives: design review table*, section 7).
 
 CH also empties without gate drive when VDD collapses. The drain of MCL (p+
 in a VDD-tied n-well, gate and source on VDD) forward-biases once h is a
-diode drop above VDD, and MHG and MHC conduct backwards into VDD, so h
+diode drop above VDD, and MHG, MHC and MHX conduct backwards into VDD, so h
 follows a falling VDD. With MDIS and MFH both removed, the power-cycle bench
 still finds a reset width of at least 1 us after 10 us at 0 V
 (tests/test_por_runs.py, review finding P4).
@@ -189,7 +203,7 @@ still finds a reset width of at least 1 us after 10 us at 0 V
 4. Layout
 =========
 
-The cell is 143.5 by 127.8 um (18336 um2). The PMOS devices stand in one row
+The cell is 148.3 by 128.4 um (19034 um2). The PMOS devices stand in one row
 at the top, the NMOS devices in a row turned over below it, so that every
 gate strap faces the channel between the rows. Each device keeps its own
 tie ring, and the rings of a row are joined on their channel side into one
@@ -270,21 +284,24 @@ The following items are open.
 
 * The detector's gate bias node gd is pulled through its capacitance to VDD
   on a fast edge and recovers through R2 over about 20 us, so a dip of 5 us
-  to 100 mV below the falling trip leaves RST_N released (design review,
-  D2). The locked brown-out row (a dip to 0.7 V) holds through the
-  fast-fall path.
+  to 100 mV below the falling trip is caught only by the fast-fall path
+  (design review, D2), which since MFN is 0.5/10 um asserts RST_N on that
+  dip from 1.7 V at tt; no other corner or rail was run for it. The locked
+  brown-out row (a dip to 0.7 V) holds through the fast-fall path.
 * db, the detector trigger's output, is pushed below ground on a fast
   falling edge as hb was, and nothing like CB holds it (design review
   table, section 7, E3).
-* At sf, -40 C, bcs the start-up kick pulls p down before n rises, so MHC
-  charges the hold node while MDET, its gate still near ground, holds d
-  high, and RST_N is released for about 13 us at 0.73 V on a 10 ms ramp and
-  at 0.64 V on a 100 ms ramp (design review table, section 8, R1 and R2).
-* From a 1.45 V rail the brown-out dip to 0.7 V fires the fast-fall path only
-  for about 0.5 us at -40 C, which does not empty the hold node, so RST_N is
-  released in the dip at ss, -40 C, bcs (R3).
-* The falling trip on a 100 us ramp lies at 0.40 to 0.93 V at the -40 C
-  crossings (0.40 V at ss, wcs, 2.0 V), in the runs of the datasheet's
-  section 4, below the logic's 1.0 V (R4). No locked row reads it.
+* With the worst mismatch sample of the sign-off at commit 50cf204, the
+  rising trip at ff, -40 C, wcs falls to 0.989 V, under the 1.00 V limit,
+  and the simulator's step stalled on p at a trip in one mismatch run of
+  the sign-off at commit ef8336a and in one crossing run at commit 50cf204
+  (*rudrect-primitives: power-on reset*, section 4).
+* MHX holds the hold node empty only while d falls before MNS clears s,
+  which it did by 18.7 us or more on 100 ms ramps at sf, -40 C, bcs
+  (design review table, section 9, R8).
+* The falling trip on a 100 us ramp lay at 0.40 to 0.93 V at the -40 C
+  crossings of the cell of commit fd68235 (0.40 V at ss, wcs, 2.0 V),
+  below the logic's 1.0 V (R4). No locked row reads it, and the crossings
+  of the present cell do not print it.
 * The stretch row iq_low (50 nA) is missed at every locked corner (102.4 nA
   at ss_hot), because the detector now sinks 4 I.

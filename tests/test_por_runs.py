@@ -101,6 +101,23 @@ def test_ramp_without_a_crossing_fails(tmp_path, netlist, why):
     assert why in output
 
 
+def pulled_down_from(start_us):
+    """A stand-in cell that follows VDD, released at 20 us, and pulls RST_N
+    down from start_us until 330 us."""
+    return (".subckt por VDD RST_N GND\n"
+            f"Bout RST_N GND V = (time > 20u && (time < {start_us}u || time > 330u)) ? v(VDD) : 0\n"
+            ".ends\n")
+
+
+@pytest.mark.parametrize("start_us, asserted", [(305.5, True), (306.5, False)])
+def test_brownout_low_reads_the_dip_only(tmp_path, start_us, asserted):
+    # the dip sits at vdip from 301 to 306 us, and the return edge ends at 307 us
+    code, figures, output = run_bench(tmp_path, "por_brownout.sp", netlist=pulled_down_from(start_us))
+    assert code == 0, output[-2000:]
+    assert (figures["low_min"] <= 0.2) == asserted
+    assert figures["width_us"] > 20
+
+
 @pytest.mark.parametrize("bench", ["por_brownout.sp", "por_cycle.sp", "por_iq.sp"])
 def test_bench_without_a_release_fails(tmp_path, bench):
     code, figures, _ = run_bench(tmp_path, bench, netlist=STUCK_LOW)
@@ -128,11 +145,12 @@ def test_no_discharge_fails_the_brownout_row(tmp_path):
     assert code != 0 or figures["low_min"] > 0.2 or figures["width_us"] < 1
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "P3: gd is pulled down through its capacitance to VDD on a 1 us edge and "
-    "recovers through R2 over about 12 us, so a 5 us dip to 100 mV below the "
-    "falling trip leaves RST_N released"))
 def test_dip_just_below_the_falling_trip_asserts_reset(slow_ramp, tmp_path):
+    # P3: gd is pulled down through its capacitance to VDD on a 1 us edge and
+    # recovers through R2 over about 12 us, so the detector alone leaves
+    # RST_N released; since MFN is 0.5/10 um the fast-fall path asserts it
+    # on this 0.75 V drop from 1.7 V, where with MFN at 0.5/4 um low_min
+    # read 0.948 V
     vdip = slow_ramp["trip_fall"] - 0.1
     code, figures, output = run_bench(tmp_path, "por_brownout.sp", [("vdip", vdip)])
     assert code == 0, output[-2000:]
@@ -141,10 +159,51 @@ def test_dip_just_below_the_falling_trip_asserts_reset(slow_ramp, tmp_path):
 
 def test_hold_cap_empties_without_gate_drive(tmp_path):
     # P4: with MDIS and MFH gone only the drain diode of MCL and the backward
-    # path through MHG and MHC empty CH while VDD sits at 0 V for 10 us
+    # path through MHG, MHC and MHX empty CH while VDD sits at 0 V for 10 us
     code, figures, output = run_bench(tmp_path, "por_cycle.sp", drop=["MDIS", "MFH"])
     assert code == 0, output[-2000:]
     assert figures["width_us"] >= 1
+
+
+# ----------------------------------------------------------------------------
+# Start-up kick and the hold source
+# ----------------------------------------------------------------------------
+def without_mhx(netlist):
+    """The cell with MHC's source back on VDD and MHX left out."""
+    lines = netlist.splitlines()
+    kept = [line for line in lines if not line.startswith("XMHX ")]
+    assert len(kept) == len(lines) - 1
+    mhc = [index for index, line in enumerate(kept) if line.startswith("XMHC ")]
+    assert len(mhc) == 1
+    pins = kept[mhc[0]].split()
+    assert pins[1:5] == ["hc", "p", "hx", "VDD"]
+    pins[3] = "VDD"
+    kept[mhc[0]] = " ".join(pins)
+    return "\n".join(kept) + "\n"
+
+
+def test_kick_cannot_charge_the_hold_node(tmp_path):
+    # With MBAD left out d reports a good rail from about 0.5 V, as MBAD
+    # losing to MDET does at sf, -40 C, and MHX must keep the kick of p off CH
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-2)], drop=["MBAD"])
+    assert code == 0, output[-2000:]
+    assert figures["trip_rise"] >= 1.0
+    assert figures["low_max"] <= 0.2
+
+
+def test_kick_charges_the_hold_node_without_mhx(tmp_path):
+    # the same run without MHX releases RST_N near 0.5 V, so the case above
+    # depends on MHX
+    assert NETLIST.is_file(), "run make netlists first"
+    code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-2)],
+                                      netlist=without_mhx(NETLIST.read_text()), drop=["MBAD"])
+    assert code == 0, output[-2000:]
+    assert figures["trip_rise"] < 0.8
+
+
+def test_without_mhx_refuses_a_cell_without_it():
+    with pytest.raises(AssertionError):
+        without_mhx(".subckt por VDD RST_N GND\nXMHC hc p VDD VDD sg13_hv_pmos w=8u l=4u\n.ends\n")
 
 
 # ----------------------------------------------------------------------------
