@@ -17,7 +17,8 @@ Bramp nramp 0 V = {ramp}
 * stalls on its mirror gate near a trip in about one run in sixteen. A
 * charge tolerance of 0.1 fC kept the step off that node at tt, sample 13,
 * with MDET at 0.84/10 um, but not at ff_cold, sample 13, with MFN at
-* 0.5/10 um, where 0.01 fC, a thousandth of the default, does
+* 0.5/10 um, where 0.01 fC, a thousandth of the default, does; one crossing
+* run (ff, -40 C, bcs, 2.0 V, sample 6) still stalls with it
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .tran {ramp / 1000} {2 * ramp + hold + 50u} 0 {ramp / 1000}
 

@@ -335,8 +335,8 @@ were 4.2 us on the 100 us width (ss, -40 C, wcs, 1.45 V), 8.95 us on
 brownout_width (fs, -40 C, bcs, 1.45 V) and 42.0 nA on iq (ff, 125 C, bcs,
 2.0 V). The 100 ms ramp is not among the crossings. On the same extracted
 netlist with sample 15 it gave a rising trip of 1.063 V (1.45 V rail) and
-1.064 V (2.0 V rail) at sf, -40 C, bcs, in runs of the crossings study's
-runner at commit ef8336a.
+1.064 V (2.0 V rail) at sf, -40 C, bcs, in runs through the crossings
+study's runner and decks at commit baf373e.
 
 .. include:: por_crossings_extracted.rst
 

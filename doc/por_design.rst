@@ -178,8 +178,9 @@ about exp(VDD / n Ut), and RST_N follows GND down to a few hundred millivolts
 of VDD. On fast ramps CS also holds d low through MBAD. Once the reference
 runs, ML holds d low until the rising trip. With MBAD left out of the
 schematic at tt, the 10 ms ramp released RST_N at 0.48 V without MHX and at
-the rising trip of 1.18 V with it (tests/test_por_runs.py, at commit
-f71602e). The highest RST_N while VDD
+the rising trip of 1.18 V with it (runs on the schematic of commit
+f71602e through the crossings study's runner at commit baf373e; the case
+is held in tests/test_por_runs.py). The highest RST_N while VDD
 rose from 0.6 to 1.0 V was 19 mV (1 us ramp, ff_cold) in the sign-off run of
 section 5.
 
