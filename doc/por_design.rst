@@ -97,20 +97,20 @@ MHX, a PMOS in series with MHC whose gate is on s, keeps the hold source off
 until MNS has cleared s, and by then ML holds d low.
 
 CH is charged through MHG from MHC, a 4 I mirror of the reference, while db
-reports a good rail and s is low, and emptied by MDIS otherwise. The hold time is C V / 4 I
-to the upper threshold of the output trigger (1.13 V at 1.7 V, tt). On a
-fast fall, m stays near the old rail on CM (RM CM about 20 us). Once m is a
-threshold above VDD, MFP drives f up to m, and f turns on MFD, MFH and MFR,
-which clear d, the hold node and RST_N from the charge on CM, and MFB, which
-lifts hb towards VDD against CB, so that P24 stays off once f decays. On a
-10 ms fall m lags VDD by 4 mV and the path stays off. In a dip from 1.45
-to 0.7 V at ss, -40 C the detector trigger drives db up too slowly for MDIS,
-so the fast-fall path must hold h and RST_N low for the whole dip. MFN's
-gate sits on the low rail there, and with MFN at 0.5/4 um f rose to only
-0.69 V for about 1.5 us. Drawn 0.5/10 um, MFN leaves f above 1 V through the
-dip. On a 100 us fall from
-2.0 V it lags by about 0.4 V, and at -40 C with slow PMOS the path can fire
-late in the fall, below the falling trip.
+reports a good rail and s is low, and emptied by MDIS otherwise. The hold
+time is C V / 4 I to the upper threshold of the output trigger (1.13 V at
+1.7 V, tt). On a fast fall, m stays near the old rail on CM (RM CM about 20
+us). Once m is a threshold above VDD, MFP drives f up to m, and f turns on
+MFD, MFH and MFR, which clear d, the hold node and RST_N from the charge on
+CM, and MFB, which lifts hb towards VDD against CB, so that P24 stays off
+once f decays. On a 10 ms fall m lags VDD by 4 mV and the path stays off. In
+a dip from 1.45 to 0.7 V at ss, -40 C the detector trigger drives db up too
+slowly for MDIS, so the fast-fall path must hold h and RST_N low for the
+whole dip. MFN's gate sits on the low rail there, and with MFN at 0.5/4 um f
+rose to only 0.69 V for about 1.5 us. Drawn 0.5/10 um, MFN leaves f above 1
+V through the dip. On a 100 us fall from 2.0 V it lags by about 0.4 V, and
+at -40 C with slow PMOS the path can fire late in the fall, below the
+falling trip.
 
 
 2. Sizing
@@ -297,9 +297,11 @@ The following items are open.
   and the simulator's step stalled on p at a trip in one mismatch run of
   the sign-off at commit ef8336a and in one crossing run at commit 50cf204
   (*rudrect-primitives: power-on reset*, section 4).
-* MHX holds the hold node empty only while d falls before MNS clears s,
-  which it did by 18.7 us or more on 100 ms ramps at sf, -40 C, bcs
-  (design review table, section 9, R8).
+* MHX holds the hold node empty only while d falls before MNS clears s.
+  In the reviewer's runs of trial T15 (MHX with MFH at 8/1 um, before MFN
+  was lengthened) d led s by 18.7 us or more on 100 ms ramps at sf, -40 C,
+  bcs, and the taken cell was not measured for it (design review table,
+  section 9, R8).
 * The falling trip on a 100 us ramp lay at 0.40 to 0.93 V at the -40 C
   crossings of the cell of commit fd68235 (0.40 V at ss, wcs, 2.0 V),
   below the logic's 1.0 V (R4). No locked row reads it, and the crossings

@@ -168,20 +168,6 @@ def test_hold_cap_empties_without_gate_drive(tmp_path):
 # ----------------------------------------------------------------------------
 # Start-up kick and the hold source
 # ----------------------------------------------------------------------------
-def without_mhx(netlist):
-    """The cell with MHC's source back on VDD and MHX left out."""
-    lines = netlist.splitlines()
-    kept = [line for line in lines if not line.startswith("XMHX ")]
-    assert len(kept) == len(lines) - 1
-    mhc = [index for index, line in enumerate(kept) if line.startswith("XMHC ")]
-    assert len(mhc) == 1
-    pins = kept[mhc[0]].split()
-    assert pins[1:5] == ["hc", "p", "hx", "VDD"]
-    pins[3] = "VDD"
-    kept[mhc[0]] = " ".join(pins)
-    return "\n".join(kept) + "\n"
-
-
 def test_kick_cannot_charge_the_hold_node(tmp_path):
     # With MBAD left out d reports a good rail from about 0.5 V, as MBAD
     # losing to MDET does at sf, -40 C, and MHX must keep the kick of p off CH
@@ -192,18 +178,16 @@ def test_kick_cannot_charge_the_hold_node(tmp_path):
 
 
 def test_kick_charges_the_hold_node_without_mhx(tmp_path):
-    # the same run without MHX releases RST_N near 0.5 V, so the case above
-    # depends on MHX
+    # the same run with MHX left out and MHC's source back on VDD releases
+    # RST_N near 0.5 V, so the case above depends on MHX
     assert NETLIST.is_file(), "run make netlists first"
+    netlist = NETLIST.read_text()
+    assert netlist.count("XMHC hc p hx VDD ") == 1
+    netlist = netlist.replace("XMHC hc p hx VDD ", "XMHC hc p VDD VDD ")
     code, figures, output = run_bench(tmp_path, "por_ramp.sp", [("ramp", 1e-2)],
-                                      netlist=without_mhx(NETLIST.read_text()), drop=["MBAD"])
+                                      netlist=netlist, drop=["MHX", "MBAD"])
     assert code == 0, output[-2000:]
     assert figures["trip_rise"] < 0.8
-
-
-def test_without_mhx_refuses_a_cell_without_it():
-    with pytest.raises(AssertionError):
-        without_mhx(".subckt por VDD RST_N GND\nXMHC hc p VDD VDD sg13_hv_pmos w=8u l=4u\n.ends\n")
 
 
 # ----------------------------------------------------------------------------

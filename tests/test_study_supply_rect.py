@@ -175,9 +175,7 @@ def test_por_loss_just_inside_and_past_the_agreement(study, tmp_path, capsys, sh
     # the loss is set at every corner to share times the rail times iq, one
     # hundredth on either side of the 30 % agreement
     assert supply_rect.AGREE == 0.3
-    table = tmp_path / "iq.csv"
-    table.write_text(IQ_TABLE)
-    iq = supply_rect.read_iq(table)
+    iq = supply_rect.read_iq(tmp_path / "values.csv")
 
     def run(devices, condition, freq, folder, netlist=None, extra=None, **rest):
         if extra["RECT_TOP"] == "rectifier":
